@@ -1,0 +1,67 @@
+# ============================================================================
+# Makefile  Build, benches and checks of the column channel
+# ============================================================================
+
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+CONFIG  := signoff/column.toml
+CORNER  ?= typical
+
+BUILD   := build
+VVP     := $(BUILD)/rtl/sequencer.vvp
+
+.PHONY: all rtl sizing test logic convert technique full-line signoff pending check plots clean
+
+all: rtl
+
+# ----------------------------------------------------------------------------
+# Build
+# ----------------------------------------------------------------------------
+
+rtl: $(VVP)
+
+$(VVP): rtl/sequencer.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -o $@ $<
+
+sizing:
+	$(PYTHON) sizing/generate.py
+
+# ----------------------------------------------------------------------------
+# Own tests
+# ----------------------------------------------------------------------------
+
+test: rtl
+	$(PYTHON) -m pytest -q tests
+
+logic: rtl
+	bash tests/logic/run.sh
+
+# ----------------------------------------------------------------------------
+# Benches
+# ----------------------------------------------------------------------------
+
+convert: rtl
+	$(SIGNOFF) sim $(CONFIG) convert --corner $(CORNER)
+
+technique: rtl
+	$(PYTHON) -m model.technique --corner $(CORNER)
+
+full-line: rtl
+	$(PYTHON) -m model.full_line --corner fast
+
+# ----------------------------------------------------------------------------
+# Sign-off
+# ----------------------------------------------------------------------------
+
+signoff: rtl
+	$(SIGNOFF) run $(CONFIG)
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@grep -v '^\s*#' signoff/pending | grep -v '^\s*$$'
+
+check: test signoff pending
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,111 @@
+# ============================================================================
+# noise_post.py  Input-referred noise of the column channel
+# ============================================================================
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from model import rawfile, spice_log
+
+LSB_V = 62.5e-6
+QUANTIZATION_V = LSB_V / math.sqrt(12)
+BOLTZMANN = 1.380649e-23
+
+
+def device_totals(vectors):
+    """Each device's own output noise density. Its named parts (_thermal, _flicker ...) are dropped."""
+    names = [name for name in vectors if name.startswith("onoise_") and name != "onoise_spectrum"]
+    return {name: vectors[name] for name in names if not any(name.startswith(other + "_") for other in names if other != name)}
+
+
+def group_of(name, groups):
+    path = name.removeprefix("onoise_").split(".")
+    instances = [part for part in path if part[:1].lower() == "x"] or path[:1]
+    return groups.get(instances[0].lower(), "other")
+
+
+def cds_power(frequency, density, delta_t):
+    """Power of v(t) - v(t - delta_t) for a density in V/sqrt(Hz) on a rising grid."""
+    if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+        raise ValueError("the frequency grid must rise from above 0 Hz")
+    if np.any(density < 0) or not np.all(np.isfinite(density)):
+        raise ValueError("the noise density has negative or missing values")
+    corner = min(frequency[-1], 40 / delta_t)
+    fine = np.linspace(frequency[0], corner, 400001)
+    power = np.exp(np.interp(np.log(fine), np.log(frequency), np.log(np.maximum(density, 1e-30) ** 2)))
+    low = np.trapezoid(4 * np.sin(np.pi * fine * delta_t) ** 2 * power, fine)
+    high_part = frequency >= corner
+    high = 2 * np.trapezoid(density[high_part] ** 2, frequency[high_part]) if high_part.sum() > 1 else 0.0
+    return low + high
+
+
+def once_power(frequency, density):
+    if np.any(np.diff(frequency) <= 0):
+        raise ValueError("the frequency grid must rise")
+    return float(np.trapezoid(density**2, frequency))
+
+
+def check_sum(vectors, totals):
+    whole = vectors["onoise_spectrum"] ** 2
+    parts = sum(value**2 for value in totals.values())
+    if not np.allclose(parts, whole, rtol=0.02, atol=1e-40):
+        raise ValueError("the device spectra do not add up to the total output noise")
+
+
+def chain_parts(vectors, gain, delta_t, groups):
+    totals = device_totals(vectors)
+    check_sum(vectors, totals)
+    frequency = vectors["frequency"]
+    parts = {}
+    for name, density in totals.items():
+        group = group_of(name, groups)
+        parts[group] = parts.get(group, 0.0) + cds_power(frequency, density, delta_t) / gain**2
+    return parts
+
+
+def comparator_parts(vectors, gain):
+    totals = device_totals(vectors)
+    check_sum(vectors, totals)
+    return {"comparator": sum(once_power(vectors["frequency"], density) for density in totals.values()) / gain**2}
+
+
+def autozero_power(kelvin, node_b, coupling):
+    """kT/C frozen on node B when rc1 opens, seen at hold through the Cc divider."""
+    return BOLTZMANN * kelvin / node_b * (node_b / coupling) ** 2
+
+
+def report(parts):
+    parts = dict(parts) | {"quantization": QUANTIZATION_V**2}
+    total = math.sqrt(sum(parts.values()))
+    for name, power in sorted(parts.items()):
+        print(f"{name}_uv = {math.sqrt(power) * 1e6:.4g}")
+    print(f"input_uv = {total * 1e6:.4g}")
+    return total
+
+
+GROUPS = {"xpixel": "pixel", "xsink": "pixel", "xbias": "bias", "xamp": "amplifier", "xsh": "sample_hold", "xcmp": "comparator"}
+
+
+def main(folder):
+    folder = Path(folder)
+    found = spice_log.read(folder / "run.log", ["chain_gain", "compare_gain", "cds_delta_t", "temp_k", "node_b_ff", "cc_ff"])
+    chain_gain, compare_gain, delta_t, kelvin, node_b, coupling = found
+    if chain_gain <= 0 or compare_gain <= 0:
+        raise ValueError("a gain of the noise bench is not positive")
+    parts = chain_parts(rawfile.read(folder / "chain.raw"), chain_gain, delta_t, GROUPS)
+    comparator = comparator_parts(rawfile.read(folder / "compare.raw"), compare_gain * chain_gain)
+    parts["comparator"] = parts.get("comparator", 0.0) + comparator["comparator"]
+    parts["autozero_ktc"] = autozero_power(kelvin, node_b * 1e-15, coupling * 1e-15) / chain_gain**2
+    report(parts)
+
+
+if __name__ == "__main__":
+    try:
+        main(os.environ.get("SIGNOFF_DIR", sys.argv[-1]))
+    except (spice_log.LogError, rawfile.RawError, ValueError, OSError) as error:
+        print(f"Error: noise estimate failed: {error}")
+        sys.exit(1)

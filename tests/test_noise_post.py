@@ -1,0 +1,122 @@
+# ============================================================================
+# test_noise_post.py  Noise integration with double sampling
+# ============================================================================
+
+import math
+
+import numpy as np
+import pytest
+
+from model import noise_post, rawfile
+
+
+def one_pole(frequency, floor, corner):
+    return floor / np.sqrt(1 + (frequency / corner) ** 2)
+
+
+def test_cds_of_one_pole_matches_closed_form():
+    frequency = np.logspace(0, 10, 401)
+    floor, corner, delta_t = 1e-7, 1e6, 4.4e-6
+    exact = 2 * floor**2 * (math.pi * corner / 2) * (1 - math.exp(-2 * math.pi * corner * delta_t))
+    assert noise_post.cds_power(frequency, one_pole(frequency, floor, corner), delta_t) == pytest.approx(exact, rel=0.02)
+
+
+def test_cds_removes_slow_noise():
+    frequency = np.logspace(0, 9, 361)
+    slow = one_pole(frequency, 1e-5, 100.0)
+    ratio = noise_post.cds_power(frequency, slow, 4.4e-6) / noise_post.once_power(frequency, slow)
+    assert ratio == pytest.approx(4 * math.pi * 100.0 * 4.4e-6, rel=0.05)
+
+
+def test_cds_of_fast_white_noise_doubles_it():
+    frequency = np.logspace(0, 9, 361)
+    white = one_pole(frequency, 1e-8, 1e8)
+    once = noise_post.once_power(frequency, white)
+    assert noise_post.cds_power(frequency, white, 4.4e-6) == pytest.approx(2 * once, rel=0.03)
+
+
+def test_bad_grid_or_density_fails():
+    frequency = np.array([1.0, 10.0, 5.0])
+    with pytest.raises(ValueError):
+        noise_post.cds_power(frequency, np.ones(3), 1e-6)
+    with pytest.raises(ValueError):
+        noise_post.cds_power(np.array([1.0, 10.0, 100.0]), np.array([1.0, np.nan, 1.0]), 1e-6)
+
+
+def vectors(first, second):
+    frequency = np.logspace(0, 8, 81)
+    parts = {
+        "onoise_n.xamp.xm1.nsg13_lv_nmos": one_pole(frequency, first, 1e6),
+        "onoise_n.xamp.xm1.nsg13_lv_nmos_flicker": one_pole(frequency, first, 1e6),
+        "onoise_n.xpixel.xsf.nsg13_hv_nmos": one_pole(frequency, second, 1e6),
+        "onoise_r7": one_pole(frequency, second, 1e6),
+        "onoise_r7_thermal": one_pole(frequency, second, 1e6),
+    }
+    total = np.sqrt(sum(parts[name] ** 2 for name in ("onoise_n.xamp.xm1.nsg13_lv_nmos", "onoise_n.xpixel.xsf.nsg13_hv_nmos", "onoise_r7")))
+    return {"frequency": frequency, **parts, "onoise_spectrum": total}
+
+
+def test_parts_are_grouped_by_instance_and_not_double_counted():
+    found = vectors(2e-7, 1e-7)
+    parts = noise_post.chain_parts(found, 8.0, 4.4e-6, noise_post.GROUPS)
+    assert set(parts) == {"amplifier", "pixel", "other"}
+    assert parts["amplifier"] == pytest.approx(4 * parts["pixel"], rel=1e-6)
+    swapped = noise_post.chain_parts(vectors(1e-7, 2e-7), 8.0, 4.4e-6, noise_post.GROUPS)
+    assert swapped["pixel"] == pytest.approx(4 * swapped["amplifier"], rel=1e-6)
+
+
+def test_gain_divides_power():
+    found = vectors(2e-7, 1e-7)
+    one = noise_post.chain_parts(found, 1.0, 4.4e-6, noise_post.GROUPS)
+    eight = noise_post.chain_parts(found, 8.0, 4.4e-6, noise_post.GROUPS)
+    assert one["amplifier"] == pytest.approx(64 * eight["amplifier"])
+
+
+def test_parts_that_do_not_add_up_fail():
+    found = vectors(2e-7, 1e-7)
+    found["onoise_spectrum"] = found["onoise_spectrum"] * 1.5
+    with pytest.raises(ValueError):
+        noise_post.chain_parts(found, 8.0, 4.4e-6, noise_post.GROUPS)
+
+
+def test_autozero_ktc():
+    assert noise_post.autozero_power(300, 100e-15, 100e-15) == pytest.approx(1.380649e-23 * 300 / 100e-15)
+    assert noise_post.autozero_power(300, 200e-15, 100e-15) == pytest.approx(4 * 1.380649e-23 * 300 / 200e-15)
+
+
+def test_report_adds_quantization(capsys):
+    total = noise_post.report({"amplifier": (30e-6) ** 2})
+    assert total == pytest.approx(math.hypot(30e-6, 62.5e-6 / math.sqrt(12)))
+    assert "input_uv = 35" in capsys.readouterr().out
+
+
+RAW = """Title: t
+Plotname: Noise Spectral Density Curves
+Flags: real
+No. Variables: 2
+No. Points: 2
+Variables:
+\t0\tfrequency\tfrequency grid=3
+\t1\tonoise_spectrum\tvoltage-density
+Values:
+ 0\t1.0e+00
+\t2.0e-06
+ 1\t1.0e+01
+\t1.0e-06
+"""
+
+
+def test_raw_file_read(tmp_path):
+    path = tmp_path / "a.raw"
+    path.write_text(RAW)
+    found = rawfile.read(path)
+    assert list(found["frequency"]) == [1.0, 10.0]
+    assert list(found["onoise_spectrum"]) == [2e-6, 1e-6]
+
+
+@pytest.mark.parametrize("text", [RAW.replace("No. Points: 2", "No. Points: 3"), RAW.replace("1.0e-06", "garbage"), "nothing\n"])
+def test_garbled_raw_file_fails(tmp_path, text):
+    path = tmp_path / "a.raw"
+    path.write_text(text)
+    with pytest.raises(rawfile.RawError):
+        rawfile.read(path)
