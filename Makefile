@@ -8,9 +8,9 @@ CONFIG  := signoff/column.toml
 CORNER  ?= typical
 
 BUILD   := build
-VVP     := $(BUILD)/rtl/sequencer.vvp
+VVP     := $(BUILD)/rtl/sequencer.vvp $(BUILD)/rtl/sequencer_window.vvp
 
-.PHONY: all rtl sizing test logic convert technique full-line signoff pending check plots clean
+.PHONY: all rtl sizing test convert technique full-line signoff pending check plots clean
 
 all: rtl
 
@@ -20,9 +20,14 @@ all: rtl
 
 rtl: $(VVP)
 
-$(VVP): rtl/sequencer.sv
+# The benches convert a 256-code window in a 470-cycle line.
+$(BUILD)/rtl/sequencer.vvp: rtl/sequencer.sv
 	mkdir -p $(dir $@)
-	iverilog -g2012 -Wall -o $@ $<
+	iverilog -g2012 -o $@ $<
+
+$(BUILD)/rtl/sequencer_window.vvp: rtl/sequencer.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -Psequencer.COUNT_LENGTH=256 -Psequencer.LINE_LENGTH=470 -o $@ $<
 
 sizing:
 	$(PYTHON) sizing/generate.py
@@ -33,8 +38,6 @@ sizing:
 
 test: rtl
 	$(PYTHON) -m pytest -q tests
-
-logic: rtl
 	bash tests/logic/run.sh
 
 # ----------------------------------------------------------------------------

@@ -1,5 +1,5 @@
 # ============================================================================
-# convert_post.py  Codes of the convert bench from its latched bits
+# convert_post.py  Codes of the convert bench from its latched Gray word
 # ============================================================================
 
 import os
@@ -9,29 +9,30 @@ from pathlib import Path
 from model import gray, spice_log
 
 LINES = ("dark", "step")
-THRESHOLD = 0.5
 
 
-def line_code(found, line):
-    names = [f"{line}_g{bit}" for bit in range(gray.BITS)]
-    word = gray.word_from_bits(spice_log.need(found, names), THRESHOLD)
-    (valid,) = spice_log.need(found, [f"{line}_valid"])
-    return gray.from_gray(word), int(gray.word_from_bits([valid], THRESHOLD))
+def whole(value, name, allowed):
+    nearest = round(value)
+    if abs(value - nearest) > 0.1 or nearest not in allowed:
+        raise ValueError(f"{name} reads {value:.3f}, which is no valid level")
+    return nearest
 
 
 def codes(found):
     result = {}
     for line in LINES:
-        result[f"{line}_code"], result[f"{line}_flag"] = line_code(found, line)
+        word, flag = spice_log.need(found, [f"{line}_gray", f"{line}_valid"])
+        result[f"{line}_code"] = gray.from_gray(whole(word, f"{line}_gray", range(1 << gray.BITS)))
+        result[f"{line}_flag"] = whole(flag, f"{line}_valid", (0, 1))
     result["step_codes"] = result["step_code"] - result["dark_code"]
     return result
 
 
 def main(folder):
-    text = (Path(folder) / "run.log").read_text(errors="replace")
-    names = [f"{line}_{suffix}" for line in LINES for suffix in [f"g{bit}" for bit in range(gray.BITS)] + ["valid"]]
-    spice_log.read(Path(folder) / "run.log", names)
-    for name, value in codes(spice_log.figures(text)).items():
+    log = Path(folder) / "run.log"
+    names = [f"{line}_{suffix}" for line in LINES for suffix in ("gray", "valid")]
+    spice_log.read(log, names)
+    for name, value in codes(spice_log.figures(log.read_text(errors="replace"))).items():
         print(f"{name} = {value}")
 
 

@@ -7,38 +7,57 @@ import pytest
 from model import convert_post, gray
 
 
-def log_lines(line, code, valid=True):
-    word = gray.to_gray(code)
-    text = [f"{line}_g{bit} = {1.0 if word >> bit & 1 else 0.0}" for bit in range(10)]
-    return text + [f"{line}_valid = {1.0 if valid else 0.0}"]
+def write(tmp_path, dark, step, valid=1.0, dark_word=None):
+    word = gray.to_gray(dark) if dark_word is None else dark_word
+    lines = [f"dark_gray = {word}", "dark_valid = 1.0", f"step_gray = {gray.to_gray(step)}", f"step_valid = {valid}"]
+    (tmp_path / "run.log").write_text("\n".join(lines) + "\n")
 
 
-def write(tmp_path, dark, step, valid=True):
-    (tmp_path / "run.log").write_text("\n".join(log_lines("dark", dark) + log_lines("step", step, valid)) + "\n")
+def run(tmp_path, capsys):
+    convert_post.main(tmp_path)
+    return capsys.readouterr().out
 
 
 def test_codes_and_difference(tmp_path, capsys):
     write(tmp_path, 9, 649)
-    convert_post.main(tmp_path)
-    out = capsys.readouterr().out
+    out = run(tmp_path, capsys)
     assert "dark_code = 9" in out
     assert "step_code = 649" in out
     assert "step_codes = 640" in out
 
 
+def test_gray_word_is_decoded_not_taken_as_binary(tmp_path, capsys):
+    write(tmp_path, 2, 3)
+    out = run(tmp_path, capsys)
+    assert "dark_code = 2" in out and "step_code = 3" in out
+
+
 def test_difference_keeps_its_sign(tmp_path, capsys):
     write(tmp_path, 649, 9)
-    convert_post.main(tmp_path)
-    assert "step_codes = -640" in capsys.readouterr().out
+    assert "step_codes = -640" in run(tmp_path, capsys)
 
 
 def test_flag_is_reported(tmp_path, capsys):
-    write(tmp_path, 8, 1023, valid=False)
-    convert_post.main(tmp_path)
-    assert "step_flag = 0" in capsys.readouterr().out
+    write(tmp_path, 8, 1023, valid=0.0)
+    assert "step_flag = 0" in run(tmp_path, capsys)
 
 
-def test_missing_bit_fails(tmp_path):
-    (tmp_path / "run.log").write_text("\n".join(log_lines("dark", 8)[1:] + log_lines("step", 648)))
+@pytest.mark.parametrize("word", [12.5, 1024.0, -1.0])
+def test_word_between_levels_fails(tmp_path, word):
+    write(tmp_path, 8, 648, dark_word=word)
+    with pytest.raises(ValueError):
+        convert_post.main(tmp_path)
+
+
+def test_missing_line_fails(tmp_path):
+    (tmp_path / "run.log").write_text("dark_gray = 12\ndark_valid = 1\n")
+    with pytest.raises(Exception):
+        convert_post.main(tmp_path)
+
+
+def test_failed_measure_fails(tmp_path):
+    write(tmp_path, 8, 648)
+    with open(tmp_path / "run.log", "a") as handle:
+        handle.write("meas tran step_gray find v(gray_code) at=37.5u failed!\n")
     with pytest.raises(Exception):
         convert_post.main(tmp_path)

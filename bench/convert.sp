@@ -1,0 +1,129 @@
+Column channel converting a dark line and a 40 mV line
+* ============================================================================
+* convert.sp  Two windowed conversions of the whole channel
+* ============================================================================
+
+.include ../circuit/column.sp
+.include sources.sp
+.include pixel.sp
+.include ramp.sp
+
+* ----------------------------------------------------------------------------
+* Line settings
+* ----------------------------------------------------------------------------
+.param ramp_lsb     = 0.55m
+.param ramp_level   = 0.6
+.param trial_charge = 0.5f
+.param step_mv      = 40
+.param column_shift = 0
+.param reset_shift  = 0
+.param t_line       = 18.8u
+.param t_first      = 60n
+
+* ----------------------------------------------------------------------------
+* Supplies
+* ----------------------------------------------------------------------------
+vcore      vdd_core   0  {vdd}
+vcore_hv   vdd_hv     0  {vdd_pixel}
+vlogic     vdd_logic  0  {vdd}
+vpixel     vdd_pixel  0  {vdd_pixel}
+vreset     vdd_reset  0  {vdd_pixel + reset_shift}
+
+* window code 0 for the dark line, 520 for the step line
+vwindow    window_code 0 pwl(0 0 {t_first + 467 * 40n} 0 {t_first + 467 * 40n + 1n} 520)
+
+* ----------------------------------------------------------------------------
+* Sequencer, clock and references
+* ----------------------------------------------------------------------------
+xclock     clk 0 clock_source
+xsequencer clk comp window_code rst_a sample rc1 rc2 pix_rst tx ramp_rst ramp_en
++          gray_code valid vdd_logic 0 line_sequencer
+xramp      ramp ramp_rst ramp_en window_code 0 ramp_source level={ramp_level} lsb={ramp_lsb}
+xvref      vref 0 vref_source
+xiref      iref 0 iref_source
+
+* ----------------------------------------------------------------------------
+* Pixel and channel
+* ----------------------------------------------------------------------------
+xpixel     column fd pix_rst tx vdd_logic tx_pixel vdd_logic vdd_pixel 0 pixel
+vcolumn    column column_in dc {column_shift}
+vsense     column_in col 0
+xcolumn    col comp ramp vref iref rst_a sample rc1 rc2 vdd_core vdd_hv 0 column
+
+* photo charge, set between the lines from the calibration pixel
+gphoto     fd 0 tx_pixel 0 0
+
+* ----------------------------------------------------------------------------
+* Calibration pixel
+* ----------------------------------------------------------------------------
+* A copy of the pixel with its own sink and a copy of the amplifier's input
+* capacitance takes a trial charge in the dark line. Its column step sets the
+* charge of the second line, because the follower's gain and the charge
+* shared with the follower gate and reset junction are not known beforehand.
+xpixel_cal column_cal fd_cal pix_rst tx vdd_logic tx_cal vdd_logic vdd_pixel 0 pixel
+xsink_cal  column_cal xcolumn.sbias xcolumn.scasc 0 column_sink
+xcin_cal1  column_cal virtual_cal cap_cmim w=5.7u l=5.7u
+xcin_cal2  column_cal virtual_cal cap_cmim w=5.7u l=5.7u
+xcin_cal3  column_cal virtual_cal cap_cmim w=5.7u l=5.7u
+xcin_cal4  column_cal virtual_cal cap_cmim w=5.7u l=5.7u
+xcin_cal5  column_cal virtual_cal cap_cmim w=5.7u l=5.7u
+xcin_cal6  column_cal virtual_cal cap_cmim w=5.7u l=5.7u
+xcin_cal7  column_cal virtual_cal cap_cmim w=5.7u l=5.7u
+xcin_cal8  column_cal virtual_cal cap_cmim w=5.7u l=5.7u
+vvirtual   virtual_cal 0 0.45
+gtrial     fd_cal 0 tx_cal 0 {trial_charge / (vdd_pixel * 480n)}
+
+.csparam cs_vdd       = {vdd}
+.csparam cs_vdd_pixel = {vdd_pixel}
+.csparam cs_trial     = {trial_charge / (vdd_pixel * 480n)}
+.csparam cs_step_mv   = {step_mv}
+
+.control
+set num_threads=1
+save v(column) v(column_cal) v(rc2) v(sample) v(gray_code) v(valid) i(vsense)
++    i(vcore) i(vcore_hv) v(comp) v(xcolumn.out) v(xcolumn.hold) v(ramp)
+stop when time = 12u
+tran 2n 37.7u 0 10n
+
+* calibration in the dark line
+meas tran cal_reset  find v(column_cal) when v(rc2)=0.6 fall=1
+meas tran cal_signal find v(column_cal) when v(sample)=0.6 fall=1
+let cal_step_mv = 1000 * (cal_reset - cal_signal)
+let photo_gain = cs_trial * cs_step_mv / cal_step_mv
+echo cal_step_mv = $&cal_step_mv
+alter gphoto gain = $&photo_gain
+resume
+
+* dark line
+meas tran dark_gray  find v(gray_code) at=18.70u
+meas tran dark_valid find v(valid)     at=18.70u
+
+* step line
+meas tran column_reset  find v(column) when v(rc2)=0.6 fall=2
+meas tran column_signal find v(column) when v(sample)=0.6 fall=2
+meas tran step_gray     find v(gray_code) at=37.50u
+meas tran step_valid    find v(valid)     at=37.50u
+meas tran sink_a        avg i(vsense)   from=18.86u to=37.66u
+meas tran core_a        avg i(vcore)    from=18.86u to=37.66u
+meas tran core_hv_a     avg i(vcore_hv) from=18.86u to=37.66u
+
+let column_step_mv = 1000 * (column_reset - column_signal)
+let column_reset_v = column_reset
+let sink_ua = 1e6 * sink_a
+let power_uw = 1e6 * (-core_a * cs_vdd - core_hv_a * cs_vdd_pixel + sink_a * cs_vdd_pixel)
+echo column_step_mv = $&column_step_mv
+echo column_reset_v = $&column_reset_v
+echo sink_ua = $&sink_ua
+echo power_uw = $&power_uw
+
+if abs(column_step_mv - cs_step_mv) > 0.05
+  echo Error: the column step is $&column_step_mv mV, not 40.00 +/- 0.05 mV
+end
+if (column_reset_v < 1.2) | (column_reset_v > 2.0)
+  echo Error: the column resets to $&column_reset_v V, outside 1.2 V to 2.0 V
+end
+if abs(sink_ua - 4) > 0.4
+  echo Error: the sink carries $&sink_ua uA, not 4 uA +/- 10 %
+end
+.endc
+.end

@@ -1,0 +1,51 @@
+mismatch_gain: column amplifier gain for mismatch samples
+* ============================================================================
+* mismatch_gain.sp  Amplifier gain after reset, 40 mV column step
+* ============================================================================
+.include ../circuit/column_bias.sp
+.include ../circuit/column_amp.sp
+
+* ----------------------------------------------------------------------------
+* Supplies and references
+* ----------------------------------------------------------------------------
+vdd       vdd       0       {vdd}
+vhv       vdd_hv    0       {vdd_pixel}
+iref      vdd       iref    1u
+rirefpar  vdd       iref    10meg
+xbias     iref nbias ncasc pbias pcasc sbias scasc vdd 0 column_bias
+
+vrefsrc   vrefsrc   0       0.35
+rref      vrefsrc   vref    1k
+cref      vref      0       10p
+
+* ----------------------------------------------------------------------------
+* Reset until 1 us, 40 mV column step at 2 us
+* ----------------------------------------------------------------------------
+vctl      ctl       0       pwl(0 0 1u 0 1.002u 1.2)
+xinv      rst_a ctl vdd 0 sg13g2_inv_1
+vcol      colsrc    0       pwl(0 1.5 2u 1.5 2.02u 1.46)
+rcol      colsrc    col     5k
+xccol     col       0       cap_cmim w=25.8u l=25.8u
+
+xamp      col out vref rst_a nbias ncasc pbias pcasc vdd vdd_hv 0 column_amp
+
+* ----------------------------------------------------------------------------
+* Next stage
+* ----------------------------------------------------------------------------
+* Equivalent of the sample switch and 1 pF hold capacitor, to be replaced by
+* sample_hold and comparator.
+xsw       out vdd_hv hold 0 sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xch       hold      0       cap_cmim w=25.8u l=25.8u
+
+.control
+set num_threads=1
+save v(out) v(col)
+tran 2n 5u 0 10n
+meas tran out_before find v(out) at=1.95u
+meas tran out_after  find v(out) at=5u
+meas tran col_before find v(col) at=1.95u
+meas tran col_after  find v(col) at=5u
+let gain = (out_after - out_before)/(col_before - col_after)
+print gain
+.endc
+.end

@@ -1,0 +1,74 @@
+settle: column amplifier settling and full-scale step
+* ============================================================================
+* settle.sp  Amplifier settling after 40 mV and 64 mV column steps
+* ============================================================================
+.include ../circuit/column_bias.sp
+.include ../circuit/column_amp.sp
+
+* ----------------------------------------------------------------------------
+* Supplies and references
+* ----------------------------------------------------------------------------
+vdd       vdd       0       {vdd}
+vhv       vdd_hv    0       {vdd_pixel}
+iref      vdd       iref    1u
+rirefpar  vdd       iref    10meg
+xbias     iref nbias ncasc pbias pcasc sbias scasc vdd 0 column_bias
+
+vrefsrc   vrefsrc   0       0.35
+rref      vrefsrc   vref    1k
+cref      vref      0       10p
+
+* ----------------------------------------------------------------------------
+* Controls
+* ----------------------------------------------------------------------------
+* rst_a is asserted until 2 us, driven by a kit inverter
+vctl      ctl       0       pwl(0 0 2u 0 2.002u 1.2)
+xinv      rst_a ctl vdd 0 sg13g2_inv_1
+
+* ----------------------------------------------------------------------------
+* Columns, 5 kOhm source, 1 pF line, 20 ns edge at 4 us
+* ----------------------------------------------------------------------------
+vcol40    col40src  0       pwl(0 1.5 4u 1.5 4.02u 1.46)
+rcol40    col40src  col40   5k
+xccol40   col40     0       cap_cmim w=25.8u l=25.8u
+vcol64    col64src  0       pwl(0 1.5 4u 1.5 4.02u 1.436)
+rcol64    col64src  col64   5k
+xccol64   col64     0       cap_cmim w=25.8u l=25.8u
+
+* ----------------------------------------------------------------------------
+* Amplifiers
+* ----------------------------------------------------------------------------
+xamp40    col40 out40 vref rst_a nbias ncasc pbias pcasc vdd vdd_hv 0 column_amp
+xamp64    col64 out64 vref rst_a nbias ncasc pbias pcasc vdd vdd_hv 0 column_amp
+
+* ----------------------------------------------------------------------------
+* Next stage
+* ----------------------------------------------------------------------------
+* Equivalent of the sample switch and 1 pF hold capacitor, to be replaced by
+* sample_hold and comparator.
+xsw40     out40 vdd_hv hold40 0 sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xch40     hold40    0       cap_cmim w=25.8u l=25.8u
+xsw64     out64 vdd_hv hold64 0 sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xch64     hold64    0       cap_cmim w=25.8u l=25.8u
+
+.control
+set num_threads=1
+save v(out40) v(out64)
+tran 2n 14.05u 0 10n
+
+* ----------------------------------------------------------------------------
+* Figures
+* ----------------------------------------------------------------------------
+meas tran out40_before   find v(out40) at=3.95u
+meas tran out40_settle   find v(out40) at=6.5u
+meas tran out40_final    find v(out40) at=14u
+meas tran out64_before   find v(out64) at=3.95u
+meas tran out64_final    find v(out64) at=14u
+
+let error_mv = abs(out40_settle - out40_final)*1e3
+let step40_mv = (out40_final - out40_before)*1e3
+let step64_mv = (out64_final - out64_before)*1e3
+let fullscale_error_lsb = (1.6*step40_mv - step64_mv)/0.5
+print error_mv step40_mv step64_mv fullscale_error_lsb
+.endc
+.end

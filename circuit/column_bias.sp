@@ -1,0 +1,62 @@
+* ============================================================================
+* column_bias.sp  Gate bias masters of the column channel
+* ============================================================================
+* Sizes cite the gm/ID tables in sizing/ (sizing/TYPE_L.tsv, typical, 27 C).
+
+.subckt column_bias iref nbias ncasc pbias pcasc sbias scasc vdd vss
+
+* ----------------------------------------------------------------------------
+* Unit masters, 1 uA each
+* ----------------------------------------------------------------------------
+* iref sits one lv gate above nbias, so every N slave here gets a cascode
+* with its gate on iref and runs at the master's own drain voltage. An
+* uncascoded slave at 0.8 V carries 40 % more than the master.
+xnbias  nbias nbias vss   vss  sg13_lv_nmos w=2u   l=1u  as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ unit N master, lv_nmos_1 gm/ID 19 at 0.5 uA/um
+xntop   iref  iref  nbias vss  sg13_lv_nmos w=0.5u l=2u  as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ cascode bias, 1 uA/um at L = 2u, strong inversion
+xnfeed  nfeed nbias vss   vss  sg13_lv_nmos w=2u   l=1u  as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ unit slave
+xnfeedc pbias iref  nfeed vss  sg13_lv_nmos w=0.5u l=2u  as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ copy of xntop
+xpbias  pbias pbias vdd   vdd  sg13_lv_pmos w=4u   l=1u  as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ unit P master, lv_pmos_1 gm/ID 18 at 0.25 uA/um
+
+* ----------------------------------------------------------------------------
+* PMOS cascode gate, 0.5 uA
+* ----------------------------------------------------------------------------
+* The master runs about 12 times denser than the amplifier's P cascode, so
+* pcasc leaves the load near 0.1 V of drain swing, growing with temperature
+* as the load's own saturation voltage does.
+xnpc    npc   nbias vss   vss  sg13_lv_nmos w=1u   l=1u  as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ half unit slave, 0.5 uA
+xnpcc   pcasc iref  npc   vss  sg13_lv_nmos w=0.5u l=2u  as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ copy of xntop
+xpcasc  pcasc pcasc vdd   vdd  sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 1 uA/um, lv_pmos_0p5 gm/ID 13
+
+* The cascodes' Cgd kicks both cascode gates when the amplifier output
+* steps. Unbypassed, the kick reaches the load master and returns as a slow
+* tail through the load filter.
+xcpc    pcasc vdd   cap_cmim w=25.8u l=25.8u                                                  $ 1 pF bypass
+
+* ----------------------------------------------------------------------------
+* NMOS cascode gate, 0.5 uA
+* ----------------------------------------------------------------------------
+* Replica of the amplifier's hv cascode at its current density, lifted by
+* 0.17 V across rhigh, which is the drain voltage the input device gets.
+xpnc    ncasc pbias vdd   vdd  sg13_lv_pmos w=2u   l=1u  as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ half unit slave, 0.5 uA
+xncasc  ncasc ncasc nclift vss sg13_hv_nmos w=5u   l=2u  as=1.7p  ad=1.7p  ps=10.68u pd=10.68u $ replica, 0.1 uA/um as the cascode, hv_nmos_2 gm/ID 23
+xrnc    nclift vss  vss   rhigh w=0.5u l=115u                                               $ 340 kOhm, 0.17 V at 0.5 uA
+xcnc    ncasc vss   cap_cmim w=25.8u l=25.8u                                                  $ 1 pF bypass
+
+* ----------------------------------------------------------------------------
+* Sink gate, 1 uA, filtered
+* ----------------------------------------------------------------------------
+xps     smaster pbias vdd vdd  sg13_lv_pmos w=4u   l=1u  as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ unit slave, 1 uA
+xsbias  smaster smaster vss vss sg13_hv_nmos w=4u  l=2u  as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ sink unit master, 0.25 uA/um, hv_nmos_2 gm/ID 16
+xrsf    smaster sbias vss     rhigh w=0.5u l=676u                                            $ 2 MOhm filter
+xcsf    sbias   vss           cap_cmim w=25.8u l=25.8u                                       $ 1 pF, pole at 80 kHz
+
+* ----------------------------------------------------------------------------
+* Sink cascode gate, 0.5 uA
+* ----------------------------------------------------------------------------
+* The replica runs in weak inversion so that scasc stays 0.15 V under vdd
+* at the slow corner.
+xpsc    scasc pbias vdd   vdd  sg13_lv_pmos w=2u   l=1u  as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ half unit slave, 0.5 uA
+xscasc  scasc scasc sclift vss sg13_hv_nmos w=10u  l=1u  as=3.4p  ad=3.4p  ps=20.68u pd=20.68u $ replica, 0.05 uA/um as the sink cascode, hv_nmos_1 gm/ID 24
+xrsc    sclift vss  vss   rhigh w=0.5u l=122u                                               $ 360 kOhm, 0.18 V on the sink device
+
+.ends column_bias

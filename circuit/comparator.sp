@@ -1,0 +1,106 @@
+* ============================================================================
+* comparator.sp  Two-stage auto-zeroed ramp comparator
+* ============================================================================
+
+.subckt comparator hold comp vref rc1 rc2 nbias pbias vdd vss
+
+* ----------------------------------------------------------------------------
+* Coupling capacitor Cc, 10 units, top plate on B
+* ----------------------------------------------------------------------------
+xcc1    b     hold  cap_cmim w=5.7u l=5.7u
+xcc2    b     hold  cap_cmim w=5.7u l=5.7u
+xcc3    b     hold  cap_cmim w=5.7u l=5.7u
+xcc4    b     hold  cap_cmim w=5.7u l=5.7u
+xcc5    b     hold  cap_cmim w=5.7u l=5.7u
+xcc6    b     hold  cap_cmim w=5.7u l=5.7u
+xcc7    b     hold  cap_cmim w=5.7u l=5.7u
+xcc8    b     hold  cap_cmim w=5.7u l=5.7u
+xcc9    b     hold  cap_cmim w=5.7u l=5.7u
+xcc10   b     hold  cap_cmim w=5.7u l=5.7u
+
+* ----------------------------------------------------------------------------
+* Stage 1, 2 uA
+* ----------------------------------------------------------------------------
+xt1a    t1    pbias vdd   vdd  sg13_lv_pmos w=4u   l=1u   as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ tail unit, 1 uA
+xt1b    t1    pbias vdd   vdd  sg13_lv_pmos w=4u   l=1u   as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ tail unit, 1 uA
+xm1a    m1    vref  t1    t1   sg13_lv_pmos w=0.6u l=0.5u as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ pair, 1.7 uA/um, gm/ID 13 (lv_pmos_0p5)
+xm1b    out1  b     t1    t1   sg13_lv_pmos w=0.6u l=0.5u as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ pair, narrow to keep gate tunnelling off B
+xn1a    m1    m1    vss   vss  sg13_lv_nmos w=1u   l=1u   as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ mirror, 1 uA/um, gm/ID 20 (lv_nmos_1)
+xn1b    out1  m1    vss   vss  sg13_lv_nmos w=1u   l=1u   as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ mirror
+
+* Output clamp
+* The replica sits on vref, so the clamp follower starts to conduct only when
+* out1 falls about 0.2 V below vref and holds it there while B is railed.
+xcb     vc1   pbias vdd   vdd  sg13_lv_pmos w=4u   l=1u   as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ unit, 1 uA into vref
+xcr     vc1   vc1   vref  vss  sg13_lv_nmos w=8u   l=1u   as=2.72p ad=2.72p ps=16.68u pd=16.68u $ replica, 0.12 uA/um, gm/ID 28
+xcl     vdd   vc1   out1  vss  sg13_lv_nmos w=0.3u l=1u   as=0.102p ad=0.102p ps=1.28u pd=1.28u $ follower, 1/27 of the replica
+
+* Auto-zero switch rc1
+* The middle node goes to vref while rc1 is low, so the device on B sees a
+* gate 0.35 V below its source and leaks far less at 85 C.
+xs1a    out1  rc1_s mid1  vss  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xs1b    mid1  rc1_s b     vss  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xs1r    mid1  rc1_z vref  vss  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* ----------------------------------------------------------------------------
+* Pass capacitor Cp, 2 units, top plate on C
+* ----------------------------------------------------------------------------
+xcp1    c     out1  cap_cmim w=5.7u l=5.7u
+xcp2    c     out1  cap_cmim w=5.7u l=5.7u
+
+* ----------------------------------------------------------------------------
+* Stage 2, 2 uA
+* ----------------------------------------------------------------------------
+xt2a    t2    pbias vdd   vdd  sg13_lv_pmos w=4u   l=1u   as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ tail unit, 1 uA
+xt2b    t2    pbias vdd   vdd  sg13_lv_pmos w=4u   l=1u   as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ tail unit, 1 uA
+xm2a    m2    vref  t2    t2   sg13_lv_pmos w=2u   l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ pair, gm/ID 18 (lv_pmos_0p5)
+xm2b    out2  c     t2    t2   sg13_lv_pmos w=2u   l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ pair
+xn2a    m2    m2    vss   vss  sg13_lv_nmos w=1u   l=2u   as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ mirror, gm/ID 24 (lv_nmos_2), long for gain
+xn2b    out2  m2    vss   vss  sg13_lv_nmos w=1u   l=2u   as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ mirror
+
+* Auto-zero switch rc2, same scheme as rc1
+xs2a    out2  rc2_s mid2  vss  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xs2b    mid2  rc2_s c     vss  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xs2r    mid2  rc2_z vref  vss  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* ----------------------------------------------------------------------------
+* Output inverter
+* ----------------------------------------------------------------------------
+xon     comp  out2  vss   vss  sg13_lv_nmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ strong, trips low toward the auto-zero level
+xop     comp  out2  vdd   vdd  sg13_lv_pmos w=0.5u l=0.5u  as=0.17p ad=0.17p ps=1.68u pd=1.68u $ weak, so the trip point sits near 0.4 V
+
+* ----------------------------------------------------------------------------
+* Auto-zero switch drivers
+* ----------------------------------------------------------------------------
+* Each switch gate falls through an nbias-starved inverter into 50 fF, about
+* 60 ns, so the stage's own loop takes back the channel charge while the
+* switch is still closing. The vref clamp of the middle node closes only
+* after that gate is below 0.3 V, through an inverter skewed low.
+xr1n    rc1_n rc1   vss   vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xr1p    rc1_n rc1   vdd   vdd  sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xg1p    rc1_s rc1_n vdd   vdd  sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xg1n    rc1_s rc1_n g1x   vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xg1b    g1x   nbias vss   vss  sg13_lv_nmos w=2u   l=1u   as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ unit, 1 uA while the edge lasts
+xg1c    rc1_s vss   cap_cmim w=5.7u l=5.7u
+xz1p    rc1_z rc1_s vdd   vdd  sg13_lv_pmos w=0.3u l=1u   as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xz1n    rc1_z rc1_s vss   vss  sg13_lv_nmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+xr2n    rc2_n rc2   vss   vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xr2p    rc2_n rc2   vdd   vdd  sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xg2p    rc2_s rc2_n vdd   vdd  sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xg2n    rc2_s rc2_n g2x   vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xg2b    g2x   nbias vss   vss  sg13_lv_nmos w=2u   l=1u   as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ unit, 1 uA while the edge lasts
+xg2c    rc2_s vss   cap_cmim w=5.7u l=5.7u
+xz2p    rc2_z rc2_s vdd   vdd  sg13_lv_pmos w=0.3u l=1u   as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xz2n    rc2_z rc2_s vss   vss  sg13_lv_nmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* ----------------------------------------------------------------------------
+* Wire loads, estimates
+* ----------------------------------------------------------------------------
+xwb     b     vss   cparasitic c=2f   $ estimate
+xwout1  out1  vss   cparasitic c=2f   $ estimate
+xwc     c     vss   cparasitic c=1f   $ estimate
+xwout2  out2  vss   cparasitic c=1f   $ estimate
+xwcomp  comp  vss   cparasitic c=2f   $ estimate
+
+.ends comparator

@@ -1,0 +1,330 @@
+// ============================================================================
+// sequencer_tb.sv  Self-checking testbench of the sequencer
+// ============================================================================
+
+`timescale 1ns / 1ps
+
+module sequencer_tb;
+
+    parameter int COUNT_LENGTH = 1024;
+    parameter int LINE_LENGTH  = 1235;
+
+    localparam realtime PERIOD      = 40.0;
+    localparam int      COUNT_BEGIN = 205;
+    localparam int      COUNT_END   = COUNT_BEGIN + COUNT_LENGTH;
+
+    logic       clk   = 1'b0;
+    logic       rst_n;
+    logic       start = 1'b0;
+    logic       comp  = 1'b0;
+    logic [9:0] window = '0;
+
+    logic       rst_a, sample, rc1, rc2, ramp_rst, ramp_en, pix_rst, tx, valid;
+    logic [9:0] code;
+
+    sequencer #(.COUNT_LENGTH(COUNT_LENGTH), .LINE_LENGTH(LINE_LENGTH)) dut (.*);
+
+    always #(PERIOD / 2) clk = ~clk;
+
+    int      failures        = 0;
+    int      unknown_outputs = 0;
+    int      checks          = 0;
+    realtime line_start;
+    bit      watch           = 1'b0;
+
+    // ------------------------------------------------------------------------
+    // Unknown watch
+    // ------------------------------------------------------------------------
+
+    wire [18:0] outputs = {rst_a, sample, rc1, rc2, ramp_rst, ramp_en, pix_rst, tx, code, valid};
+
+    // Checked 1 ps after each change, once the time step has settled.
+    always @(outputs or watch) begin
+        #0.001;
+        if (watch && $isunknown(outputs)) begin
+            unknown_outputs++;
+            $display("%0t unknown output %b", $realtime, outputs);
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // Helpers
+    // ------------------------------------------------------------------------
+
+    function automatic int gray_to_binary(input logic [9:0] gray);
+        logic [9:0] binary;
+        binary[9] = gray[9];
+        for (int i = 8; i >= 0; i--)
+            binary[i] = binary[i + 1] ^ gray[i];
+        return int'(binary);
+    endfunction
+
+    task automatic fail(input string what);
+        failures++;
+        $display("FAIL %0t %s", $realtime, what);
+    endtask
+
+    task automatic at_cycle(input real cycle);
+        realtime target = line_start + cycle * PERIOD;
+        if (target > $realtime)
+            #(target - $realtime);
+    endtask
+
+    // Line start is the rising edge that samples start.
+    task automatic begin_line(input logic [9:0] first_code, input bit keep_start = 1'b0);
+        @(negedge clk);
+        window = first_code;
+        start  = 1'b1;
+        @(posedge clk);
+        line_start = $realtime;
+        if (!keep_start) begin
+            #1;
+            start = 1'b0;
+        end
+    endtask
+
+    task automatic expect_idle(input string where);
+        checks++;
+        if ({pix_rst, rst_a, rc1, rc2, sample, ramp_rst, ramp_en, tx} !== 8'b1111_1100)
+            fail($sformatf("%s: controls %b, expected idle", where,
+                           {pix_rst, rst_a, rc1, rc2, sample, ramp_rst, ramp_en, tx}));
+    endtask
+
+    // Every control is compared mid-cycle against its cycle window, so an
+    // edge one cycle early or late fails.
+    task automatic check_line_timing(input string name);
+        logic [7:0] expected;
+        logic [7:0] seen;
+        for (int c = 0; c < LINE_LENGTH; c++) begin
+            at_cycle(c + 0.5);
+            expected = {c < 50, c < 60, c < 85, c < 90, c < 200, c < 202,
+                        c >= COUNT_BEGIN && c < COUNT_END, c >= 100 && c < 112};
+            seen = {pix_rst, rst_a, rc1, rc2, sample, ramp_rst, ramp_en, tx};
+            checks++;
+            if (seen !== expected)
+                fail($sformatf("%s cycle %0d: pix_rst rst_a rc1 rc2 sample ramp_rst ramp_en tx = %b, expected %b",
+                               name, c, seen, expected));
+            if (c <= COUNT_BEGIN && (valid !== 1'b0 || code !== '0))
+                fail($sformatf("%s cycle %0d: result not cleared (code %b valid %b)", name, c, code, valid));
+        end
+    endtask
+
+    task automatic expect_result(input string name, input int expected, input logic expected_valid,
+                                 input int alternative = -1);
+        int read;
+        checks++;
+        read = gray_to_binary(code);
+        if (!(read == expected || read == alternative) || valid !== expected_valid)
+            fail($sformatf("%s: code %0d valid %b, expected %0d%s valid %b", name, read, valid, expected,
+                           alternative >= 0 ? $sformatf(" or %0d", alternative) : "", expected_valid));
+        else
+            $display("pass %s: code %0d valid %b", name, read, valid);
+    endtask
+
+    task automatic expect_not_armed(input string name);
+        checks++;
+        if (dut.tripped !== 1'b0 || dut.armed !== 1'b0)
+            fail($sformatf("%s: latch armed or tripped before the count", name));
+    endtask
+
+    // A dark line from window W: comp settles asserted after rc2, the
+    // pedestal step releases it, and it asserts again at the given cycle.
+    task automatic dark_line(input string name, input logic [9:0] first_code, input real trip_cycle,
+                             input int expected, input int alternative = -1);
+        begin_line(first_code);
+        fork
+            check_line_timing(name);
+            begin
+                comp = 1'b0;
+                at_cycle(90.5);
+                comp = 1'b1;
+                at_cycle(202.6);
+                comp = 1'b0;
+                at_cycle(204.9);
+                expect_not_armed(name);
+                at_cycle(trip_cycle);
+                comp = 1'b1;
+                at_cycle(trip_cycle + 0.3);
+                comp = 1'b0;
+            end
+        join
+        expect_result(name, expected, 1'b1, alternative);
+    endtask
+
+    // ------------------------------------------------------------------------
+    // Cases
+    // ------------------------------------------------------------------------
+
+    initial begin
+        realtime edge_time;
+
+        #0.001 rst_n = 1'b0;
+        #0.001 watch = 1'b1;
+        #100;
+        rst_n = 1'b1;
+        repeat (3) @(posedge clk);
+        expect_idle("idle after reset");
+
+        // Dark line and code edges
+        dark_line("dark line", 10'd0, 213.5, 8);
+        dark_line("trip just after code edge", 10'd0, 213.1, 8);
+        dark_line("trip just before code edge", 10'd0, 212.9, 7);
+        dark_line("trip 1 ps after code edge", 10'd0, 213.0 + 0.001 / PERIOD, 8);
+        dark_line("trip 1 ps before code edge", 10'd0, 213.0 - 0.001 / PERIOD, 7);
+        dark_line("trip on code edge", 10'd0, 213.0, 7, 8);
+        dark_line("trip mid count", 10'd0, 405.5, 200);
+        dark_line("window 520", 10'd520, 333.5, 648);
+
+        // Toggling comparator before the count
+        begin_line(10'd0);
+        fork
+            check_line_timing("toggling");
+            begin
+                at_cycle(90.2);
+                for (real c = 90.2; c < 202.0; c += 3.7) begin
+                    at_cycle(c);
+                    comp = ~comp;
+                    checks++;
+                    if (valid !== 1'b0 || dut.tripped !== 1'b0)
+                        fail("toggling: captured before the count");
+                end
+                at_cycle(202.0);
+                comp = 1'b1;
+                at_cycle(202.6);
+                comp = 1'b0;
+                at_cycle(204.9);
+                expect_not_armed("toggling");
+                at_cycle(300.5);
+                comp = 1'b1;
+            end
+        join
+        expect_result("toggling", 95, 1'b1);
+        comp = 1'b0;
+
+        // Comparator never released
+        begin_line(10'd0);
+        fork
+            check_line_timing("no release");
+            begin
+                at_cycle(90.5);
+                comp = 1'b1;
+            end
+        join
+        expect_result("no release", 0, 1'b1);
+        comp = 1'b0;
+
+        // Released just after the step and asserted before the count starts
+        begin_line(10'd0);
+        fork
+            check_line_timing("trip before count");
+            begin
+                at_cycle(90.5);
+                comp = 1'b1;
+                at_cycle(202.6);
+                comp = 1'b0;
+                at_cycle(204.2);
+                comp = 1'b1;
+            end
+        join
+        expect_result("trip before count", 0, 1'b1);
+        comp = 1'b0;
+
+        // Released and never tripped
+        begin_line(10'd0);
+        fork
+            check_line_timing("never trips");
+            begin
+                at_cycle(90.5);
+                comp = 1'b1;
+                at_cycle(202.6);
+                comp = 1'b0;
+            end
+        join
+        expect_result("never trips", 1023, 1'b0);
+        checks++;
+        if (code !== 10'b10_0000_0000)
+            fail($sformatf("never trips: raw code %b, expected the Gray image of 1023", code));
+
+        // Count saturates at full scale
+        begin_line(10'd900);
+        fork
+            check_line_timing("saturated count");
+            begin
+                at_cycle(202.6);
+                comp = 1'b0;
+                at_cycle(COUNT_BEGIN + 200.5);
+                comp = 1'b1;
+            end
+        join
+        expect_result("saturated count", 1023, 1'b1);
+        comp = 1'b0;
+
+        // Back-to-back lines with start held
+        @(negedge clk);
+        begin_line(10'd0, 1'b1);
+        fork
+            check_line_timing("back-to-back first");
+            begin
+                at_cycle(90.5);
+                comp = 1'b1;
+                at_cycle(202.6);
+                comp = 1'b0;
+                at_cycle(213.5);
+                comp = 1'b1;
+                at_cycle(LINE_LENGTH - 2);
+                window = 10'd520;
+            end
+        join
+        expect_result("back-to-back first", 8, 1'b1);
+        line_start = line_start + LINE_LENGTH * PERIOD;
+        fork
+            check_line_timing("back-to-back second");
+            begin
+                at_cycle(1.0);
+                start = 1'b0;
+                comp  = 1'b0;
+                at_cycle(90.5);
+                comp = 1'b1;
+                at_cycle(202.6);
+                comp = 1'b0;
+                at_cycle(333.5);
+                comp = 1'b1;
+            end
+        join
+        expect_result("back-to-back second", 648, 1'b1);
+        at_cycle(LINE_LENGTH + 2.5);
+        expect_idle("idle after back-to-back");
+        expect_result("result held in idle", 648, 1'b1);
+        comp = 1'b0;
+
+        // Reset in mid-line, during the count after a trip
+        begin_line(10'd0);
+        at_cycle(90.5);
+        comp = 1'b1;
+        at_cycle(202.6);
+        comp = 1'b0;
+        at_cycle(213.5);
+        comp = 1'b1;
+        at_cycle(250.3);
+        rst_n = 1'b0;
+        #0.1;
+        expect_idle("reset in mid-line");
+        checks++;
+        if (code !== '0 || valid !== 1'b0)
+            fail($sformatf("reset in mid-line: code %b valid %b not cleared", code, valid));
+        at_cycle(253.3);
+        rst_n = 1'b1;
+        comp  = 1'b0;
+        repeat (10) @(posedge clk);
+        #1;
+        expect_idle("idle after mid-line reset");
+        dark_line("dark line after reset", 10'd0, 213.5, 8);
+
+        #100;
+        $display("checks = %0d", checks);
+        $display("failures = %0d", failures);
+        $display("unknown_outputs = %0d", unknown_outputs);
+        $finish;
+    end
+
+endmodule
