@@ -11,13 +11,13 @@ Column channel converting a dark line and a 40 mV line
 * ----------------------------------------------------------------------------
 * Line settings
 * ----------------------------------------------------------------------------
-.param ramp_lsb     = 0.55m
+.param ramp_lsb     = 0.5047m
 .param ramp_level   = 0.6
-.param trial_charge = 0.5f
+.param trial_charge = 0.56f
 .param step_mv      = 40
-.param column_shift = 0
+.param dark_shift   = 0
 .param reset_shift  = 0
-.param t_line       = 18.8u
+.param step_window  = 520
 .param t_first      = 60n
 
 * ----------------------------------------------------------------------------
@@ -27,10 +27,9 @@ vcore      vdd_core   0  {vdd}
 vcore_hv   vdd_hv     0  {vdd_pixel}
 vlogic     vdd_logic  0  {vdd}
 vpixel     vdd_pixel  0  {vdd_pixel}
-vreset     vdd_reset  0  {vdd_pixel + reset_shift}
 
-* window code 0 for the dark line, 520 for the step line
-vwindow    window_code 0 pwl(0 0 {t_first + 467 * 40n} 0 {t_first + 467 * 40n + 1n} 520)
+* window code 0 for the dark line, then the step line's window
+vwindow    window_code 0 pwl(0 0 {t_first + 467 * 40n} 0 {t_first + 467 * 40n + 1n} {step_window})
 
 * ----------------------------------------------------------------------------
 * Sequencer, clock and references
@@ -45,8 +44,11 @@ xiref      iref 0 iref_source
 * ----------------------------------------------------------------------------
 * Pixel and channel
 * ----------------------------------------------------------------------------
-xpixel     column fd pix_rst tx vdd_logic tx_pixel vdd_logic vdd_pixel 0 pixel
-vcolumn    column column_in dc {column_shift}
+xpixel     column fd pix_rst tx vdd_logic tx_pixel vdd_logic vdd_pixel 0 pixel reset_level={2.4 + reset_shift}
+
+* A dark line whose column rises by dark_shift during tx, which reads below
+* the true dark level.
+vcolumn    column_in column pwl(0 0 {t_first + 100 * 40n} 0 {t_first + 112 * 40n} {dark_shift})
 vsense     column_in col 0
 xcolumn    col comp ramp vref iref rst_a sample rc1 rc2 vdd_core vdd_hv 0 column
 
@@ -60,7 +62,7 @@ gphoto     fd 0 tx_pixel 0 0
 * capacitance takes a trial charge in the dark line. Its column step sets the
 * charge of the second line, because the follower's gain and the charge
 * shared with the follower gate and reset junction are not known beforehand.
-xpixel_cal column_cal fd_cal pix_rst tx vdd_logic tx_cal vdd_logic vdd_pixel 0 pixel
+xpixel_cal column_cal fd_cal pix_rst tx vdd_logic tx_cal vdd_logic vdd_pixel 0 pixel reset_level={2.4 + reset_shift}
 xsink_cal  column_cal xcolumn.sbias xcolumn.scasc 0 column_sink
 xcin_cal1  column_cal virtual_cal cap_cmim w=5.7u l=5.7u
 xcin_cal2  column_cal virtual_cal cap_cmim w=5.7u l=5.7u

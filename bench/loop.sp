@@ -40,8 +40,20 @@ iza       0         outa    dc 0 ac 0
 * The virtual ground touches only capacitors, a gate and an off switch, so
 * it gets a 1 TOhm path to a source that the search below sets.
 rholda    xampa.in  seta    1e12
-vseta1    seta1     0       0.5
-vseta2    seta      seta1   0
+
+* The held gates keep what their masters gave them in reset. Their paths are
+* 1 GOhm, because sub-pA junction leakage across 1 TOhm moved them by tenths
+* of a volt. Their poles lie below 200 Hz, far under the loops' bandwidth.
+rloada    xampa.pload   xampa.pmaster 1e9
+rcasca    xampa.ncasc_h ncasc         1e9
+* The operating point is found by a DC loop rather than a search: the source
+* rides on the reset copy's output, which sits at the trip point, and adds
+* 100 times the output's error, bounded to 0.5 V so that the input stays
+* inside the devices' range. A bisection railed the output on the way and lost convergence at the
+* slow and fast corners. The 1 TOhm path cuts this loop off above 1 Hz, so
+* loop gains are read at 10 kHz, on the plateau.
+vtarget   target    0       0.35
+bseta     seta      0       V = V(outr) + 0.5 * tanh(200 * (V(outa) - V(target)))
 
 * ----------------------------------------------------------------------------
 * Reset: rst_a high
@@ -60,48 +72,66 @@ vkillr    xampr.g1  0       0
 xrepr     breakr vdd_hv xampr.in 0 sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 vzr       outr      breakr  dc 0 ac 0
 izr       0         outr    dc 0 ac 0
+rloadr    xampr.pload   xampr.pmaster 1e9
+rcascr    xampr.ncasc_h ncasc         1e9
 
 * ----------------------------------------------------------------------------
 * Comparator auto-zero loops
 * ----------------------------------------------------------------------------
-* Reserved for the comparator stages with rc1 and rc2 closed.
+* Each stage's loop is opened at B or C. The loop closes through a copy of
+* its switch pair into a copy of the load on B or C, and the stage input is
+* driven by a source that the search sets to the auto-zero point.
+* hold sits at the reset level, driven through the sample switch
+vhold   hold    0  0.35
+
+* ----------------------------------------------------------------------------
+* Comparator with rc1 and rc2 open
+* ----------------------------------------------------------------------------
+vrc1    rc1_n   0  {vdd}
+vrc2    rc2_n   0  {vdd}
+xirc1   rc1  rc1_n vdd 0 sg13g2_inv_1
+xirc2   rc2  rc2_n vdd 0 sg13g2_inv_1
+xcmp    hold comp vref rc1 rc2 nbias pbias vdd 0 comparator
+xlatch  latch_n comp vdd 0 sg13g2_inv_1
+
+* ----------------------------------------------------------------------------
+* Loop inputs and returns
+* ----------------------------------------------------------------------------
+vb      xcmp.b  0  dc 0.35 ac 0
+vc      xcmp.c  0  dc 0.35 ac 0
+
+xr1a    xcmp.out1 vdd ret1m 0 sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xr1b    ret1m  vdd  ret1   0  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xl1c1   ret1   0  cap_cmim w=5.7u l=5.7u
+xl1c2   ret1   0  cap_cmim w=5.7u l=5.7u
+xl1c3   ret1   0  cap_cmim w=5.7u l=5.7u
+xl1c4   ret1   0  cap_cmim w=5.7u l=5.7u
+xl1c5   ret1   0  cap_cmim w=5.7u l=5.7u
+xl1c6   ret1   0  cap_cmim w=5.7u l=5.7u
+xl1c7   ret1   0  cap_cmim w=5.7u l=5.7u
+xl1c8   ret1   0  cap_cmim w=5.7u l=5.7u
+xl1c9   ret1   0  cap_cmim w=5.7u l=5.7u
+xl1c10  ret1   0  cap_cmim w=5.7u l=5.7u
+xl1g    ret1   0  cparasitic c=4f   $ estimate, B wiring and the stage 1 gate
+
+xr2a    xcmp.out2 vdd ret2m 0 sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xr2b    ret2m  vdd  ret2   0  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xl2c1   ret2   0  cap_cmim w=5.7u l=5.7u
+xl2c2   ret2   0  cap_cmim w=5.7u l=5.7u
+xl2g    ret2   0  cparasitic c=4f   $ estimate, C wiring and the stage 2 gate
 
 .control
 set num_threads=1
 set units=degrees
 
 * ----------------------------------------------------------------------------
-* Operating point search, out at 0.35 V
+* Operating point, out at 0.35 V
 * ----------------------------------------------------------------------------
-* The reset copy sits at the trip point, where the amplify copy's input
-* must also sit, so the sweeps start there and run from a high input down,
-* because a sweep that starts with the output railed high fails to converge
-* at the slow and fast corners. Two sources are in series because a control
-* variable holds six digits and the amplifier's DC gain needs about ten.
-set target = 0.35
-alter vseta1 dc = 1.0
-alter vseta2 dc = 0
-op
-let start = v(outr) - 4m
-alter vseta1 dc = $&start
-dc vseta2 8m 0 -40u
-meas dc medium when v(outa)=$target
-let lo = medium + 80u
-let hi = medium - 80u
-dc vseta2 $&lo $&hi -800n
-meas dc fine when v(outa)=$target
-let lo = fine + 2u
-let hi = fine - 2u
-dc vseta2 $&lo $&hi -20n
-meas dc finest when v(outa)=$target
-alter vseta2 dc = $&finest
 op
 let out_op_v = v(outa)
-let reset_out_op_v = v(outr)
-print out_op_v reset_out_op_v
-if abs(out_op_v - $target) > 5m
-  echo Error: operating point search missed, out off target by more than 5 mV
-  let out_op_v = unset_operating_point
+echo out_op_v = $&out_op_v
+if abs(out_op_v - 0.35) > 5m
+  echo Error: out sits at $&out_op_v V, more than 5 mV from 0.35 V
 end
 
 * ----------------------------------------------------------------------------
@@ -132,8 +162,8 @@ meas ac amplify_ugf_hz when tadb=0 fall=1
 meas ac reset_ugf_hz when trdb=0 fall=1
 meas ac amplify_phase find taph at=amplify_ugf_hz
 meas ac reset_phase find trph at=reset_ugf_hz
-meas ac amplify_loopgain_db find tadb at=10
-meas ac reset_loopgain_db find trdb at=10
+meas ac amplify_loopgain_db find tadb at=10k
+meas ac reset_loopgain_db find trdb at=10k
 let amplify_pm_deg = 180 + amplify_phase
 let reset_pm_deg = 180 + reset_phase
 print amplify_pm_deg reset_pm_deg
@@ -143,41 +173,114 @@ alter @izr[acmag] = 0
 * ----------------------------------------------------------------------------
 * Loop gain at full scale, out at 0.866 V
 * ----------------------------------------------------------------------------
-set target = 0.866
-alter vseta1 dc = 1.0
-alter vseta2 dc = 0
-op
-let start = v(outr) - 4m
-alter vseta1 dc = $&start
-dc vseta2 8m 0 -40u
-meas dc medium when v(outa)=$target
-let lo = medium + 80u
-let hi = medium - 80u
-dc vseta2 $&lo $&hi -800n
-meas dc fine when v(outa)=$target
-let lo = fine + 2u
-let hi = fine - 2u
-dc vseta2 $&lo $&hi -20n
-meas dc finest when v(outa)=$target
-alter vseta2 dc = $&finest
+alter vtarget dc = 0.866
 op
 let fs_out_op_v = v(outa)
-print fs_out_op_v
-if abs(fs_out_op_v - $target) > 5m
-  echo Error: operating point search missed, out off target by more than 5 mV
-  let fs_out_op_v = unset_operating_point
+echo fs_out_op_v = $&fs_out_op_v
+if abs(fs_out_op_v - 0.866) > 5m
+  echo Error: out sits at $&fs_out_op_v V, more than 5 mV from 0.866 V
 end
 alter @vza[acmag] = 1
-ac dec 20 10 100k
+ac dec 20 1k 100k
 set voltage_plot = $curplot
 let tvfs = -v(outa)/v(breaka)
 alter @vza[acmag] = 0
 alter @iza[acmag] = 1
-ac dec 20 10 100k
+ac dec 20 1k 100k
 let tifs = (1 - i(vza))/i(vza)
 let tvfs = {$voltage_plot}.tvfs
 let tfs = (tvfs*tifs - 1)/(tvfs + tifs + 2)
 let tfsdb = db(tfs)
-meas ac loopgain_fs_db find tfsdb at=10
+meas ac loopgain_fs_db find tfsdb at=10k
+
+* ----------------------------------------------------------------------------
+* Auto-zero points, bisection bounded by count
+* ----------------------------------------------------------------------------
+set low = 0.15
+set high = 0.6
+set count = 0
+while $count < 40
+  let middle = ($low + $high) / 2
+  set middle = $&middle
+  alter vb dc = $middle
+  op
+  if v(xcmp.out1) > $middle
+    set low = $middle
+  else
+    set high = $middle
+  end
+  let count = $count + 1
+  set count = $&count
+end
+set b_az = $middle
+let out1_az = v(xcmp.out1)
+let error1_mv = abs(out1_az - $middle) * 1000
+echo b_az_v = $b_az
+echo out1_az_v = $&out1_az
+echo az_error1_mv = $&error1_mv
+if abs(out1_az - $middle) > 5m
+  echo Error: stage 1 sits more than 5 mV from its auto-zero point
+end
+
+set low = 0.15
+set high = 0.6
+set count = 0
+while $count < 40
+  let middle = ($low + $high) / 2
+  set middle = $&middle
+  alter vc dc = $middle
+  op
+  if v(xcmp.out2) > $middle
+    set low = $middle
+  else
+    set high = $middle
+  end
+  let count = $count + 1
+  set count = $&count
+end
+let out2_az = v(xcmp.out2)
+let error2_mv = abs(out2_az - $middle) * 1000
+echo c_az_v = $middle
+echo out2_az_v = $&out2_az
+echo az_error2_mv = $&error2_mv
+if abs(out2_az - $middle) > 5m
+  echo Error: stage 2 sits more than 5 mV from its auto-zero point
+end
+alter vb dc = $b_az
+
+* ----------------------------------------------------------------------------
+* Loop gains
+* ----------------------------------------------------------------------------
+alter vb acmag = 1
+ac dec 40 1k 10G
+let t1 = -v(ret1) / v(xcmp.b)
+let t1db = db(t1)
+let t1ph = cph(t1)
+meas ac f1_unity when t1db=0 fall=1
+meas ac ph1 find t1ph at=f1_unity
+let a1 = t1db[0]
+let pm1 = 180 + ph1
+echo stage1_gain_db = $&a1
+echo stage1_pm_deg = $&pm1
+set pm1 = $&pm1
+
+alter vb acmag = 0
+alter vc acmag = 1
+ac dec 40 1k 10G
+let t2 = -v(ret2) / v(xcmp.c)
+let t2db = db(t2)
+let t2ph = cph(t2)
+meas ac f2_unity when t2db=0 fall=1
+meas ac ph2 find t2ph at=f2_unity
+let a2 = t2db[0]
+let pm2 = 180 + ph2
+echo stage2_gain_db = $&a2
+echo stage2_pm_deg = $&pm2
+
+let pm_worst = pm2
+if $pm1 < pm2
+  let pm_worst = $pm1
+end
+echo autozero_pm_deg = $&pm_worst
 .endc
 .end

@@ -56,6 +56,11 @@ vc_op      c_op    0 0.35
 rc_op      xcmp.c  c_op    1T noisy=0
 vhold_op   hold_op 0 0.35
 rhold_op   hold    hold_op 1T noisy=0
+* The amplifier's held gates keep what their masters gave them in reset,
+* through 1 GOhm so that sub-pA junction leakage cannot move them. Their
+* poles lie below 200 Hz, where double sampling leaves nothing.
+rload_op   xamp.pload   xamp.pmaster 1G noisy=0
+rcasc_op   xamp.ncasc_h ncasc        1G noisy=0
 
 * simulation temperature, for the kT/C terms
 btemp      temp_c  0 V = temper
@@ -173,7 +178,11 @@ setplot previous
 write compare.raw
 
 * constants of the estimate
+* The reset sample is taken when rc2 opens (cycle 90) and the signal sample
+* when sample opens (cycle 200). The comparator decides at most a full
+* 1024-code count after rc1 opened (cycles 85 to 1229).
 echo cds_delta_t = 4.4e-6
+echo compare_delta_t = 45.76e-6
 echo cc_ff = 496.5
 echo node_b_ff = 499.3
 .endc

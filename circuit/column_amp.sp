@@ -24,36 +24,51 @@ xcin8   col   in    cap_cmim w=5.7u l=5.7u
 xcfb    fb    in    cap_cmim w=5.7u l=5.7u
 
 * ----------------------------------------------------------------------------
-* Core
+* Core, 8 uA
 * ----------------------------------------------------------------------------
-* The input and its cascode are hv. An lv NMOS gives gm/gds of only 25 to 30
-* at the 0.17 V drain it gets here, so an lv stack cannot reach A0 = 2000.
-* An lv input also leaks about 1.5 pA of gate tunnelling current at 85 C,
-* which walks the output by 0.05 mV/us and fails the settling row at fast.
-* The hv input has the same flicker noise per gm at this size.
-xmin    x     in    vss   vss  sg13_hv_nmos w=30u l=1u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u $ input, 4 uA, 0.13 uA/um, hv_nmos_1 gm/ID 21
-xmnc    out   ncasc x     vss  sg13_hv_nmos w=40u l=2u ng=16 as=8.35p ad=7.6p ps=51.68u pd=46.08u $ cascode, 0.1 uA/um in 2.5 um fingers, hv_nmos_2 gm/ID 23, vdsat 0.115 V at out = 0.35 V
-xmpc    out   pcasc y     vdd  sg13_lv_pmos w=100u l=1u ng=11 as=20.4p ad=20.4p ps=113.6u pd=113.6u $ P cascode, 0.04 uA/um, lv_pmos_1 gm/ID 27, gm/gds 450 keeps y still
-xml1    y     pload vdd   vdd  sg13_lv_pmos w=50u l=1u  ng=5 as=11p  ad=11p  ps=62.2u  pd=62.2u  $ load unit, 0.02 uA/um, lv_pmos_1 gm/ID 28
-xml2    y     pload vdd   vdd  sg13_lv_pmos w=50u l=1u  ng=5 as=11p  ad=11p  ps=62.2u  pd=62.2u  $ load unit
-xml3    y     pload vdd   vdd  sg13_lv_pmos w=50u l=1u  ng=5 as=11p  ad=11p  ps=62.2u  pd=62.2u  $ load unit
-xml4    y     pload vdd   vdd  sg13_lv_pmos w=50u l=1u  ng=5 as=11p  ad=11p  ps=62.2u  pd=62.2u  $ load unit
+* The output must settle out of reset within the 1 us before rc1 opens, so
+* the loop needs gm*beta of about 18 uS against 2 pF at out, which sets the
+* current. The input and its cascode are hv. An lv input leaks about 2 pA of
+* gate current at 85 C, which walks the output by 40 uV/us, and an lv input
+* at a 0.17 V drain has too little gm/gds for A0. The hv input's higher trip
+* point costs a larger step out of reset, which the current pays for.
+xmin    x     in    vss   vss  sg13_hv_nmos w=60u l=1u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u $ input, 0.13 uA/um, hv_nmos_1 gm/ID 21
+xmnc    out   ncasc_h x   vss  sg13_hv_nmos w=80u l=2u ng=32 as=15.95p ad=15.2p ps=97.76u pd=92.16u $ cascode, 0.1 uA/um in 2.5 um fingers as its replica, hv_nmos_2 gm/ID 23
+xmpc    out   pcasc y     vdd  sg13_lv_pmos w=200u l=1u ng=21 as=39.43p ad=39.43p ps=217.8u pd=217.8u $ P cascode, 0.04 uA/um, lv_pmos_1 gm/ID 27, gm/gds 450 keeps y still
+xml1    y     pload vdd   vdd  sg13_hv_pmos w=82u l=1u ng=9 as=16.95p ad=16.95p ps=94.8u pd=94.8u $ load unit, 0.012 uA/um, hv_pmos_1 gm/ID 23, thick oxide so the held gate does not leak
+xml2    y     pload vdd   vdd  sg13_hv_pmos w=82u l=1u ng=9 as=16.95p ad=16.95p ps=94.8u pd=94.8u $ load unit
+xml3    y     pload vdd   vdd  sg13_hv_pmos w=82u l=1u ng=9 as=16.95p ad=16.95p ps=94.8u pd=94.8u $ load unit
+xml4    y     pload vdd   vdd  sg13_hv_pmos w=82u l=1u ng=9 as=16.95p ad=16.95p ps=94.8u pd=94.8u $ load unit
+xml5    y     pload vdd   vdd  sg13_hv_pmos w=82u l=1u ng=9 as=16.95p ad=16.95p ps=94.8u pd=94.8u $ load unit
+xml6    y     pload vdd   vdd  sg13_hv_pmos w=82u l=1u ng=9 as=16.95p ad=16.95p ps=94.8u pd=94.8u $ load unit
+xml7    y     pload vdd   vdd  sg13_hv_pmos w=82u l=1u ng=9 as=16.95p ad=16.95p ps=94.8u pd=94.8u $ load unit
+xml8    y     pload vdd   vdd  sg13_hv_pmos w=82u l=1u ng=9 as=16.95p ad=16.95p ps=94.8u pd=94.8u $ load unit
+
+* The cascode gate is held like the load gate. ncasc recovers from the kick
+* of the output step through about 0.4 MOhm, and the 0.5 mV it carried at rc1
+* moved the input device's drain enough to walk the output by 1.7 mV.
+xsnc    ncasc g1    ncasc_h vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ on in reset with rst_a
+xcnh    ncasc_h vss         cap_cmim w=25.8u l=25.8u                                         $ 1 pF hold
 
 * ----------------------------------------------------------------------------
-* Load master, 1 uA, filtered
+* Load master, 1 uA, held
 * ----------------------------------------------------------------------------
 * The load must run at gm/ID near 30 to need at most 90 mV at -20 C. The
 * shared pbias unit sits at gm/ID 18, so the load gets its own master at the
 * load's density, and pbias is not used in this block.
 xnlm    nlm   nbias vss   vss  sg13_lv_nmos w=2u  l=1u  as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ unit slave, 1 uA
 xnlmc   pmaster ncasc nlm vss  sg13_hv_nmos w=5u  l=2u  as=1.7p  ad=1.7p  ps=10.68u pd=10.68u $ holds the slave near 0.17 V, close to the master's drain
-xplm    pmaster pmaster vdd vdd sg13_lv_pmos w=50u l=1u ng=5 as=11p ad=11p ps=62.2u pd=62.2u $ load master unit
-* An output step kicks pload through the load's Cgd and, through ncasc,
-* the master current. Every 25 uV left on pload moves the output by 0.25 mV,
-* so the filter is slow and large: what remains of a kick changes little
-* between 2.5 us and 10 us after the step.
-xrlf    pmaster pload vss     rhigh w=0.5u l=676u                                             $ 2 MOhm filter
-xclf    pload   vdd           cap_cmim w=57.7u l=57.7u                                        $ 5 pF plus 0.8 pF of load gate, pole at 14 kHz
+xplm    pmaster pmaster vdd vdd sg13_hv_pmos w=82u l=1u ng=9 as=16.95p ad=16.95p ps=94.8u pd=94.8u $ load master, one eighth of the load
+
+* The load gate is held on its capacitor from the end of rst_a, so the
+* master's noise is the same at both samples and cancels. An RC filter did
+* not serve: the output step out of reset kicks pload through the load's Cgd,
+* and the filter's tail drifted the output by 5 mV between rc1 and sample.
+* A held gate keeps the kick as a fixed offset, and each reset restores it.
+* The load and master are thick-oxide devices, because the lv load's gate
+* current drained the held gate by 9 uV/us, which is 90 uV/us at the output.
+xslb    pmaster g1   pload vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ on in reset with rst_a, gate at vdd_hv, passes pload down to 0.3 V at slow
+xclf    pload   vdd           cap_cmim w=57.7u l=57.7u                                        $ 5 pF hold, kick of 0.1 mV per volt of output
 
 * ----------------------------------------------------------------------------
 * Switches

@@ -46,9 +46,10 @@ xcnc    ncasc vss   cap_cmim w=25.8u l=25.8u                                    
 * Sink gate, 1 uA, filtered
 * ----------------------------------------------------------------------------
 xps     smaster pbias vdd vdd  sg13_lv_pmos w=4u   l=1u  as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ unit slave, 1 uA
-xsbias  smaster smaster vss vss sg13_hv_nmos w=4u  l=2u  as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ sink unit master, 0.25 uA/um, hv_nmos_2 gm/ID 16
+xsbias  smid  smaster vss  vss sg13_hv_nmos w=2.2u l=2u as=0.748p ad=0.748p ps=5.08u pd=5.08u  $ sink unit master, 0.45 uA/um, hv_nmos_2 gm/ID 11.5, low gm so its gate noise reaches the column weakly
+xsbiasc smaster scasc smid vss sg13_hv_nmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u $ copy of the sink cascode at 0.05 uA/um, so the master's drain sits at the sink units' 0.2 V
 xrsf    smaster sbias vss     rhigh w=0.5u l=676u                                            $ 2 MOhm filter
-xcsf    sbias   vss           cap_cmim w=25.8u l=25.8u                                       $ 1 pF, pole at 80 kHz
+xcsf    sbias   vss           cap_cmim w=51.6u l=51.6u                                       $ 4 pF, pole at 20 kHz
 
 * ----------------------------------------------------------------------------
 * Sink cascode gate, 0.5 uA

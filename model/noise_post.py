@@ -67,10 +67,11 @@ def chain_parts(vectors, gain, delta_t, groups):
     return parts
 
 
-def comparator_parts(vectors, gain):
+def comparator_parts(vectors, gain, delta_t):
+    """Comparator noise at the decision, less what the rc1 auto-zero took out delta_t earlier."""
     totals = device_totals(vectors)
     check_sum(vectors, totals)
-    return {"comparator": sum(once_power(vectors["frequency"], density) for density in totals.values()) / gain**2}
+    return {"comparator": sum(cds_power(vectors["frequency"], density, delta_t) for density in totals.values()) / gain**2}
 
 
 def autozero_power(kelvin, node_b, coupling):
@@ -92,12 +93,12 @@ GROUPS = {"xpixel": "pixel", "xsink": "pixel", "xbias": "bias", "xamp": "amplifi
 
 def main(folder):
     folder = Path(folder)
-    found = spice_log.read(folder / "run.log", ["chain_gain", "compare_gain", "cds_delta_t", "temp_k", "node_b_ff", "cc_ff"])
-    chain_gain, compare_gain, delta_t, kelvin, node_b, coupling = found
+    names = ["chain_gain", "compare_gain", "cds_delta_t", "compare_delta_t", "temp_k", "node_b_ff", "cc_ff"]
+    chain_gain, compare_gain, delta_t, compare_delta_t, kelvin, node_b, coupling = spice_log.read(folder / "run.log", names)
     if chain_gain <= 0 or compare_gain <= 0:
         raise ValueError("a gain of the noise bench is not positive")
     parts = chain_parts(rawfile.read(folder / "chain.raw"), chain_gain, delta_t, GROUPS)
-    comparator = comparator_parts(rawfile.read(folder / "compare.raw"), compare_gain * chain_gain)
+    comparator = comparator_parts(rawfile.read(folder / "compare.raw"), compare_gain * chain_gain, compare_delta_t)
     parts["comparator"] = parts.get("comparator", 0.0) + comparator["comparator"]
     parts["autozero_ktc"] = autozero_power(kelvin, node_b * 1e-15, coupling * 1e-15) / chain_gain**2
     report(parts)

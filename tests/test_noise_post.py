@@ -120,3 +120,14 @@ def test_garbled_raw_file_fails(tmp_path, text):
     path.write_text(text)
     with pytest.raises(rawfile.RawError):
         rawfile.read(path)
+
+
+def test_comparator_flicker_is_cut_by_the_auto_zero():
+    frequency = np.logspace(0, 9, 361)
+    flicker = 1e-6 / np.sqrt(frequency)
+    found = {"frequency": frequency, "onoise_x": flicker, "onoise_spectrum": flicker}
+    short = noise_post.comparator_parts(found, 1.0, 5e-6)["comparator"]
+    long = noise_post.comparator_parts(found, 1.0, 50e-6)["comparator"]
+    assert short < long
+    slow = {"frequency": frequency, "onoise_x": one_pole(frequency, 1e-5, 100.0), "onoise_spectrum": one_pole(frequency, 1e-5, 100.0)}
+    assert noise_post.comparator_parts(slow, 1.0, 5e-6)["comparator"] < 1e-2 * noise_post.once_power(frequency, slow["onoise_x"])

@@ -1,0 +1,139 @@
+.. ===========================================================================
+.. design_review.rst  Faults found in the plan and where they are covered
+.. ===========================================================================
+
+Design review
+=============
+
+1. Method
+---------
+
+The plan was reviewed twice before design work, by reviewers who had no part
+in it and got only the requirements and the plan. They worked concrete cases
+through it by hand (headroom, range, stability, logic sequences and budgets at
+the worst corner) and reported only faults they could show with a failing
+case. Nothing was simulated in either review. The second review's cases were
+then checked against the first-cut circuits with the shortest simulation that
+shows them.
+
+2. Findings
+-----------
+
+The table lists each fault, its severity, the fix, and the bench, case or run
+that covers it. Severity is "blocks" where a row cannot be met without the
+fix, "risk" where the margin of a row is consumed, and "degrades" where a
+figure worsens without failing a row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - pix_rst through a 1.2 V inverter resets an sg13_hv pixel to about
+       0.6 V, so the column sits near 0.1 V and the sink leaves saturation.
+     - blocks
+     - pix_rst, tx and row select reach the bench pixel at vdd_pixel
+       through sg13g2_LevelUp. The reset device is an hv PMOS to a 2.4 V
+       bench rail, so the column sits between 1.4 V and 1.6 V at every
+       corner.
+     - convert fails unless column_reset_v lies in 1.2 V to 2.0 V and
+       sink_ua in 4 uA +/- 10 %
+   * - R2
+     - A charge of 40 mV x C_FD / A_sf ignores the follower gate and reset
+       junction on FD, so the column moves 36.4 mV (582 codes).
+     - risk
+     - A calibration copy of the pixel takes a trial charge in the dark line.
+       Its column step scales the charge of the second line.
+     - convert fails unless column_step_mv is 40.00 +/- 0.05 mV
+   * - R3
+     - The ramp correction needs the stage-1 gate charge CB, which is no
+       netlist capacitor. Small-signal and large-signal CB differ by 12 codes.
+     - risk
+     - The nominal ramp step is computed once from the capacitors and the
+       railed stage-1 gate charge, and stated in the datasheet. ramp_gain
+       measures the real division at every corner.
+     - ramp_gain prints division at every corner (the model that uses it is
+       not built yet)
+   * - R4
+     - In a dark line hold sits on the comparator threshold, so comp can be
+       asserted when counting starts and the latch stores 0 or 1.
+     - risk
+     - The ramp steps by the pedestal at cycle 202, the count starts at 205,
+       and the latch is held cleared until 205 and captures only on a rising
+       comp edge.
+     - logic bench (comp high at ramp_en, no trip, toggling before 202); case
+       convert_below_black (column 160 uV below its reset level)
+   * - R5
+     - At 1.08 V, ss, -20 C an lv CMOS switch conducts neither way between
+       about 0.46 V and 0.62 V, so rc1, sample and Cfb-to-output stall.
+     - blocks
+     - rst_a, sample and Cfb-to-output are sg13_hv NMOS switches with gates
+       at vdd_hv. The comparator stages are PMOS-input pairs referenced to
+       vref, so rc1 and rc2 switch nodes near 0.35 V.
+     - switches bench at the slow corner; case convert_24mv at slow;
+       autozero phase margin at slow
+   * - R6
+     - In small-signal benches the virtual ground and node B touch only
+       capacitors, gates and off switches, so .op rails the amplifier.
+     - blocks
+     - Each floating node gets a noiseless 1 TOhm path to a source that an
+       in-deck search sets. The bench fails when out is more than 5 mV off.
+     - noise bench (out_op_v, b_op_v); loop bench (out_op_v)
+   * - R7
+     - A bias master mirrored 1:4 to 1:8 adds N times its noise power,
+       unfiltered, which puts the total near 118 to 150 uV at 85 C.
+     - risk
+     - The sink gate and the amplifier load gate are low-pass filtered with
+       rhigh and cap_cmim.
+     - noise bench holds column_bias and prints bias_uv
+   * - R8
+     - rc1 leaks about 30 pA at fast and 85 C, so node B drifts 11 codes in a
+       windowed line and 36 codes in a full one.
+     - blocks
+     - Stage 1 is clamped, node B carries 496 fF, and rc1 is a split switch
+       whose middle node is held at vref while open.
+     - ramp_gain prints droop_mv_per_us at fast; convert at fast; the full
+       1024-code line at fast is a make target
+   * - R9
+     - Delay, injection and a clocked latch add up to 11.5 to 13.5 codes
+       against a dark window ending at 12.
+     - risk
+     - The Gray count is latched asynchronously on the comparator edge, and
+       counter and ramp are aligned so that an ideal comparator returns 8.
+     - logic bench (edges mid-code and on a code edge); convert dark_code
+       at every corner
+   * - R10
+     - At -20 C a PMOS at gm/ID 20 needs 115 to 127 mV, so the load and
+       cascode lose the top 60 codes.
+     - degrades
+     - The load and cascode are sized at gm/ID near 30, each under 90 mV.
+     - loop bench prints loopgain_fs_db (out at 0.866 V) at every corner
+   * - S1
+     - The same load needs about 127 mV per device at 1.08 V and 85 C,
+       where the fast corner (1.32 V) and the cold loop-gain check both
+       miss it.
+     - risk
+     - The load and pcasc are set for the full-scale gain error at 0.87 V,
+       1.08 V and 85 C.
+     - settle prints fullscale_error_lsb; row fullscale_hot runs it at the
+       slow corner with temp 85 C
+   * - S2
+     - Noise toggles comp between cycles 90 and 202 in a dark line, arming
+       the latch, which then captures 0.
+     - risk
+     - The latch is held cleared until cycle 205, and captures only on a
+       rising comp edge while counting.
+     - logic bench case with comp toggling between cycles 90 and 202
+   * - S3
+     - A dark line whose error is below -8 codes never releases comp and
+       returns 1023 with valid low, the same as a saturated pixel.
+     - risk
+     - A line whose comp is still asserted at the end of the count returns 0
+       with valid high. 1023 with valid low stays for a line that was
+       released and never tripped.
+     - logic bench case with comp held high through the count
