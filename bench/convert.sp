@@ -58,21 +58,17 @@ gphoto     fd 0 tx_pixel 0 0
 * ----------------------------------------------------------------------------
 * Calibration pixel
 * ----------------------------------------------------------------------------
-* A copy of the pixel with its own sink and a copy of the amplifier's input
-* capacitance takes a trial charge in the dark line. Its column step sets the
-* charge of the second line, because the follower's gain and the charge
-* shared with the follower gate and reset junction are not known beforehand.
+* A copy of the pixel with its own sink and a copy of the amplifier takes a
+* trial charge in the dark line. Its column step sets the charge of the
+* second line, because the follower's gain and the charge shared with the
+* follower gate and reset junction are not known beforehand. The copy
+* amplifier loads its column as the channel does, and runs from a supply of
+* its own so that the power figure holds only the channel.
 xpixel_cal column_cal fd_cal pix_rst tx vdd_logic tx_cal vdd_logic vdd_pixel 0 pixel reset_level={2.4 + reset_shift}
 xsink_cal  column_cal xcolumn.sbias xcolumn.scasc 0 column_sink
-xcin_cal1  column_cal virtual_cal cap_cmim w=5.7u l=5.7u
-xcin_cal2  column_cal virtual_cal cap_cmim w=5.7u l=5.7u
-xcin_cal3  column_cal virtual_cal cap_cmim w=5.7u l=5.7u
-xcin_cal4  column_cal virtual_cal cap_cmim w=5.7u l=5.7u
-xcin_cal5  column_cal virtual_cal cap_cmim w=5.7u l=5.7u
-xcin_cal6  column_cal virtual_cal cap_cmim w=5.7u l=5.7u
-xcin_cal7  column_cal virtual_cal cap_cmim w=5.7u l=5.7u
-xcin_cal8  column_cal virtual_cal cap_cmim w=5.7u l=5.7u
-vvirtual   virtual_cal 0 0.45
+vcal       vdd_cal 0 {vdd}
+xamp_cal   column_cal out_cal vref rst_a xcolumn.nbias xcolumn.ncasc xcolumn.pbias xcolumn.pcasc vdd_cal vdd_hv 0 column_amp
+xload_cal  out_cal 0 cap_cmim w=25.8u l=25.8u
 gtrial     fd_cal 0 tx_cal 0 {trial_charge / (vdd_pixel * 480n)}
 
 .csparam cs_vdd       = {vdd}

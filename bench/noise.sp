@@ -44,21 +44,24 @@ xwhold     hold 0 cparasitic c=10f   $ hold to Cc, estimate
 * Operating point of the floating nodes
 * ----------------------------------------------------------------------------
 * Each node that only capacitors and gates touch in the sampling state gets a
-* noiseless 1 TOhm path to a source that the control section sets. Their
-* corner lies below 1 Hz, where double sampling leaves nothing.
+* noiseless 1 TOhm path that closes a DC loop, so the operating point needs
+* no search: the amplifier input to its own output through a level shift that
+* the control section sets, B and C to their stages' outputs, and hold to the
+* amplifier's output. Searches that railed the amplifier on the way lost
+* convergence at the slow corner. B, C and hold take 1 GOhm, because gate
+* leakage across 1 TOhm moved them by 10 mV to 100 mV. Every path's corner
+* lies below 1 kHz, where double sampling leaves less than 1e-3 of the power.
 vfd_op     fd_op   0 2.4
-rfd_op     fd      fd_op   1T noisy=0
-vin_op     in_op   0 0.4
-rin_op     xamp.in in_op   1T noisy=0
-vb_op      b_op    0 0.35
-rb_op      xcmp.b  b_op    1T noisy=0
-vc_op      c_op    0 0.35
-rc_op      xcmp.c  c_op    1T noisy=0
-vhold_op   hold_op 0 0.35
-rhold_op   hold    hold_op 1T noisy=0
+rfd_op     fd      fd_op        1T noisy=0
+vshift_op  in_op   out          0
+rin_op     xamp.in in_op        1T noisy=0
+rb_op      xcmp.b  xcmp.out1    1G noisy=0
+rc_op      xcmp.c  xcmp.out2    1G noisy=0
+rhold_op   hold    out          1G noisy=0
+
 * The amplifier's held gates keep what their masters gave them in reset,
 * through 1 GOhm so that sub-pA junction leakage cannot move them. Their
-* poles lie below 200 Hz, where double sampling leaves nothing.
+* poles lie below 200 Hz.
 rload_op   xamp.pload   xamp.pmaster 1G noisy=0
 rcasc_op   xamp.ncasc_h ncasc        1G noisy=0
 
@@ -73,60 +76,26 @@ rtemp      temp_c  0 1Meg noisy=0
 set num_threads=1
 set filetype=ascii
 
-* comparator auto-zero levels, rc1 and rc2 closed
-* Results are kept in shell variables, because every op makes a new plot.
-alter vrc1 dc = $&cs_vdd
-alter vrc2 dc = $&cs_vdd
+* With no shift the amplifier input sits on its own output, the trip point.
+* The shift that puts out on its target is the trip point less the target,
+* because the loop holds the input within a mV of the trip point.
 op
-let level = v(xcmp.b)
-set b_level = $&level
-set b_source = $&level
-let level = v(xcmp.c)
-set c_level = $&level
-set c_source = $&level
-alter vrc1 dc = 0
-alter vrc2 dc = 0
-
-* Sampling state. The amplifier input is found by bisection so that out sits
-* on its target. Gate leakage through 1 TOhm moves B and C, so their sources
-* are moved by half their error on every pass, which settles them on their
-* auto-zero levels without overshoot.
-set target = $&cs_target
-set low = 0
-set high = $&cs_vdd
-set count = 0
-while $count < 40
-  let middle = ($low + $high) / 2
-  set middle = $&middle
-  alter vin_op dc = $middle
-  alter vb_op dc = $b_source
-  alter vc_op dc = $c_source
-  op
-  if v(out) > $target
-    set low = $middle
-  else
-    set high = $middle
-  end
-  let source = $b_source + 0.5 * ($b_level - v(xcmp.b))
-  set b_source = $&source
-  let source = $c_source + 0.5 * ($c_level - v(xcmp.c))
-  set c_source = $&source
-  let count = $count + 1
-  set count = $&count
-end
+let shift = v(xamp.in) - cs_target
+alter vshift_op dc = $&shift
+op
 let out_op_v = v(out)
 let b_op_v = v(xcmp.b)
-let c_op_v = v(xcmp.c)
-set out_op_v = $&out_op_v
+let b_stage_v = v(xcmp.out1)
 let temp_k = v(temp_c) + 273.15
+set out_op_v = $&out_op_v
+set target = $&cs_target
 echo temp_k = $&temp_k
 echo out_op_v = $&out_op_v
 echo b_op_v = $&b_op_v
-echo c_op_v = $&c_op_v
 if abs(out_op_v - $target) > 5m
   echo Error: out sits at $&out_op_v V, more than 5 mV from its target
 end
-if abs(b_op_v - $b_level) > 5m
+if abs(b_op_v - b_stage_v) > 5m
   echo Error: B sits more than 5 mV from its auto-zero level
 end
 
@@ -139,31 +108,14 @@ setplot previous
 write chain.raw
 alter vinput ac = 0
 
-* Conversion state, sample open. hold keeps the sampled level, and B and C
-* their auto-zero levels, through the same corrected sources.
+* Conversion state, sample open. hold keeps the amplifier's output level and
+* B and C their auto-zero levels through their paths.
 alter vsample dc = 0
-set hold_source = $out_op_v
-set count = 0
-while $count < 16
-  alter vhold_op dc = $hold_source
-  alter vb_op dc = $b_source
-  alter vc_op dc = $c_source
-  op
-  let source = $hold_source + $out_op_v - v(hold)
-  set hold_source = $&source
-  let source = $b_source + 0.5 * ($b_level - v(xcmp.b))
-  set b_source = $&source
-  let source = $c_source + 0.5 * ($c_level - v(xcmp.c))
-  set c_source = $&source
-  let count = $count + 1
-  set count = $&count
-end
+op
 let hold_op_v = v(hold)
-let b_op_v = v(xcmp.b)
 echo hold_op_v = $&hold_op_v
-echo b_convert_v = $&b_op_v
-if (abs(hold_op_v - $out_op_v) > 5m) | (abs(b_op_v - $b_level) > 5m)
-  echo Error: hold or B sits more than 5 mV from its level in the conversion state
+if abs(hold_op_v - $out_op_v) > 5m
+  echo Error: hold sits more than 5 mV from the sampled level
 end
 
 * comparator: hold to stage 1 output
@@ -179,10 +131,12 @@ write compare.raw
 
 * constants of the estimate
 * The reset sample is taken when rc2 opens (cycle 90) and the signal sample
-* when sample opens (cycle 200). The comparator decides at most a full
-* 1024-code count after rc1 opened (cycles 85 to 1229).
+* when sample opens (cycle 200). The comparator's own noise counts from rc1
+* (cycle 85) to its decision: cycle 213 for a dark pixel, which is the read
+* noise, and at most cycle 1229 at full scale, where shot noise is far larger.
 echo cds_delta_t = 4.4e-6
-echo compare_delta_t = 45.76e-6
+echo dark_delta_t = 5.12e-6
+echo full_scale_delta_t = 45.76e-6
 echo cc_ff = 496.5
 echo node_b_ff = 499.3
 .endc

@@ -49,15 +49,20 @@ xps     smaster pbias vdd vdd  sg13_lv_pmos w=4u   l=1u  as=1.36p ad=1.36p ps=8.
 xsbias  smid  smaster vss  vss sg13_hv_nmos w=2.2u l=2u as=0.748p ad=0.748p ps=5.08u pd=5.08u  $ sink unit master, 0.45 uA/um, hv_nmos_2 gm/ID 11.5, low gm so its gate noise reaches the column weakly
 xsbiasc smaster scasc smid vss sg13_hv_nmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u $ copy of the sink cascode at 0.05 uA/um, so the master's drain sits at the sink units' 0.2 V
 xrsf    smaster sbias vss     rhigh w=0.5u l=676u                                            $ 2 MOhm filter
-xcsf    sbias   vss           cap_cmim w=51.6u l=51.6u                                       $ 4 pF, pole at 20 kHz
+xcsf    sbias   vss           cap_cmim w=81.6u l=81.6u                                       $ 10 pF, pole at 8 kHz
 
 * ----------------------------------------------------------------------------
 * Sink cascode gate, 0.5 uA
 * ----------------------------------------------------------------------------
 * The replica runs in weak inversion so that scasc stays 0.15 V under vdd
 * at the slow corner.
-xpsc    scasc pbias vdd   vdd  sg13_lv_pmos w=2u   l=1u  as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ half unit slave, 0.5 uA
-xscasc  scasc scasc sclift vss sg13_hv_nmos w=10u  l=1u  as=3.4p  ad=3.4p  ps=20.68u pd=20.68u $ replica, 0.05 uA/um as the sink cascode, hv_nmos_1 gm/ID 24
+xpsc    scmaster pbias vdd vdd  sg13_lv_pmos w=2u   l=1u  as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ half unit slave, 0.5 uA
+xscasc  scmaster scmaster sclift vss sg13_hv_nmos w=10u  l=1u  as=3.4p  ad=3.4p  ps=20.68u pd=20.68u $ replica, 0.05 uA/um as the sink cascode, hv_nmos_1 gm/ID 24
 xrsc    sclift vss  vss   rhigh w=0.5u l=122u                                               $ 360 kOhm, 0.18 V on the sink device
+
+* The sink cascode's Cgd couples its gate straight onto the column, so its
+* gate is filtered as the sink gate is.
+xrscf   scmaster scasc vss    rhigh w=0.5u l=676u                                            $ 2 MOhm filter
+xcscf   scasc   vss           cap_cmim w=51.6u l=51.6u                                       $ 4 pF, pole at 20 kHz
 
 .ends column_bias

@@ -19,10 +19,14 @@ xcc9    b     hold  cap_cmim w=5.7u l=5.7u
 xcc10   b     hold  cap_cmim w=5.7u l=5.7u
 
 * ----------------------------------------------------------------------------
-* Stage 1, 2 uA
+* Stage 1, 4 uA
 * ----------------------------------------------------------------------------
+* The tail carries 4 uA because stage 1's thermal noise, referred back through
+* Cc and the amplifier, set the input noise at 85 C.
 xt1a    t1    pbias vdd   vdd  sg13_lv_pmos w=4u   l=1u   as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ tail unit, 1 uA
 xt1b    t1    pbias vdd   vdd  sg13_lv_pmos w=4u   l=1u   as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ tail unit, 1 uA
+xt1c    t1    pbias vdd   vdd  sg13_lv_pmos w=4u   l=1u   as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ tail unit, 1 uA
+xt1d    t1    pbias vdd   vdd  sg13_lv_pmos w=4u   l=1u   as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ tail unit, 1 uA
 xm1a    m1    vref  t1    t1   sg13_lv_pmos w=0.6u l=0.5u as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ pair, 1.7 uA/um, gm/ID 13 (lv_pmos_0p5)
 xm1b    out1  b     t1    t1   sg13_lv_pmos w=0.6u l=0.5u as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ pair, narrow to keep gate tunnelling off B
 xn1a    m1    m1    vss   vss  sg13_lv_nmos w=1u   l=1u   as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ mirror, 1 uA/um, gm/ID 20 (lv_nmos_1)

@@ -51,3 +51,103 @@ attempt at it.
    charge injection on hold. The dummy is now 0.57 of the switch width,
    which leaves 0.08 mV or less over the signal range and corners.
 
+3. Amplifier
+------------
+
+3.1 lv cascode stack short of loop gain
+   An lv input with an lv NMOS cascode gave A0 of about 700, because lv
+   NMOS reaches a gm/gds of only 25 to 35 at the 0.15 V to 0.2 V drains of
+   this stack. The cascode became an sg13_hv device, with a gm/gds of 50 to
+   100 there.
+
+3.2 lv input gate current at 85 C
+   A 30 um x 1 um lv input leaked about 1.5 pA of gate current at 85 C, which
+   walked the output by 0.05 mV/us and missed the settling row at the fast
+   corner (0.33 mV). A 20 um x 0.5 um lv input tried later still walked the
+   output by 0.3 mV in the settle window at fast. The input is sg13_hv.
+
+3.3 Uncascoded bias slaves
+   nbias slaves at a 0.8 V drain carried 1.52 uA against the master's 1 uA,
+   because lv NMOS output resistance is low. Every N slave in column_bias
+   has an lv cascode whose gate is on iref.
+
+3.4 Wide single-finger lv PMOS
+   A single 50 um lv PMOS finger sat 180 mV off a 10 um finger at the same
+   current density in the kit's model. Every finger is kept at 10 um or less
+   through ng, with the kit's junction formulas.
+
+3.5 Break-before-make gap
+   A long-channel delay inverter gave only 1.1 ns between the reset switches
+   opening and Cfb-to-output closing. The falling edge is now starved to
+   1 uA by an nbias slave, which gives 19 ns to 29 ns at every corner.
+
+3.6 Filtered load gate drifted the output
+   With the load gate filtered through 2 MOhm, the 0.26 V step out of reset
+   kicked the gate through the load's Cgd, and the filter's tail moved the
+   output by 5.7 mV between rc1 and sample (mismatch_dark bench, typical).
+   The dark code read 1 (convert, typical). The load gate is now held on
+   5 pF by a switch that opens with rst_a, so each reset restores it and the
+   master's noise cancels in the double sampling.
+
+3.7 Thin-oxide load leaked its held gate
+   With the held gate, the lv PMOS load's gate current drained the hold
+   capacitor by 9 uV/us, which moved the output by 0.8 mV in the settle
+   window (settle, typical). The load and its master are sg13_hv PMOS.
+
+3.8 Output too slow out of reset
+   At 4 uA the output still sat 5.6 mV above its final value when rc1
+   opened, 1 us after rst_a, because gm*beta of 8 uS against 2 pF at the
+   output gives a 0.2 us time constant. The amplifier runs at 8 uA, and the
+   error at rc1 fell to 0.9 mV. The N cascode gate is held like the load
+   gate, because ncasc recovered from the same kick through about 0.4 MOhm
+   and walked the input device's drain.
+
+3.9 Loop gain under the budget
+   The plan budgets A0 of 2000. The loop gain reads 29 dB to 31 dB at
+   10 kHz in the loop bench, and the 40 mV output step is 1.2 % to 1.9 %
+   short of 320 mV (settle, all corners). The step still converts inside its
+   window, so this is kept as a known gap in the gain budget.
+
+4. Sink and bias
+----------------
+
+4.1 Sink current short at the slow corner
+   The sink carried 3.58 uA at typical and 3.57 uA at slow against
+   4 uA +/- 10 %. The master sat at a 0.66 V drain against the units' 0.2 V,
+   and the reference's 10 MOhm took 7 to 8 % of iref at the iref pin's
+   0.67 V to 0.84 V. The master now has a copy of the sink cascode, and the
+   sink units are 5 % wider than the master. The sink reads 3.72 uA to
+   4.14 uA over the corners (operating point of bias and sink alone).
+
+4.2 Sink bias noise
+   The 2 MOhm filter resistor of the sink gate gave 71 uV of the 146 uV
+   input noise (noise bench, typical). The sink and its master moved from
+   gm/ID 16 to 11.5, so gate noise reaches the column more weakly, and the
+   filter capacitor grew from 1 pF to 4 pF.
+
+5. Benches
+----------
+
+5.1 Operating point with the controls low
+   The convert bench's operating point failed, because the co-simulated
+   sequencer reads 0 on every output before it runs, so every switch was
+   open and the virtual ground and FD floated. The bench forces the controls
+   that reset asserts while rst_n is low.
+
+5.2 Default gmin against 1 TOhm
+   ngspice's default gmin of 1 pS pulled about 7 pA from the floating FD and
+   moved the dark column 2.3 mV between rc2 and sample, and it outweighed
+   the 1 TOhm paths of the small-signal benches. gmin is 1e-15 in every run.
+
+5.3 Searches that railed the amplifier
+   A bisection of the amplifier's input railed the output on the way and
+   lost convergence at the slow corner. The loop bench finds its operating
+   point with a bounded DC loop through its 1 TOhm path instead. The held
+   bias gates get 1 GOhm paths, because sub-pA leakage across 1 TOhm moved
+   them by tenths of a volt.
+
+5.4 Ramp step
+   The convert bench first ran with a 0.55 mV ramp step at the RAMP pin, and
+   the 40 mV step read 593 codes. The ramp step is now the nominal
+   0.5047 mV of the datasheet.
+

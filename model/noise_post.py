@@ -93,14 +93,17 @@ GROUPS = {"xpixel": "pixel", "xsink": "pixel", "xbias": "bias", "xamp": "amplifi
 
 def main(folder):
     folder = Path(folder)
-    names = ["chain_gain", "compare_gain", "cds_delta_t", "compare_delta_t", "temp_k", "node_b_ff", "cc_ff"]
-    chain_gain, compare_gain, delta_t, compare_delta_t, kelvin, node_b, coupling = spice_log.read(folder / "run.log", names)
+    names = ["chain_gain", "compare_gain", "cds_delta_t", "dark_delta_t", "full_scale_delta_t", "temp_k", "node_b_ff", "cc_ff"]
+    found = spice_log.read(folder / "run.log", names)
+    chain_gain, compare_gain, delta_t, dark_delta_t, full_delta_t, kelvin, node_b, coupling = found
     if chain_gain <= 0 or compare_gain <= 0:
         raise ValueError("a gain of the noise bench is not positive")
     parts = chain_parts(rawfile.read(folder / "chain.raw"), chain_gain, delta_t, GROUPS)
-    comparator = comparator_parts(rawfile.read(folder / "compare.raw"), compare_gain * chain_gain, compare_delta_t)
-    parts["comparator"] = parts.get("comparator", 0.0) + comparator["comparator"]
     parts["autozero_ktc"] = autozero_power(kelvin, node_b * 1e-15, coupling * 1e-15) / chain_gain**2
+    compare = rawfile.read(folder / "compare.raw")
+    full = comparator_parts(compare, compare_gain * chain_gain, full_delta_t)["comparator"]
+    print(f"input_full_scale_uv = {math.sqrt(sum(parts.values()) + full + QUANTIZATION_V**2) * 1e6:.4g}")
+    parts["comparator"] = parts.get("comparator", 0.0) + comparator_parts(compare, compare_gain * chain_gain, dark_delta_t)["comparator"]
     report(parts)
 
 
