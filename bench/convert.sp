@@ -13,7 +13,8 @@ Column channel converting a dark line and a 40 mV line
 * ----------------------------------------------------------------------------
 .param ramp_lsb     = 0.5047m
 .param ramp_level   = 0.6
-.param trial_charge = 0.56f
+.param trial_low    = 0.52f
+.param trial_high   = 0.60f
 .param step_mv      = 40
 .param dark_shift   = 0
 .param reset_shift  = 0
@@ -58,37 +59,51 @@ gphoto     fd 0 tx_pixel 0 0
 * ----------------------------------------------------------------------------
 * Calibration pixel
 * ----------------------------------------------------------------------------
-* A copy of the pixel with its own sink and a copy of the amplifier takes a
-* trial charge in the dark line. Its column step sets the charge of the
-* second line, because the follower's gain and the charge shared with the
-* follower gate and reset junction are not known beforehand. The copy
-* amplifier loads its column as the channel does, and runs from a supply of
-* its own so that the power figure holds only the channel.
-xpixel_cal column_cal fd_cal pix_rst tx vdd_logic tx_cal vdd_logic vdd_pixel 0 pixel reset_level={2.4 + reset_shift}
-xsink_cal  column_cal xcolumn.sbias xcolumn.scasc 0 column_sink
+* Two copies of the pixel, each with its own sink and a copy of the amplifier,
+* take a low and a high trial charge in the dark line. The charge of the
+* second line is interpolated between their column steps, because the
+* follower's gain and the charge shared with the follower gate and reset
+* junction are not known beforehand, and one trial scaled linearly missed
+* 40.00 mV by 0.06 mV at the slow corner. The copy amplifiers load their
+* columns as the channel does, and run from a supply of their own so that
+* the power figure holds only the channel.
 vcal       vdd_cal 0 {vdd}
-xamp_cal   column_cal out_cal vref rst_a xcolumn.nbias xcolumn.ncasc xcolumn.pbias xcolumn.pcasc vdd_cal vdd_hv 0 column_amp
-xload_cal  out_cal 0 cap_cmim w=25.8u l=25.8u
-gtrial     fd_cal 0 tx_cal 0 {trial_charge / (vdd_pixel * 480n)}
+
+xpixel_lo  column_lo fd_lo pix_rst tx vdd_logic tx_lo vdd_logic vdd_pixel 0 pixel reset_level={2.4 + reset_shift}
+xsink_lo   column_lo xcolumn.sbias xcolumn.scasc 0 column_sink
+xamp_lo    column_lo out_lo vref rst_a xcolumn.nbias xcolumn.ncasc xcolumn.pbias xcolumn.pcasc vdd_cal vdd_hv 0 column_amp
+xload_lo   out_lo 0 cap_cmim w=25.8u l=25.8u
+gtrial_lo  fd_lo 0 tx_lo 0 {trial_low / (vdd_pixel * 480n)}
+
+xpixel_hi  column_hi fd_hi pix_rst tx vdd_logic tx_hi vdd_logic vdd_pixel 0 pixel reset_level={2.4 + reset_shift}
+xsink_hi   column_hi xcolumn.sbias xcolumn.scasc 0 column_sink
+xamp_hi    column_hi out_hi vref rst_a xcolumn.nbias xcolumn.ncasc xcolumn.pbias xcolumn.pcasc vdd_cal vdd_hv 0 column_amp
+xload_hi   out_hi 0 cap_cmim w=25.8u l=25.8u
+gtrial_hi  fd_hi 0 tx_hi 0 {trial_high / (vdd_pixel * 480n)}
 
 .csparam cs_vdd       = {vdd}
 .csparam cs_vdd_pixel = {vdd_pixel}
-.csparam cs_trial     = {trial_charge / (vdd_pixel * 480n)}
+.csparam cs_gain_lo   = {trial_low / (vdd_pixel * 480n)}
+.csparam cs_gain_hi   = {trial_high / (vdd_pixel * 480n)}
 .csparam cs_step_mv   = {step_mv}
 
 .control
 set num_threads=1
-save v(column) v(column_cal) v(rc2) v(sample) v(gray_code) v(valid) i(vsense)
+save v(column) v(column_lo) v(column_hi) v(rc2) v(sample) v(gray_code) v(valid) i(vsense)
 +    i(vcore) i(vcore_hv) v(comp) v(xcolumn.out) v(xcolumn.hold) v(ramp)
 stop when time = 12u
 tran 2n 37.7u 0 10n
 
 * calibration in the dark line
-meas tran cal_reset  find v(column_cal) when v(rc2)=0.6 fall=1
-meas tran cal_signal find v(column_cal) when v(sample)=0.6 fall=1
-let cal_step_mv = 1000 * (cal_reset - cal_signal)
-let photo_gain = cs_trial * cs_step_mv / cal_step_mv
-echo cal_step_mv = $&cal_step_mv
+meas tran lo_reset  find v(column_lo) when v(rc2)=0.6 fall=1
+meas tran lo_signal find v(column_lo) when v(sample)=0.6 fall=1
+meas tran hi_reset  find v(column_hi) when v(rc2)=0.6 fall=1
+meas tran hi_signal find v(column_hi) when v(sample)=0.6 fall=1
+let lo_step_mv = 1000 * (lo_reset - lo_signal)
+let hi_step_mv = 1000 * (hi_reset - hi_signal)
+let photo_gain = cs_gain_lo + (cs_step_mv - lo_step_mv) * (cs_gain_hi - cs_gain_lo) / (hi_step_mv - lo_step_mv)
+echo lo_step_mv = $&lo_step_mv
+echo hi_step_mv = $&hi_step_mv
 alter gphoto gain = $&photo_gain
 resume
 

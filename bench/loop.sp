@@ -97,8 +97,18 @@ xlatch  latch_n comp vdd 0 sg13g2_inv_1
 * ----------------------------------------------------------------------------
 * Loop inputs and returns
 * ----------------------------------------------------------------------------
-vb      xcmp.b  0  dc 0.35 ac 0
-vc      xcmp.c  0  dc 0.35 ac 0
+* B and C are driven by sources that ride on their stages' own outputs
+* through 1 GOhm and 1 uF, so the DC point is the auto-zero point with no
+* search, and the AC drive is the source alone. A bisection railed stage 1
+* on the way and lost convergence at the slow corner.
+rlp1    xcmp.out1 lp1  1G
+clp1    lp1     0  1u
+ebf1    bsrc1   0  lp1 0 1
+vb      xcmp.b  bsrc1  dc 0 ac 0
+rlp2    xcmp.out2 lp2  1G
+clp2    lp2     0  1u
+ebf2    csrc2   0  lp2 0 1
+vc      xcmp.c  csrc2  dc 0 ac 0
 
 xr1a    xcmp.out1 vdd ret1m 0 sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xr1b    ret1m  vdd  ret1   0  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -194,59 +204,17 @@ let tfsdb = db(tfs)
 meas ac loopgain_fs_db find tfsdb at=10k
 
 * ----------------------------------------------------------------------------
-* Auto-zero points, bisection bounded by count
+* Auto-zero points
 * ----------------------------------------------------------------------------
-set low = 0.15
-set high = 0.6
-set count = 0
-while $count < 40
-  let middle = ($low + $high) / 2
-  set middle = $&middle
-  alter vb dc = $middle
-  op
-  if v(xcmp.out1) > $middle
-    set low = $middle
-  else
-    set high = $middle
-  end
-  let count = $count + 1
-  set count = $&count
-end
-set b_az = $middle
+op
+let b_az = v(xcmp.b)
 let out1_az = v(xcmp.out1)
-let error1_mv = abs(out1_az - $middle) * 1000
-echo b_az_v = $b_az
-echo out1_az_v = $&out1_az
-echo az_error1_mv = $&error1_mv
-if abs(out1_az - $middle) > 5m
-  echo Error: stage 1 sits more than 5 mV from its auto-zero point
-end
-
-set low = 0.15
-set high = 0.6
-set count = 0
-while $count < 40
-  let middle = ($low + $high) / 2
-  set middle = $&middle
-  alter vc dc = $middle
-  op
-  if v(xcmp.out2) > $middle
-    set low = $middle
-  else
-    set high = $middle
-  end
-  let count = $count + 1
-  set count = $&count
-end
+let c_az = v(xcmp.c)
 let out2_az = v(xcmp.out2)
-let error2_mv = abs(out2_az - $middle) * 1000
-echo c_az_v = $middle
+echo b_az_v = $&b_az
+echo out1_az_v = $&out1_az
+echo c_az_v = $&c_az
 echo out2_az_v = $&out2_az
-echo az_error2_mv = $&error2_mv
-if abs(out2_az - $middle) > 5m
-  echo Error: stage 2 sits more than 5 mV from its auto-zero point
-end
-alter vb dc = $b_az
 
 * ----------------------------------------------------------------------------
 * Loop gains

@@ -1,0 +1,122 @@
+.. ===========================================================================
+.. datasheet.rst  Column readout channel datasheet
+.. ===========================================================================
+
+Column readout channel for SG13G2 image sensors
+===============================================
+
+1. Description
+--------------
+
+The channel reads one pixel column of an IHP SG13G2 CMOS image sensor. A
+switched-capacitor amplifier with a gain of 8 (Cin/Cfb) amplifies the pixel
+before anything is stored. A sample switch holds the amplified level on a
+1 pF storage capacitor whose bottom plate is the ramp line, and an
+auto-zeroed two-stage comparator with an asynchronous Gray-code latch converts
+it by single slope to 10 bits. Each stage's reset level is held on the next
+stage's input capacitor and cancelled by the following sample (cascaded
+correlated double sampling, after "A 2 e- Noise 1.3 Megapixel CMOS Sensor",
+Section II).
+
+One LSB is 62.5 uV at the column line and 0.5 mV at the amplifier output.
+The amplifier output starts at the 0.35 V reference after reset and rises
+with signal to at most 0.87 V.
+
+2. Blocks
+---------
+
+The channel is built from the blocks below, each a SPICE subcircuit in
+circuit/. The channel top (column.sp) joins them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Ports
+     - Content
+   * - column_bias
+     - iref nbias ncasc pbias pcasc sbias scasc vdd vss
+     - Gate bias masters from one 1 uA reference. Sink gate and sink
+       cascode gate filtered (2 MOhm with 10 pF and 4 pF)
+   * - column_sink
+     - col sbias scasc vss
+     - Cascoded sg13_hv sink, 4 uA, gm/ID 11.5
+   * - column_amp
+     - col out vref rst_a nbias ncasc pbias pcasc vdd vdd_hv vss
+     - Cascoded common-source amplifier at 8 uA, sg13_hv input and N
+       cascode, lv P cascode, sg13_hv PMOS load whose gate and N cascode
+       gate are held from the end of rst_a. Cin 8 and Cfb 1 cap_cmim units
+       of 49.7 fF. hv switches with in-block level shifters
+   * - sample_hold
+     - out hold ramp sample vdd vdd_hv vss
+     - sg13_hv sample switch with a 0.57-size dummy, Cs of 20 units (993 fF)
+       from hold to ramp
+   * - comparator
+     - hold comp vref rc1 rc2 nbias pbias vdd vss
+     - Cc of 10 units, PMOS-input stage 1 (4 uA) with rc1 and an output
+       clamp, Cp of 2 units, stage 2 (2 uA) with rc2, skewed inverter
+   * - sequencer (rtl/)
+     - clk rst_n start window comp, rst_a sample rc1 rc2 ramp_rst ramp_en
+       pix_rst tx code valid
+     - Line timing, 10-bit Gray counter and asynchronous column latch
+
+3. Operation
+------------
+
+The sequencer runs from a 25 MHz clock. A line is timed in clock cycles from
+its start as listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cycle
+     - Event
+   * - 0
+     - pix_rst, rst_a, rc1, rc2, sample and ramp_rst asserted
+   * - 50
+     - pix_rst released
+   * - 60
+     - rst_a released; Cfb-to-output closes 19 ns to 29 ns later
+   * - 85
+     - rc1 released
+   * - 90
+     - rc2 released (reset sample)
+   * - 100 to 112
+     - tx asserted
+   * - 200
+     - sample released (signal sample)
+   * - 202
+     - ramp_rst released; the ramp steps by the pedestal of 8 codes less the
+       window's first code
+   * - 205
+     - ramp_en asserted; the count starts at the window's first code
+   * - 205 + N
+     - ramp_en released after N codes (1024 in a line, 256 in the benches)
+
+The column latch is held cleared until cycle 205. It captures the Gray count
+on the first rising comp edge while counting and raises valid. A line whose
+comp is still asserted at the end of the count returns 0 with valid high. A
+line that was released and never tripped returns 1023 with valid low.
+
+4. Ramp
+-------
+
+The ramp must move hold by 0.5 mV per code. The ramp step at the RAMP pin is
+that step divided by the nominal ramp division
+
+   Cs / (Cs + Cc CB / (Cc + CB) + Chold) = 992.9 / 1002.2 = 0.9907
+
+with Cs = 992.9 fF, Cc = 496.5 fF, CB = 2.82 fF (railed stage-1 input gate,
+rc1 junction and B wiring) and Chold = 6.5 fF (hold wiring, switch and dummy
+junctions). The nominal ramp step is 0.5047 mV per code at the RAMP pin. It
+is used unchanged at every corner and sample. The ramp_gain bench measures
+the real division at each corner.
+
+5. Performance
+--------------
+
+The figures below are from schematic simulations in ngspice with the kit's
+corner models, junction areas and estimated wire loads. No figure comes from
+an extracted layout, and no layout exists yet. The run that made each figure
+is named beside it.
+
