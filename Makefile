@@ -10,7 +10,7 @@ CORNER  ?= typical
 BUILD   := build
 VVP     := $(BUILD)/rtl/sequencer.vvp $(BUILD)/rtl/sequencer_window.vvp
 
-.PHONY: all rtl sizing test convert technique full-line signoff pending check plots clean
+.PHONY: all rtl sizing test convert technique signoff pending check clean
 
 all: rtl
 
@@ -49,9 +49,6 @@ convert: rtl
 
 technique: rtl
 	$(PYTHON) -m model.technique --corner $(CORNER)
-
-full-line: rtl
-	$(PYTHON) -m model.full_line --corner fast
 
 # ----------------------------------------------------------------------------
 # Sign-off

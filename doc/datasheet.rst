@@ -120,3 +120,107 @@ corner models, junction areas and estimated wire loads. No figure comes from
 an extracted layout, and no layout exists yet. The run that made each figure
 is named beside it.
 
+The table lists each row of the specification and the project's own rows,
+with the worst figure over the corners that the row is held at. "signoff
+run" is the whole sign-off of this revision; a bench name alone is a single
+bench run of this revision with signoff sim.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Figure
+     - Corners
+     - Run
+CONVERT_ROWS
+   * - Input-referred noise
+     - at most 160 uV rms
+     - 123.6 / 103.8 / 154.8 uV (typical / slow / fast)
+     - all
+     - signoff run, noise
+   * - Noise, stretch
+     - at most 110 uV rms
+     - 154.8 uV at fast (missed; stretch rows gate nothing)
+     - all
+     - signoff run, noise
+   * - Settling, 320 mV output step
+     - at most 0.25 mV at 2.5 us
+     - 0.0058 mV (fast)
+     - all
+     - signoff run, settle
+   * - Phase margin, amplify / reset / auto-zero
+     - at least 60 deg
+     - 92.8 / 75.9 / 78.2 deg (worst corners)
+     - all
+     - signoff run, loop
+   * - Dark spread, 30 samples
+     - at most 2 LSB rms
+     - 0.49 LSB (mean 6.88 codes)
+     - slow, 1.08 V, -20 C
+     - signoff run, mismatch_dark
+   * - Gain spread, 30 samples
+     - at most 1 % rms
+     - 0.23 % (mean 7.908 V/V)
+     - slow, 1.08 V, -20 C
+     - signoff run, mismatch_gain
+   * - Sequencer bench and reset test
+     - no failure, no unknown output
+     - 0 failures, 0 unknown outputs
+     - RTL
+     - signoff run, logic
+   * - Full-scale step at 1.08 V, 85 C (own row)
+     - within +/- 2 LSB of the linear step
+     - +1.76 LSB
+     - slow, 85 C
+     - signoff run, settle
+   * - Model code against transistors
+     - +/- 4 LSB
+     - not built
+     - all
+     - none
+   * - Sequencer through the stock flow
+     - no negative slack, no violation
+     - not built
+     - RTL
+     - none
+
+The noise figure is a .noise estimate at the sampling states, not a
+transient: ngspice has no periodic noise analysis and its devices are silent
+in transient. The chain's output noise at hold is weighted by the double
+sampling transfer 4 sin^2(pi f dt) with dt = 4.4 us, the comparator's noise by
+the same transfer from rc1 to a dark decision (5.12 us), and the kT/C frozen
+on node B and the quantization noise (18.0 uV) are added. The comparator
+term counts its white noise twice, so the estimate errs high. At fast the
+shares are 121 uV comparator, 79 uV pixel, 53 uV amplifier, 31 uV bias.
+
+6. Supplies and power
+---------------------
+
+The channel draws from the 1.2 V core supply and the 3.3 V switch-drive
+supply. Its levels shifters draw no static current. The column sink's 4 uA
+comes from the pixel supply at 3.3 V and is counted in the power figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Branch
+     - Current
+   * - Amplifier core and load master
+     - 9 uA
+   * - Comparator stage 1 and stage 2
+     - 4 uA and 2 uA, plus 1 uA into the stage-1 clamp replica
+   * - Bias masters
+     - about 5.5 uA
+   * - Column sink (pixel supply)
+     - 3.7 uA to 4.1 uA over the corners
+
+7. Verification status
+----------------------
+
+Every figure above is from the schematic. The layout, the Python model, the
+sequencer's pass through the OpenROAD flow, the full 1024-code line and the
+crossing runs outside the locked corners are not built yet, and each stands
+in signoff/pending. The loop bench closes the amplifier's loops through bench
+copies of the switches, not the block's own devices. The switches bench
+copies each switch's device at its block's size.

@@ -66,8 +66,9 @@ figure worsens without failing a row.
      - The ramp steps by the pedestal at cycle 202, the count starts at 205,
        and the latch is held cleared until 205 and captures only on a rising
        comp edge.
-     - logic bench (comp high at ramp_en, no trip, toggling before 202); case
-       convert_below_black (column 160 uV below its reset level)
+     - logic bench (comp high at ramp_en, no trip, toggling before 202); the
+       project's rows below_black_code and below_black_valid on the case
+       convert_below_black (column 160 uV above its reset level)
    * - R5
      - At 1.08 V, ss, -20 C an lv CMOS switch conducts neither way between
        about 0.46 V and 0.62 V, so rc1, sample and Cfb-to-output stall.
@@ -75,21 +76,24 @@ figure worsens without failing a row.
      - rst_a, sample and Cfb-to-output are sg13_hv NMOS switches with gates
        at vdd_hv. The comparator stages are PMOS-input pairs referenced to
        vref, so rc1 and rc2 switch nodes near 0.35 V.
-     - switches bench at the slow corner; case convert_24mv at slow;
-       autozero phase margin at slow
+     - switches bench at the slow corner; the project's row step_24mv_slow
+       on the case convert_24mv; autozero phase margin at slow
    * - R6
      - In small-signal benches the virtual ground and node B touch only
        capacitors, gates and off switches, so .op rails the amplifier.
      - blocks
      - Each floating node gets a noiseless 1 TOhm path to a source that an
        in-deck search sets. The bench fails when out is more than 5 mV off.
-     - noise bench (out_op_v, b_op_v); loop bench (out_op_v)
+     - noise bench (out_op_v, b_op_v, hold_op_v); loop bench (out_op_v,
+       fs_out_op_v). Both fail when out is more than 5 mV off
    * - R7
      - A bias master mirrored 1:4 to 1:8 adds N times its noise power,
        unfiltered, which puts the total near 118 to 150 uV at 85 C.
      - risk
-     - The sink gate and the amplifier load gate are low-pass filtered with
-       rhigh and cap_cmim.
+     - The sink gate (8 kHz) and the sink cascode gate (20 kHz) are
+       low-pass filtered with rhigh and cap_cmim. The amplifier's load gate
+       and N cascode gate are held by switches that open with rst_a, so their
+       masters' noise is the same in both samples.
      - noise bench holds column_bias and prints bias_uv
    * - R8
      - rc1 leaks about 30 pA at fast and 85 C, so node B drifts 11 codes in a
@@ -97,8 +101,9 @@ figure worsens without failing a row.
      - blocks
      - Stage 1 is clamped, node B carries 496 fF, and rc1 is a split switch
        whose middle node is held at vref while open.
-     - ramp_gain prints droop_mv_per_us at fast; convert at fast; the full
-       1024-code line at fast is a make target
+     - ramp_gain prints droop_mv_per_us at fast; convert at fast. The full
+       1024-code line at fast is not built yet and stands in the pending
+       list
    * - R9
      - Delay, injection and a clocked latch add up to 11.5 to 13.5 codes
        against a dark window ending at 12.
@@ -111,7 +116,8 @@ figure worsens without failing a row.
      - At -20 C a PMOS at gm/ID 20 needs 115 to 127 mV, so the load and
        cascode lose the top 60 codes.
      - degrades
-     - The load and cascode are sized at gm/ID near 30, each under 90 mV.
+     - The load is an sg13_hv PMOS at gm/ID 23 and the P cascode an lv PMOS
+       at gm/ID 27, so each needs about 0.1 V.
      - loop bench prints loopgain_fs_db (out at 0.866 V) at every corner
    * - S1
      - The same load needs about 127 mV per device at 1.08 V and 85 C,
@@ -120,8 +126,9 @@ figure worsens without failing a row.
      - risk
      - The load and pcasc are set for the full-scale gain error at 0.87 V,
        1.08 V and 85 C.
-     - settle prints fullscale_error_lsb; row fullscale_hot runs it at the
-       slow corner with temp 85 C
+     - settle prints fullscale_error_lsb; the project's row fullscale_hot
+       runs it at 1.08 V, slow and 85 C (+1.76 LSB against +/- 2 LSB in the
+       signoff run)
    * - S2
      - Noise toggles comp between cycles 90 and 202 in a dark line, arming
        the latch, which then captures 0.

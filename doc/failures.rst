@@ -151,3 +151,31 @@ attempt at it.
    the 40 mV step read 593 codes. The ramp step is now the nominal
    0.5047 mV of the datasheet.
 
+3.10 Noise at the fast corner
+   The noise row (at most 160 uV) was missed at 85 C. Three attempts were
+   made, each run with the noise bench at every corner.
+
+   Attempt 1: the sink and its master moved from gm/ID 16 to 11.5 and the
+   sink gate filter capacitor from 1 pF to 4 pF (4.2). The first complete
+   set of corners after it read 129.1, 104.6 and 174.6 uV (typical, slow,
+   fast).
+
+   Attempt 2: the sink gate filter grew to 10 pF, and the sink cascode gate,
+   whose Cgd couples straight onto the column, got its own 2 MOhm and 4 pF
+   filter. The bias share at fast fell from 73 to 31 uV, and the total read
+   125.2, 102.6 and 161.5 uV.
+
+   Attempt 3: stage 1 of the comparator, the largest share at 85 C, runs at
+   4 uA instead of 2 uA, which lowers its thermal noise referred to its
+   input. The total at fast read 154.8 uV. The comparator's share is still
+   counted with double sampling from rc1 to its decision, which doubles its
+   white noise and so errs high.
+
+5.5 Column step check against the run's tolerance
+   With one trial charge scaled linearly, the step line's column step read
+   40.044, 39.937 and 39.972 mV (typical, slow, fast), and with two trial
+   charges 39.903 mV at typical, against 40.00 +/- 0.05 mV. The relation of
+   column step to charge is linear to 0.02 %, so the scatter was the run's
+   relative tolerance of 1e-4, which is 150 uV on a 1.5 V column. The
+   convert bench runs at a relative tolerance of 1e-5.
+

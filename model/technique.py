@@ -30,11 +30,11 @@ def copy_project(name):
 
 
 def shift_reset(folder):
-    deck = folder / "bench" / "convert.sp"
+    deck = folder / "bench" / "convert_channel.sp"
     text = deck.read_text()
     text, count = re.subn(r"(?m)^\.param reset_shift\s*=\s*0\s*$", f".param reset_shift  = {SHIFT_V}", text)
     if count != 1:
-        raise RuntimeError("convert.sp has no reset_shift parameter to move")
+        raise RuntimeError("convert_channel.sp has no reset_shift parameter to move")
     deck.write_text(text)
 
 

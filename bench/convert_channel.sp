@@ -1,0 +1,144 @@
+* ============================================================================
+* convert_channel.sp  Channel, pixel and sources of the convert bench
+* ============================================================================
+
+.include ../circuit/column.sp
+.include sources.sp
+.include pixel.sp
+.include ramp.sp
+
+* ----------------------------------------------------------------------------
+* Line settings
+* ----------------------------------------------------------------------------
+.param ramp_lsb     = 0.5047m
+.param ramp_level   = 0.6
+.param trial_low    = 0.52f
+.param trial_high   = 0.60f
+.param step_mv      = 40
+.param dark_shift   = 0
+.param reset_shift  = 0
+.param step_window  = 520
+.param t_first      = 60n
+
+* The column step is checked to 50 uV on a 1.5 V column, which the run's
+* relative tolerance of 1e-4 (150 uV there) cannot resolve.
+.option reltol=1e-5
+
+* ----------------------------------------------------------------------------
+* Supplies
+* ----------------------------------------------------------------------------
+vcore      vdd_core   0  {vdd}
+vcore_hv   vdd_hv     0  {vdd_pixel}
+vlogic     vdd_logic  0  {vdd}
+vpixel     vdd_pixel  0  {vdd_pixel}
+
+* window code 0 for the dark line, then the step line's window
+vwindow    window_code 0 pwl(0 0 {t_first + 467 * 40n} 0 {t_first + 467 * 40n + 1n} {step_window})
+
+* ----------------------------------------------------------------------------
+* Sequencer, clock and references
+* ----------------------------------------------------------------------------
+xclock     clk 0 clock_source
+xsequencer clk comp window_code rst_a sample rc1 rc2 pix_rst tx ramp_rst ramp_en
++          gray_code valid vdd_logic 0 line_sequencer
+xramp      ramp ramp_rst ramp_en window_code 0 ramp_source level={ramp_level} lsb={ramp_lsb}
+xvref      vref 0 vref_source
+xiref      iref 0 iref_source
+
+* ----------------------------------------------------------------------------
+* Pixel and channel
+* ----------------------------------------------------------------------------
+xpixel     column fd pix_rst tx vdd_logic tx_pixel vdd_logic vdd_pixel 0 pixel reset_level={2.4 + reset_shift}
+
+* A dark line whose column rises by dark_shift during tx, which reads below
+* the true dark level.
+vcolumn    column_in column pwl(0 0 {t_first + 100 * 40n} 0 {t_first + 112 * 40n} {dark_shift})
+vsense     column_in col 0
+xcolumn    col comp ramp vref iref rst_a sample rc1 rc2 vdd_core vdd_hv 0 column
+
+* photo charge, set between the lines from the calibration pixel
+gphoto     fd 0 tx_pixel 0 0
+
+* ----------------------------------------------------------------------------
+* Calibration pixel
+* ----------------------------------------------------------------------------
+* Two copies of the pixel, each with its own sink and a copy of the amplifier,
+* take a low and a high trial charge in the dark line. The charge of the
+* second line is interpolated between their column steps, because the
+* follower's gain and the charge shared with the follower gate and reset
+* junction are not known beforehand, and one trial scaled linearly missed
+* 40.00 mV by 0.06 mV at the slow corner. The copy amplifiers load their
+* columns as the channel does, and run from a supply of their own so that
+* the power figure holds only the channel.
+vcal       vdd_cal 0 {vdd}
+
+xpixel_lo  column_lo fd_lo pix_rst tx vdd_logic tx_lo vdd_logic vdd_pixel 0 pixel reset_level={2.4 + reset_shift}
+xsink_lo   column_lo xcolumn.sbias xcolumn.scasc 0 column_sink
+xamp_lo    column_lo out_lo vref rst_a xcolumn.nbias xcolumn.ncasc xcolumn.pbias xcolumn.pcasc vdd_cal vdd_hv 0 column_amp
+xload_lo   out_lo 0 cap_cmim w=25.8u l=25.8u
+gtrial_lo  fd_lo 0 tx_lo 0 {trial_low / (vdd_pixel * 480n)}
+
+xpixel_hi  column_hi fd_hi pix_rst tx vdd_logic tx_hi vdd_logic vdd_pixel 0 pixel reset_level={2.4 + reset_shift}
+xsink_hi   column_hi xcolumn.sbias xcolumn.scasc 0 column_sink
+xamp_hi    column_hi out_hi vref rst_a xcolumn.nbias xcolumn.ncasc xcolumn.pbias xcolumn.pcasc vdd_cal vdd_hv 0 column_amp
+xload_hi   out_hi 0 cap_cmim w=25.8u l=25.8u
+gtrial_hi  fd_hi 0 tx_hi 0 {trial_high / (vdd_pixel * 480n)}
+
+.csparam cs_vdd       = {vdd}
+.csparam cs_vdd_pixel = {vdd_pixel}
+.csparam cs_gain_lo   = {trial_low / (vdd_pixel * 480n)}
+.csparam cs_gain_hi   = {trial_high / (vdd_pixel * 480n)}
+.csparam cs_step_mv   = {step_mv}
+
+.control
+set num_threads=1
+save v(column) v(column_lo) v(column_hi) v(rc2) v(sample) v(gray_code) v(valid) i(vsense)
++    i(vcore) i(vcore_hv) v(comp) v(xcolumn.out) v(xcolumn.hold) v(ramp)
+stop when time = 12u
+tran 2n 37.7u 0 10n
+
+* calibration in the dark line
+meas tran lo_reset  find v(column_lo) when v(rc2)=0.6 fall=1
+meas tran lo_signal find v(column_lo) when v(sample)=0.6 fall=1
+meas tran hi_reset  find v(column_hi) when v(rc2)=0.6 fall=1
+meas tran hi_signal find v(column_hi) when v(sample)=0.6 fall=1
+let lo_step_mv = 1000 * (lo_reset - lo_signal)
+let hi_step_mv = 1000 * (hi_reset - hi_signal)
+let photo_gain = cs_gain_lo + (cs_step_mv - lo_step_mv) * (cs_gain_hi - cs_gain_lo) / (hi_step_mv - lo_step_mv)
+echo lo_step_mv = $&lo_step_mv
+echo hi_step_mv = $&hi_step_mv
+alter gphoto gain = $&photo_gain
+resume
+
+* dark line
+meas tran dark_gray  find v(gray_code) at=18.70u
+meas tran dark_valid find v(valid)     at=18.70u
+
+* step line
+meas tran column_reset  find v(column) when v(rc2)=0.6 fall=2
+meas tran column_signal find v(column) when v(sample)=0.6 fall=2
+meas tran step_gray     find v(gray_code) at=37.50u
+meas tran step_valid    find v(valid)     at=37.50u
+meas tran sink_a        avg i(vsense)   from=18.86u to=37.66u
+meas tran core_a        avg i(vcore)    from=18.86u to=37.66u
+meas tran core_hv_a     avg i(vcore_hv) from=18.86u to=37.66u
+
+let column_step_mv = 1000 * (column_reset - column_signal)
+let column_reset_v = column_reset
+let sink_ua = 1e6 * sink_a
+let power_uw = 1e6 * (-core_a * cs_vdd - core_hv_a * cs_vdd_pixel + sink_a * cs_vdd_pixel)
+echo column_step_mv = $&column_step_mv
+echo column_reset_v = $&column_reset_v
+echo sink_ua = $&sink_ua
+echo power_uw = $&power_uw
+
+if abs(column_step_mv - cs_step_mv) > 0.05
+  echo Error: the column step is $&column_step_mv mV, not 40.00 +/- 0.05 mV
+end
+if (column_reset_v < 1.2) | (column_reset_v > 2.0)
+  echo Error: the column resets to $&column_reset_v V, outside 1.2 V to 2.0 V
+end
+if abs(sink_ua - 4) > 0.4
+  echo Error: the sink carries $&sink_ua uA, not 4 uA +/- 10 %
+end
+.endc
