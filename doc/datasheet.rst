@@ -123,7 +123,8 @@ is named beside it.
 The table lists each row of the specification and the project's own rows,
 with the worst figure over the corners that the row is held at. "signoff
 run" is the whole sign-off of this revision; a bench name alone is a single
-bench run of this revision with signoff sim.
+bench run of this revision with signoff sim. The convert figures at the slow
+corner and of the 24 mV case are in the signoff run's report only.
 
 .. list-table::
    :header-rows: 1
@@ -133,7 +134,26 @@ bench run of this revision with signoff sim.
      - Figure
      - Corners
      - Run
-CONVERT_ROWS
+   * - 40 mV step, transistors
+     - 640 +/- 20 codes at typical, +/- 32 at every corner
+     - 639 (typical), 635 (fast)
+     - all
+     - convert
+   * - Dark code, transistors
+     - 4 to 12 at typical, 1 to 16 at every corner
+     - 6 (typical), 5 (fast)
+     - all
+     - convert
+   * - Power per column
+     - at most 45 uW
+     - 35.1 uW
+     - typical
+     - convert
+   * - Dark line 160 uV below black (own row)
+     - a code from 1 to 12 with valid
+     - 3, valid
+     - typical
+     - convert_below_black
    * - Input-referred noise
      - at most 160 uV rms
      - 123.6 / 103.8 / 154.8 uV (typical / slow / fast)

@@ -31,7 +31,11 @@ corners (schematic; the Python model and the layout are not built).
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-CONVERT_MD
+| 40 mV step, typical, transistors | 620 to 660 codes | 639 codes | convert, typical |
+| Dark code, typical, transistors | 4 to 12 codes | 6 | convert, typical |
+| 40 mV step, every corner | 608 to 672 codes | 639 typical, 635 fast, slow in the signoff run | convert |
+| Dark code, every corner | 1 to 16 codes | 6 typical, 5 fast, slow in the signoff run | convert |
+| Power, typical | at most 45 uW | 35.1 uW | convert, typical |
 | Input-referred noise, every corner | at most 160 uV rms | 154.8 uV at fast (123.6 typical, 103.8 slow) | signoff run, noise |
 | Noise, stretch | at most 110 uV rms | 154.8 uV (missed, stretch) | signoff run, noise |
 | Settling after a 320 mV output step | at most 0.25 mV at 2.5 us | 0.0058 mV | signoff run, settle |
