@@ -123,8 +123,10 @@ is named beside it.
 The table lists each row of the specification and the project's own rows,
 with the worst figure over the corners that the row is held at. "signoff
 run" is the whole sign-off of this revision; a bench name alone is a single
-bench run of this revision with signoff sim. The convert figures at the slow
-corner and of the 24 mV case are in the signoff run's report only.
+bench run of this revision with signoff sim. Every convert run first
+checks that the column step is 40.00 +/- 0.05 mV (39.969 to 40.009 mV), the
+column reset level 1.2 V to 2.0 V and the sink current 4 uA +/- 10 %
+(3.72 uA to 4.14 uA).
 
 .. list-table::
    :header-rows: 1
@@ -136,12 +138,12 @@ corner and of the 24 mV case are in the signoff run's report only.
      - Run
    * - 40 mV step, transistors
      - 640 +/- 20 codes at typical, +/- 32 at every corner
-     - 639 (typical), 635 (fast)
+     - 639 (typical), 640 (slow), 635 (fast)
      - all
      - convert
    * - Dark code, transistors
      - 4 to 12 at typical, 1 to 16 at every corner
-     - 6 (typical), 5 (fast)
+     - 6 (typical), 5 (slow), 5 (fast)
      - all
      - convert
    * - Power per column
@@ -154,6 +156,11 @@ corner and of the 24 mV case are in the signoff run's report only.
      - 3, valid
      - typical
      - convert_below_black
+   * - 24 mV step at 1.08 V, slow, -20 C (own row)
+     - 384 +/- 20 codes
+     - 384
+     - slow
+     - convert_24mv
    * - Input-referred noise
      - at most 160 uV rms
      - 123.6 / 103.8 / 154.8 uV (typical / slow / fast)

@@ -33,8 +33,11 @@ corners (schematic; the Python model and the layout are not built).
 |---|---|---|---|
 | 40 mV step, typical, transistors | 620 to 660 codes | 639 codes | convert, typical |
 | Dark code, typical, transistors | 4 to 12 codes | 6 | convert, typical |
-| 40 mV step, every corner | 608 to 672 codes | 639 typical, 635 fast, slow in the signoff run | convert |
-| Dark code, every corner | 1 to 16 codes | 6 typical, 5 fast, slow in the signoff run | convert |
+| 40 mV step, every corner | 608 to 672 codes | 639 typical, 640 slow, 635 fast | convert |
+| Dark code, every corner | 1 to 16 codes | 6 typical, 5 slow, 5 fast | convert |
+| Dark line 160 uV below black (own row) | 1 to 12 codes, valid | 3, valid | convert_below_black, typical |
+| 24 mV step at slow (own row) | 364 to 404 codes | 384 | convert_24mv, slow |
+| Full-scale step at 1.08 V, 85 C (own row) | within +/- 2 LSB | +1.76 LSB | signoff run, settle |
 | Power, typical | at most 45 uW | 35.1 uW | convert, typical |
 | Input-referred noise, every corner | at most 160 uV rms | 154.8 uV at fast (123.6 typical, 103.8 slow) | signoff run, noise |
 | Noise, stretch | at most 110 uV rms | 154.8 uV (missed, stretch) | signoff run, noise |
