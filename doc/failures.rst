@@ -179,3 +179,25 @@ attempt at it.
    relative tolerance of 1e-4, which is 150 uV on a 1.5 V column. The
    convert bench runs at a relative tolerance of 1e-5.
 
+6. Sequencer and bench pixel
+----------------------------
+
+6.1 Pixel reset level out of range
+   An sg13_hv NMOS reset to vdd_pixel left FD one body-affected threshold
+   under the supply, so the column sat at 1.12 V at slow and 1.96 V at
+   fast, outside 1.2 V to 2.0 V. The bench pixel resets FD through an hv
+   PMOS to a 2.4 V bench rail, with a kit inverter ahead of the LevelUp, and
+   the column sits at 1.43 V to 1.60 V.
+
+6.2 Braced expression pasted without brackets
+   ngspice pasted a braced parameter expression into a B-source without
+   brackets, so a bench comparator stand-in tripped one code early. The
+   braced expression is bracketed.
+
+6.3 Stale arming sample
+   A clocked "comp seen low" arming flop could use a sample taken before
+   comp rose, so a pixel about 8 codes below the window start read 1023.
+   The arming flop was dropped. The latch is held cleared until the count
+   starts and captures only on a rising comp edge while counting, which
+   proves that comp was released.
+
