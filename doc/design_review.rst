@@ -8,13 +8,14 @@ Design review
 1. Method
 ---------
 
-The plan was reviewed twice before design work, by reviewers who had no part
-in it and got only the requirements and the plan. They worked concrete cases
-through it by hand (headroom, range, stability, logic sequences and budgets at
-the worst corner) and reported only faults they could show with a failing
-case. Nothing was simulated in either review. The second review's cases were
-then checked against the first-cut circuits with the shortest simulation that
-shows them.
+The plan was reviewed twice before design work, from the requirements and
+the plan alone. Each review worked concrete cases through the plan by hand
+(headroom, range, stability, logic sequences and budgets at the worst
+corner) and kept only faults that a failing case shows. Nothing was
+simulated in either review. The findings of the first review are R1 to R10,
+those of the second S1 to S3. The second review's cases were then checked
+against the first-cut circuits with the shortest simulation that shows
+them.
 
 2. Findings
 -----------

@@ -103,7 +103,7 @@ attempt at it.
    and walked the input device's drain.
 
 3.9 Loop gain under the budget
-   The plan budgets A0 of 2000. The loop gain reads 29 dB to 31 dB at
+   The gain budget assumes A0 of 2000. The loop gain reads 29 dB to 31 dB at
    10 kHz in the loop bench, and the 40 mV output step is 1.2 % to 1.9 %
    short of 320 mV (settle, all corners). The step still converts inside its
    window, so this is kept as a known gap in the gain budget.
