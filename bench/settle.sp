@@ -4,6 +4,8 @@ settle: column amplifier settling and full-scale step
 * ============================================================================
 .include ../circuit/column_bias.sp
 .include ../circuit/column_amp.sp
+.include ../circuit/sample_hold.sp
+.include ../circuit/comparator.sp
 
 * ----------------------------------------------------------------------------
 * Supplies and references
@@ -44,12 +46,12 @@ xamp64    col64 out64 vref rst_a nbias ncasc pbias pcasc vdd vdd_hv 0 column_amp
 * ----------------------------------------------------------------------------
 * Next stage
 * ----------------------------------------------------------------------------
-* Equivalent of the sample switch and 1 pF hold capacitor, to be replaced by
-* sample_hold and comparator.
-xsw40     out40 vdd_hv hold40 0 sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xch40     hold40    0       cap_cmim w=25.8u l=25.8u
-xsw64     out64 vdd_hv hold64 0 sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xch64     hold64    0       cap_cmim w=25.8u l=25.8u
+* sample_hold tracking and the comparator auto-zeroed, as during the signal
+vramp     ramp      0       0.6
+xsh40     out40 hold40 ramp vdd vdd vdd_hv 0 sample_hold
+xcmp40    hold40 comp40 vref vdd vdd nbias pbias vdd 0 comparator
+xsh64     out64 hold64 ramp vdd vdd vdd_hv 0 sample_hold
+xcmp64    hold64 comp64 vref vdd vdd nbias pbias vdd 0 comparator
 
 .control
 set num_threads=1

@@ -173,7 +173,7 @@ column reset level 1.2 V to 2.0 V and the sink current 4 uA +/- 10 %
      - signoff run, noise
    * - Settling, 320 mV output step
      - at most 0.25 mV at 2.5 us
-     - 0.0058 mV (fast)
+     - 0.0117 mV (fast)
      - all
      - signoff run, settle
    * - Phase margin, amplify / reset / auto-zero
@@ -198,7 +198,7 @@ column reset level 1.2 V to 2.0 V and the sink current 4 uA +/- 10 %
      - signoff run, logic
    * - Full-scale step at 1.08 V, 85 C (own row)
      - within +/- 2 LSB of the linear step
-     - +1.76 LSB
+     - +1.91 LSB
      - slow, 85 C
      - signoff run, settle
    * - Model code against transistors
@@ -250,4 +250,5 @@ sequencer's pass through the OpenROAD flow, the full 1024-code line and the
 crossing runs outside the locked corners are not built yet, and each stands
 in signoff/pending. The loop bench closes the amplifier's loops through bench
 copies of the switches, not the block's own devices. The switches bench
-copies each switch's device at its block's size.
+copies each switch's device at its block's size. The settle bench loads the
+amplifier with sample_hold tracking and the comparator auto-zeroed.

@@ -128,7 +128,7 @@ figure worsens without failing a row.
      - The load and pcasc are set for the full-scale gain error at 0.87 V,
        1.08 V and 85 C.
      - settle prints fullscale_error_lsb; the project's row fullscale_hot
-       runs it at 1.08 V, slow and 85 C (+1.76 LSB against +/- 2 LSB in the
+       runs it at 1.08 V, slow and 85 C (+1.91 LSB against +/- 2 LSB in the
        signoff run)
    * - S2
      - Noise toggles comp between cycles 90 and 202 in a dark line, arming

@@ -37,11 +37,11 @@ corners (schematic; the Python model and the layout are not built).
 | Dark code, every corner | 1 to 16 codes | 6 typical, 5 slow, 5 fast | convert |
 | Dark line 160 uV below black (own row) | 1 to 12 codes, valid | 3, valid | convert_below_black, typical |
 | 24 mV step at slow (own row) | 364 to 404 codes | 384 | convert_24mv, slow |
-| Full-scale step at 1.08 V, 85 C (own row) | within +/- 2 LSB | +1.76 LSB | signoff run, settle |
+| Full-scale step at 1.08 V, 85 C (own row) | within +/- 2 LSB | +1.91 LSB | signoff run, settle |
 | Power, typical | at most 45 uW | 35.1 uW | convert, typical |
 | Input-referred noise, every corner | at most 160 uV rms | 154.8 uV at fast (123.6 typical, 103.8 slow) | signoff run, noise |
 | Noise, stretch | at most 110 uV rms | 154.8 uV (missed, stretch) | signoff run, noise |
-| Settling after a 320 mV output step | at most 0.25 mV at 2.5 us | 0.0058 mV | signoff run, settle |
+| Settling after a 320 mV output step | at most 0.25 mV at 2.5 us | 0.0117 mV | signoff run, settle |
 | Phase margin, amplify / reset / auto-zero | at least 60 deg | 92.8 / 75.9 / 78.2 deg | signoff run, loop |
 | Dark spread, 30 samples, slow | at most 2 LSB rms | 0.49 LSB | signoff run, mismatch_dark |
 | Gain spread, 30 samples, slow | at most 1 % | 0.23 % | signoff run, mismatch_gain |
