@@ -1,5 +1,5 @@
 * ============================================================================
-* pixel.sp  Bench pixel, column line and sink stand-in
+* pixel.sp  Bench pixel and column line
 * ============================================================================
 
 * ----------------------------------------------------------------------------
@@ -36,23 +36,3 @@ Xselect  source row_gate col vss sg13_hv_nmos w=2u l=0.45u ng=1
 * column line
 Xline    col vss cap_cmim w=25.8u l=25.8u             $ 1.0 pF column line
 .ends pixel
-
-* ----------------------------------------------------------------------------
-* Sink stand-in
-* ----------------------------------------------------------------------------
-
-* Stands in for the cascoded column sink until that block is in place. The
-* master is fed by an ideal 1 uA and each slave is one unit of it.
-.subckt sink_stand_in col vss
-Imaster  vss master 1u                               $ ideal, bench only
-Xmaster  master master vss vss sg13_hv_nmos w=1u l=2u ng=1
-+        as=0.34p ad=0.34p ps=2.68u pd=2.68u          $ gm/ID 8.8 at 1 uA (hv_nmos_2), long for output resistance
-Xslave1  col master vss vss sg13_hv_nmos w=1u l=2u ng=1
-+        as=0.34p ad=0.34p ps=2.68u pd=2.68u          $ one 1 uA unit of the master
-Xslave2  col master vss vss sg13_hv_nmos w=1u l=2u ng=1
-+        as=0.34p ad=0.34p ps=2.68u pd=2.68u          $ one 1 uA unit of the master
-Xslave3  col master vss vss sg13_hv_nmos w=1u l=2u ng=1
-+        as=0.34p ad=0.34p ps=2.68u pd=2.68u          $ one 1 uA unit of the master
-Xslave4  col master vss vss sg13_hv_nmos w=1u l=2u ng=1
-+        as=0.34p ad=0.34p ps=2.68u pd=2.68u          $ one 1 uA unit of the master
-.ends sink_stand_in
