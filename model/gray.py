@@ -20,14 +20,3 @@ def from_gray(gray, bits=BITS):
         gray >>= 1
     return value
 
-
-def word_from_bits(levels, threshold):
-    """Bit voltages, least significant first, sliced at the logic threshold."""
-    word = 0
-    for position, level in enumerate(levels):
-        if level != level:
-            raise ValueError(f"bit {position} has no value")
-        if abs(level - threshold) < 0.1 * threshold:
-            raise ValueError(f"bit {position} sits at {level:.3f} V, too near the threshold to read")
-        word |= (level > threshold) << position
-    return word

@@ -54,7 +54,7 @@ def dark_code(folder, corner):
     done = subprocess.run(["signoff", "sim", "signoff/column.toml", "convert", "--corner", corner],
                           cwd=folder, capture_output=True, text=True)
     run = next(folder.glob("build/signoff/column.sim.convert/spec/convert/*/run.log"), None)
-    if run is None:
+    if done.returncode != 0 or run is None:
         raise RuntimeError(f"{folder.name}: no run log\n{done.stdout}{done.stderr}")
     found = spice_log.figures(run.read_text(errors="replace"))
     return convert_post.codes(found)["dark_code"]

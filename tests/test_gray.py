@@ -27,17 +27,6 @@ def test_decoder_is_not_identity_or_halved():
     assert gray.from_gray(0b10) == 3
 
 
-def test_bits_least_significant_first():
-    assert gray.word_from_bits([1.0, 0.0, 0.0], 0.5) == 0b001
-    assert gray.word_from_bits([0.0, 0.0, 1.0], 0.5) == 0b100
-
-
-@pytest.mark.parametrize("levels", [[1.0, float("nan")], [0.52, 1.0]])
-def test_unreadable_bits_fail(levels):
-    with pytest.raises(ValueError):
-        gray.word_from_bits(levels, 0.5)
-
-
 def test_out_of_range_fails():
     with pytest.raises(ValueError):
         gray.from_gray(1024)
