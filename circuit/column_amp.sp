@@ -73,7 +73,8 @@ xclf    pload   vdd           cap_cmim w=57.7u l=57.7u                          
 * ----------------------------------------------------------------------------
 * Switches
 * ----------------------------------------------------------------------------
-xsres   in    g1    out   vss  sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ rst_a, input to output, small for its charge on Cfb
+xsres   in    g1    out   vss  sg13_hv_nmos w=0.4u l=0.45u as=0.136p ad=0.136p ps=1.48u pd=1.48u $ rst_a, input to output
+xsresd  in    g1n   in    vss  sg13_hv_nmos w=0.28u l=0.45u as=0.095p ad=0.095p ps=1.24u pd=1.24u $ dummy, 0.7 of the switch, takes back the charge it leaves on in
 xsref   fb    rst   vref  vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ rst_a, Cfb plate to vref
 xsfb    fb    g3    out   vss  sg13_hv_nmos w=1u   l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ Cfb plate to output, outside reset
 
@@ -114,6 +115,12 @@ xl1pa   a1    b1    vdd_hv vdd_hv sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p p
 xl1pb   b1    a1    vdd_hv vdd_hv sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xl1on   g1    a1    vss   vss  sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xl1op   g1    a1    vdd_hv vdd_hv sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* The dummy's gate rises only after g1 has fallen, so the dummy takes its
+* channel charge from in once the switch is off. Without it the switch left
+* about 1.2 fC on in, which started the output 19 to 31 mV above vref.
+xl1dn   g1n   g1    vss   vss  sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xl1dp   g1n   g1    vdd_hv vdd_hv sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 xl3na   a3    en    vss   vss  sg13_hv_nmos w=1u   l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xl3nb   b3    enb   vss   vss  sg13_hv_nmos w=1u   l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -29,8 +29,10 @@ xpcasc  pcasc pcasc vdd   vdd  sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1
 
 * The cascodes' Cgd kicks both cascode gates when the amplifier output
 * steps. Unbypassed, the kick reaches the load master and returns as a slow
-* tail through the load filter.
-xcpc    pcasc vdd   cap_cmim w=25.8u l=25.8u                                                  $ 1 pF bypass
+* tail through the load filter. The P bypass is kept small, because its
+* master recovers through about 400 kOhm: with 1 pF the kick of the reset
+* step still held the output 0.4 mV off when rc2 opened.
+xcpc    pcasc vdd   cap_cmim w=12.9u l=12.9u                                                  $ 0.25 pF bypass
 
 * ----------------------------------------------------------------------------
 * NMOS cascode gate, 0.5 uA

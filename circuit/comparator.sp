@@ -29,15 +29,16 @@ xt1c    t1    pbias vdd   vdd  sg13_lv_pmos w=4u   l=1u   as=1.36p ad=1.36p ps=8
 xt1d    t1    pbias vdd   vdd  sg13_lv_pmos w=4u   l=1u   as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ tail unit, 1 uA
 xm1a    m1    vref  t1    t1   sg13_lv_pmos w=0.6u l=0.5u as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ pair, 1.7 uA/um, gm/ID 13 (lv_pmos_0p5)
 xm1b    out1  b     t1    t1   sg13_lv_pmos w=0.6u l=0.5u as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ pair, narrow to keep gate tunnelling off B
-xn1a    m1    m1    vss   vss  sg13_lv_nmos w=1u   l=1u   as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ mirror, 1 uA/um, gm/ID 20 (lv_nmos_1)
-xn1b    out1  m1    vss   vss  sg13_lv_nmos w=1u   l=1u   as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ mirror
+xn1a    m1    m1    vss   vss  sg13_lv_nmos w=1u   l=2u   as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ mirror, gm/ID 20 (lv_nmos_2), long for stage gain
+xn1b    out1  m1    vss   vss  sg13_lv_nmos w=1u   l=2u   as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ mirror
 
 * Output clamp
-* The replica sits on vref, so the clamp follower starts to conduct only when
-* out1 falls about 0.2 V below vref and holds it there while B is railed.
+* The follower is 1/107 of the replica that sits on vref, so it carries under
+* 10 nA at the auto-zero point and takes little of the stage's gain. It holds
+* out1 about 0.25 V below vref while B is railed.
 xcb     vc1   pbias vdd   vdd  sg13_lv_pmos w=4u   l=1u   as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ unit, 1 uA into vref
 xcr     vc1   vc1   vref  vss  sg13_lv_nmos w=8u   l=1u   as=2.72p ad=2.72p ps=16.68u pd=16.68u $ replica, 0.12 uA/um, gm/ID 28
-xcl     vdd   vc1   out1  vss  sg13_lv_nmos w=0.3u l=1u   as=0.102p ad=0.102p ps=1.28u pd=1.28u $ follower, 1/27 of the replica
+xcl     vdd   vc1   out1  vss  sg13_lv_nmos w=0.3u l=4u   as=0.102p ad=0.102p ps=1.28u pd=1.28u $ follower, 1/107 of the replica
 
 * Auto-zero switch rc1
 * The middle node goes to vref while rc1 is low, so the device on B sees a
@@ -45,6 +46,15 @@ xcl     vdd   vc1   out1  vss  sg13_lv_nmos w=0.3u l=1u   as=0.102p ad=0.102p ps
 xs1a    out1  rc1_s mid1  vss  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xs1b    mid1  rc1_s b     vss  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xs1r    mid1  rc1_z vref  vss  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* Noise bandwidth limit, 4 units
+* Without it stage 1's pole sits near 100 MHz, and its thermal noise over that
+* band was most of the channel's noise. 200 fF puts the pole near 1.5 MHz, a
+* delay of about 2 codes that the count alignment takes up.
+xlim1   out1  vss   cap_cmim w=5.7u l=5.7u
+xlim2   out1  vss   cap_cmim w=5.7u l=5.7u
+xlim3   out1  vss   cap_cmim w=5.7u l=5.7u
+xlim4   out1  vss   cap_cmim w=5.7u l=5.7u
 
 * ----------------------------------------------------------------------------
 * Pass capacitor Cp, 2 units, top plate on C
