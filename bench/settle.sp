@@ -12,9 +12,15 @@ settle: column amplifier settling and full-scale step
 * ----------------------------------------------------------------------------
 vdd       vdd       0       {vdd}
 vhv       vdd_hv    0       {vdd_pixel}
-iref      vdd       iref    1u
-rirefpar  vdd       iref    10meg
-xbias     iref nbias ncasc pbias pcasc sbias scasc vdd 0 column_bias
+
+* Each amplifier has its own bias block, as in the channel, so that the
+* step of one cannot kick the cascode gates of the other.
+iref40    vdd       iref40  1u
+rirefp40  vdd       iref40  10meg
+xbias40   iref40 nbias40 ncasc40 pbias40 pcasc40 sbias40 scasc40 vdd 0 column_bias
+iref64    vdd       iref64  1u
+rirefp64  vdd       iref64  10meg
+xbias64   iref64 nbias64 ncasc64 pbias64 pcasc64 sbias64 scasc64 vdd 0 column_bias
 
 vrefsrc   vrefsrc   0       0.35
 rref      vrefsrc   vref    1k
@@ -40,8 +46,8 @@ xccol64   col64     0       cap_cmim w=25.8u l=25.8u
 * ----------------------------------------------------------------------------
 * Amplifiers
 * ----------------------------------------------------------------------------
-xamp40    col40 out40 vref rst_a nbias ncasc pbias pcasc vdd vdd_hv 0 column_amp
-xamp64    col64 out64 vref rst_a nbias ncasc pbias pcasc vdd vdd_hv 0 column_amp
+xamp40    col40 out40 vref rst_a nbias40 ncasc40 pbias40 pcasc40 vdd vdd_hv 0 column_amp
+xamp64    col64 out64 vref rst_a nbias64 ncasc64 pbias64 pcasc64 vdd vdd_hv 0 column_amp
 
 * ----------------------------------------------------------------------------
 * Next stage
@@ -49,9 +55,9 @@ xamp64    col64 out64 vref rst_a nbias ncasc pbias pcasc vdd vdd_hv 0 column_amp
 * sample_hold tracking and the comparator auto-zeroed, as during the signal
 vramp     ramp      0       0.6
 xsh40     out40 hold40 ramp vdd vdd vdd_hv 0 sample_hold
-xcmp40    hold40 comp40 vref vdd vdd nbias pbias vdd 0 comparator
+xcmp40    hold40 comp40 vref vdd vdd nbias40 pbias40 vdd 0 comparator
 xsh64     out64 hold64 ramp vdd vdd vdd_hv 0 sample_hold
-xcmp64    hold64 comp64 vref vdd vdd nbias pbias vdd 0 comparator
+xcmp64    hold64 comp64 vref vdd vdd nbias64 pbias64 vdd 0 comparator
 
 .control
 set num_threads=1
@@ -61,6 +67,7 @@ tran 2n 14.05u 0 10n
 * ----------------------------------------------------------------------------
 * Figures
 * ----------------------------------------------------------------------------
+meas tran out40_rc2      find v(out40) at=3.2u
 meas tran out40_before   find v(out40) at=3.95u
 meas tran out40_settle   find v(out40) at=6.5u
 meas tran out40_final    find v(out40) at=14u
@@ -72,5 +79,11 @@ let step40_mv = (out40_final - out40_before)*1e3
 let step64_mv = (out64_final - out64_before)*1e3
 let fullscale_error_lsb = (1.6*step40_mv - step64_mv)/0.5
 print error_mv step40_mv step64_mv fullscale_error_lsb
+
+* output start after reset, and what of it was left to settle 1.2 us after
+* rst_a opened, where the line opens rc2
+let out_reset_mv = (out40_before - 0.35)*1e3
+let reset_tail_mv = (out40_rc2 - out40_before)*1e3
+print out_reset_mv reset_tail_mv
 .endc
 .end
