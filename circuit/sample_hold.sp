@@ -47,11 +47,4 @@ xlnb    track  sample_n vss vss sg13_hv_nmos w=1u   l=0.45u as=0.34p ad=0.34p ps
 xlpa    hold_n track  vdd_hv vdd_hv sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ weak, the 1.08 V pull-down must win at slow
 xlpb    track  hold_n vdd_hv vdd_hv sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* ----------------------------------------------------------------------------
-* Wire loads, estimates
-* ----------------------------------------------------------------------------
-xwhold  hold  vss   cparasitic c=5f   $ estimate
-xwout   out   vss   cparasitic c=3f   $ estimate
-xwtrack track vss   cparasitic c=1f   $ estimate
-
 .ends sample_hold
