@@ -4,6 +4,8 @@ loop: column amplifier loop gain and phase margin
 * ============================================================================
 .include ../circuit/column_bias.sp
 .include ../circuit/column_amp.sp
+.include ../circuit/sample_hold.sp
+.include ../circuit/comparator.sp
 
 * ----------------------------------------------------------------------------
 * Supplies and references
@@ -17,6 +19,7 @@ xbias     iref nbias ncasc pbias pcasc sbias scasc vdd 0 column_bias
 vrefsrc   vrefsrc   0       0.35
 rref      vrefsrc   vref    1k
 cref      vref      0       10p
+vramp     ramp      0       0.6
 
 * ----------------------------------------------------------------------------
 * Amplify: rst_a low
@@ -27,8 +30,8 @@ vcola     colasrc   0       1.5
 rcola     colasrc   cola    5k
 xccola    cola      0       cap_cmim w=25.8u l=25.8u
 xampa     cola outa vref rsta nbias ncasc pbias pcasc vdd vdd_hv 0 column_amp
-xswa      outa vdd_hv holda 0 sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xcha      holda     0       cap_cmim w=25.8u l=25.8u
+xsha      outa holda ramp vdd vdd vdd_hv 0 sample_hold
+xcmpa     holda compa vref vdd vdd nbias pbias vdd 0 comparator
 
 * The Cfb-to-output switch is held open through its gate and copied here,
 * so that the loop passes through the injection sources vza and iza.
@@ -64,12 +67,12 @@ vcolr     colrsrc   0       1.5
 rcolr     colrsrc   colr    5k
 xccolr    colr      0       cap_cmim w=25.8u l=25.8u
 xampr     colr outr vref rstr nbias ncasc pbias pcasc vdd vdd_hv 0 column_amp
-xswr      outr vdd_hv holdr 0 sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xchr      holdr     0       cap_cmim w=25.8u l=25.8u
+xshr      outr holdr ramp vdd vdd vdd_hv 0 sample_hold
+xcmpr     holdr compr vref vdd vdd nbias pbias vdd 0 comparator
 
 * The input-to-output switch is held open and copied in the same way.
 vkillr    xampr.g1  0       0
-xrepr     breakr vdd_hv xampr.in 0 sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xrepr     breakr vdd_hv xampr.in 0 sg13_hv_nmos w=0.4u l=0.45u as=0.136p ad=0.136p ps=1.48u pd=1.48u
 vzr       outr      breakr  dc 0 ac 0
 izr       0         outr    dc 0 ac 0
 rloadr    xampr.pload   xampr.pmaster 1e9
@@ -202,6 +205,7 @@ let tvfs = {$voltage_plot}.tvfs
 let tfs = (tvfs*tifs - 1)/(tvfs + tifs + 2)
 let tfsdb = db(tfs)
 meas ac loopgain_fs_db find tfsdb at=10k
+alter @iza[acmag] = 0
 
 * ----------------------------------------------------------------------------
 * Auto-zero points

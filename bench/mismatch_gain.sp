@@ -4,6 +4,8 @@ mismatch_gain: column amplifier gain for mismatch samples
 * ============================================================================
 .include ../circuit/column_bias.sp
 .include ../circuit/column_amp.sp
+.include ../circuit/sample_hold.sp
+.include ../circuit/comparator.sp
 
 * ----------------------------------------------------------------------------
 * Supplies and references
@@ -32,10 +34,10 @@ xamp      col out vref rst_a nbias ncasc pbias pcasc vdd vdd_hv 0 column_amp
 * ----------------------------------------------------------------------------
 * Next stage
 * ----------------------------------------------------------------------------
-* Equivalent of the sample switch and 1 pF hold capacitor, to be replaced by
-* sample_hold and comparator.
-xsw       out vdd_hv hold 0 sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xch       hold      0       cap_cmim w=25.8u l=25.8u
+* sample_hold tracking and the comparator auto-zeroed, as during the signal
+vramp     ramp      0       0.6
+xsh       out hold ramp vdd vdd vdd_hv 0 sample_hold
+xcmp      hold comp vref vdd vdd nbias pbias vdd 0 comparator
 
 .control
 set num_threads=1

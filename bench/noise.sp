@@ -44,20 +44,21 @@ xwhold     hold 0 cparasitic c=10f   $ hold to Cc, estimate
 * Operating point of the floating nodes
 * ----------------------------------------------------------------------------
 * Each node that only capacitors and gates touch in the sampling state gets a
-* noiseless 1 TOhm path that closes a DC loop, so the operating point needs
-* no search: the amplifier input to its own output through a level shift that
+* noiseless DC path that closes a loop, so the operating point needs no
+* search: the amplifier input to its own output through a level shift that
 * the control section sets, B and C to their stages' outputs, and hold to the
 * amplifier's output. Searches that railed the amplifier on the way lost
-* convergence at the slow corner. B, C and hold take 1 GOhm, because gate
-* leakage across 1 TOhm moved them by 10 mV to 100 mV. Every path's corner
-* lies below 1 kHz, where double sampling leaves less than 1e-3 of the power.
+* convergence at the slow corner. B, C and hold take 1e12 H, which carries
+* the pA of gate leakage with no drop and resonates with the node below
+* 1 Hz. A resistor high enough to open those loops at the ramp's
+* frequencies let the leakage move C by 20 mV to 360 mV.
 vfd_op     fd_op   0 2.4
 rfd_op     fd      fd_op        1T noisy=0
 vshift_op  in_op   out          0
 rin_op     xamp.in in_op        1T noisy=0
-rb_op      xcmp.b  xcmp.out1    1G noisy=0
-rc_op      xcmp.c  xcmp.out2    1G noisy=0
-rhold_op   hold    out          1G noisy=0
+lb_op      xcmp.b  xcmp.out1    1e12
+lc_op      xcmp.c  xcmp.out2    1e12
+lhold_op   hold    out          1e12
 
 * The amplifier's held gates keep what their masters gave them in reset,
 * through 1 GOhm so that sub-pA junction leakage cannot move them. Their
@@ -86,6 +87,10 @@ op
 let out_op_v = v(out)
 let b_op_v = v(xcmp.b)
 let b_stage_v = v(xcmp.out1)
+let c_op_v = v(xcmp.c)
+let out2_op_v = v(xcmp.out2)
+echo c_op_v = $&c_op_v
+echo out2_op_v = $&out2_op_v
 let temp_k = v(temp_c) + 273.15
 set out_op_v = $&out_op_v
 set target = $&cs_target
@@ -97,6 +102,9 @@ if abs(out_op_v - $target) > 5m
 end
 if abs(b_op_v - b_stage_v) > 5m
   echo Error: B sits more than 5 mV from its auto-zero level
+end
+if abs(c_op_v - out2_op_v) > 5m
+  echo Error: C sits more than 5 mV from its auto-zero level
 end
 
 * chain: column to hold in the sampling state
@@ -118,14 +126,20 @@ if abs(hold_op_v - $out_op_v) > 5m
   echo Error: hold sits more than 5 mV from the sampled level
 end
 
-* comparator: hold to stage 1 output
+* comparator: hold to stage 2 output
+* The gains are read at 100 kHz, where the paths on B and C no longer close
+* a loop around either stage and stage 1's pole is still 15 times higher.
 alter vramp ac = 1
-ac dec 10 1k 100k
-meas ac hold_gain find vm(hold) at=10k
-meas ac out1_gain find vm(xcmp.out1) at=10k
-let compare_gain = out1_gain / hold_gain
+ac dec 10 10k 1meg
+meas ac hold_gain find vm(hold) at=100k
+meas ac b_gain find vm(xcmp.b) at=100k
+meas ac out1_gain find vm(xcmp.out1) at=100k
+meas ac out2_gain find vm(xcmp.out2) at=100k
+let compare_gain = out2_gain / hold_gain
+let stage1_gain = out1_gain / b_gain
 echo compare_gain = $&compare_gain
-noise v(xcmp.out1) vramp dec 20 1 1g 1
+echo stage1_gain = $&stage1_gain
+noise v(xcmp.out2) vramp dec 20 1 1g 1
 setplot previous
 write compare.raw
 
@@ -139,5 +153,6 @@ echo dark_delta_t = 5.12e-6
 echo full_scale_delta_t = 45.76e-6
 echo cc_ff = 496.5
 echo node_b_ff = 499.3
+echo node_c_ff = 108
 .endc
 .end

@@ -16,7 +16,7 @@ vhv     vdd_hv  0  {vdd_pixel}
 * column_amp xsres, rst_a input to output, node near the trip point
 vs_reset   s_reset  0        0.4
 vd_reset   d_reset  s_reset  {drop}
-xreset     d_reset  vdd_hv   s_reset  0  sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xreset     d_reset  vdd_hv   s_reset  0  sg13_hv_nmos w=0.4u l=0.45u as=0.136p ad=0.136p ps=1.48u pd=1.48u
 
 * column_amp xsfb, Cfb plate to output
 vs_fb_out  s_fb_out 0        0.6

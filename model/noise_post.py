@@ -28,16 +28,25 @@ def group_of(name, groups):
     return groups.get(instances[0].lower(), "other")
 
 
-def cds_power(frequency, density, delta_t):
-    """Power of v(t) - v(t - delta_t) for a density in V/sqrt(Hz) on a rising grid."""
+def check_spectrum(frequency, density):
     if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
         raise ValueError("the frequency grid must rise from above 0 Hz")
     if np.any(density < 0) or not np.all(np.isfinite(density)):
         raise ValueError("the noise density has negative or missing values")
-    corner = min(frequency[-1], 40 / delta_t)
-    fine = np.linspace(frequency[0], corner, 400001)
+
+
+def sampled_power(frequency, density, delta_t, top, points):
+    """Integral of 4 sin^2(pi f delta_t) times the power density, up to top."""
+    check_spectrum(frequency, density)
+    fine = np.linspace(frequency[0], top, points)
     power = np.exp(np.interp(np.log(fine), np.log(frequency), np.log(np.maximum(density, 1e-30) ** 2)))
-    low = np.trapezoid(4 * np.sin(np.pi * fine * delta_t) ** 2 * power, fine)
+    return np.trapezoid(4 * np.sin(np.pi * fine * delta_t) ** 2 * power, fine)
+
+
+def cds_power(frequency, density, delta_t):
+    """Power of v(t) - v(t - delta_t) for a density in V/sqrt(Hz) on a rising grid."""
+    corner = min(frequency[-1], 40 / delta_t)
+    low = sampled_power(frequency, density, delta_t, corner, 400001)
     high_part = frequency >= corner
     high = 2 * np.trapezoid(density[high_part] ** 2, frequency[high_part]) if high_part.sum() > 1 else 0.0
     return low + high
@@ -67,16 +76,32 @@ def chain_parts(vectors, gain, delta_t, groups):
     return parts
 
 
+def decision_power(frequency, density, delta_t):
+    """Noise at a decision delta_t after an auto-zero, in V^2.
+
+    Below 1/(6 delta_t) the stored sample tracks the noise, which leaves the
+    double-sampling weight 4 sin^2(pi f delta_t). Above it the weight is 1,
+    because the sample's own share is the kT/C term counted apart. The two
+    weights meet at 1/(6 delta_t).
+    """
+    check_spectrum(frequency, density)
+    edge = np.searchsorted(frequency, 1 / (6 * delta_t)) - 1
+    if edge < 1:
+        return once_power(frequency, density)
+    low = sampled_power(frequency, density, delta_t, frequency[edge], 100001)
+    return low + once_power(frequency[edge:], density[edge:])
+
+
 def comparator_parts(vectors, gain, delta_t):
-    """Comparator noise at the decision, less what the rc1 auto-zero took out delta_t earlier."""
+    """Comparator noise at the decision, referred through gain."""
     totals = device_totals(vectors)
     check_sum(vectors, totals)
-    return {"comparator": sum(cds_power(vectors["frequency"], density, delta_t) for density in totals.values()) / gain**2}
+    return {"comparator": sum(decision_power(vectors["frequency"], density, delta_t) for density in totals.values()) / gain**2}
 
 
-def autozero_power(kelvin, node_b, coupling):
-    """kT/C frozen on node B when rc1 opens, seen at hold through the Cc divider."""
-    return BOLTZMANN * kelvin / node_b * (node_b / coupling) ** 2
+def autozero_power(kelvin, node, coupling):
+    """kT/C frozen on an auto-zeroed node, seen across the coupling divider in front of it."""
+    return BOLTZMANN * kelvin / node * (node / coupling) ** 2
 
 
 def report(parts):
@@ -93,13 +118,18 @@ GROUPS = {"xpixel": "pixel", "xsink": "pixel", "xbias": "bias", "xamp": "amplifi
 
 def main(folder):
     folder = Path(folder)
-    names = ["chain_gain", "compare_gain", "cds_delta_t", "dark_delta_t", "full_scale_delta_t", "temp_k", "node_b_ff", "cc_ff"]
+    names = ["chain_gain", "compare_gain", "stage1_gain", "cds_delta_t", "dark_delta_t", "full_scale_delta_t",
+             "temp_k", "node_b_ff", "node_c_ff", "cc_ff"]
     found = spice_log.read(folder / "run.log", names)
-    chain_gain, compare_gain, delta_t, dark_delta_t, full_delta_t, kelvin, node_b, coupling = found
-    if chain_gain <= 0 or compare_gain <= 0:
+    chain_gain, compare_gain, stage1_gain, delta_t, dark_delta_t, full_delta_t, kelvin, node_b, node_c, coupling = found
+    if min(chain_gain, compare_gain, stage1_gain) <= 0:
         raise ValueError("a gain of the noise bench is not positive")
     parts = chain_parts(rawfile.read(folder / "chain.raw"), chain_gain, delta_t, GROUPS)
-    parts["autozero_ktc"] = autozero_power(kelvin, node_b * 1e-15, coupling * 1e-15) / chain_gain**2
+
+    # rc1 leaves kT/C on B and rc2 on C, which stage 1 divides by its gain
+    parts["rc1_ktc"] = autozero_power(kelvin, node_b * 1e-15, coupling * 1e-15) / chain_gain**2
+    parts["rc2_ktc"] = BOLTZMANN * kelvin / (node_c * 1e-15) / stage1_gain**2 * (node_b / coupling) ** 2 / chain_gain**2
+
     compare = rawfile.read(folder / "compare.raw")
     full = comparator_parts(compare, compare_gain * chain_gain, full_delta_t)["comparator"]
     print(f"input_full_scale_uv = {math.sqrt(sum(parts.values()) + full + QUANTIZATION_V**2) * 1e6:.4g}")

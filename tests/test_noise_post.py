@@ -79,6 +79,39 @@ def test_parts_that_do_not_add_up_fail():
         noise_post.chain_parts(found, 8.0, 4.4e-6, noise_post.GROUPS)
 
 
+def test_decision_counts_fast_white_noise_once():
+    frequency = np.logspace(0, 9, 361)
+    white = one_pole(frequency, 1e-8, 1e8)
+    once = noise_post.once_power(frequency, white)
+    assert noise_post.decision_power(frequency, white, 5e-6) == pytest.approx(once, rel=0.03)
+
+
+def test_decision_cuts_slow_noise():
+    frequency = np.logspace(0, 9, 361)
+    slow = one_pole(frequency, 1e-5, 100.0)
+    decision = noise_post.decision_power(frequency, slow, 5e-6)
+    assert decision < 1e-2 * noise_post.once_power(frequency, slow)
+    assert decision < noise_post.cds_power(frequency, slow, 5e-6)
+
+
+def test_decision_of_white_noise_below_the_corner_has_a_known_answer():
+    # White noise flat to 10 kHz and nothing above: the whole band lies under
+    # 1/(6 dt), so the power is the integral of 4 sin^2(pi f dt).
+    frequency = np.linspace(1.0, 1e4, 20001)
+    density = np.full_like(frequency, 1e-6)
+    delta_t = 5e-6
+    exact = 1e-12 * (2 * (1e4 - 1) - (np.sin(2 * np.pi * 1e4 * delta_t) - np.sin(2 * np.pi * delta_t)) / (np.pi * delta_t))
+    assert noise_post.decision_power(frequency, density, delta_t) == pytest.approx(exact, rel=1e-3)
+
+
+def test_decision_bad_density_fails():
+    frequency = np.logspace(0, 9, 10)
+    with pytest.raises(ValueError):
+        noise_post.decision_power(frequency, -np.ones(10), 5e-6)
+    with pytest.raises(ValueError):
+        noise_post.decision_power(frequency[::-1], np.ones(10), 5e-6)
+
+
 def test_autozero_ktc():
     assert noise_post.autozero_power(300, 100e-15, 100e-15) == pytest.approx(1.380649e-23 * 300 / 100e-15)
     assert noise_post.autozero_power(300, 200e-15, 100e-15) == pytest.approx(4 * 1.380649e-23 * 300 / 200e-15)
