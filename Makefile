@@ -9,10 +9,17 @@ CORNER  ?= typical
 
 BUILD   := build
 VVP     := $(BUILD)/rtl/sequencer.vvp $(BUILD)/rtl/sequencer_window.vvp
+DRAWN   := column_amp sample_hold comparator
+GDS     := $(DRAWN:%=$(BUILD)/gds/%.gds)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 
-.PHONY: all rtl sizing test convert technique signoff pending check clean
+CROSSING_BENCHES := settle hold_settle loop autozero noise ramp_gain switches mismatch_dark
+CROSSING_CORNERS := ss_hot,ff_hot_low,ff_cold,ss_passive_bcs,ff_passive_wcs
 
-all: rtl
+.PHONY: all rtl layout pictures sizing test convert technique crossings full-line signoff pending check clean
+
+all: rtl layout
 
 # ----------------------------------------------------------------------------
 # Build
@@ -28,6 +35,15 @@ $(BUILD)/rtl/sequencer.vvp: rtl/sequencer.sv
 $(BUILD)/rtl/sequencer_window.vvp: rtl/sequencer.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Psequencer.COUNT_LENGTH=256 -Psequencer.LINE_LENGTH=470 -o $@ $<
+
+layout: $(GDS)
+
+$(BUILD)/gds/%.gds: layout/%.py layout/common.py
+	mkdir -p $(dir $@)
+	$(KLAYOUT) $<
+
+pictures: layout
+	$(KLAYOUT) doc/layout_pictures.py
 
 sizing:
 	$(PYTHON) sizing/generate.py
@@ -50,12 +66,24 @@ convert: rtl
 technique: rtl
 	$(PYTHON) -m model.technique --corner $(CORNER)
 
+# Outside CI: the range crossings and one full 1024-code line, each with its
+# results kept under build/ for the datasheet.
+crossings: rtl layout
+	$(SIGNOFF) sim bench/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
+	    --at vdd_pixel=3.0,3.6 --samples 0 -j 8 --out $(BUILD)/crossings
+
+full-line: rtl layout
+	$(SIGNOFF) sim $(CONFIG) convert full_line --corner fast -j 2 --out $(BUILD)/full_line
+
 # ----------------------------------------------------------------------------
 # Sign-off
 # ----------------------------------------------------------------------------
 
-signoff: rtl
-	$(SIGNOFF) run $(CONFIG)
+# Every configuration runs, and the target fails if any of them failed.
+signoff: rtl layout
+	@failed=0; for config in $(CONFIGS); do \
+	    $(SIGNOFF) run $$config || failed=1; \
+	done; exit $$failed
 
 pending:
 	@echo "Open items (signoff/pending):"

@@ -33,7 +33,7 @@ vlogic     vdd_logic  0  {vdd}
 vpixel     vdd_pixel  0  {vdd_pixel}
 
 * window code 0 for the dark line, then the step line's window
-vwindow    window_code 0 pwl(0 0 {t_first + 467 * 40n} 0 {t_first + 467 * 40n + 1n} {step_window})
+vwindow    window_code 0 pwl(0 0 {t_first + (line_cycles - 3) * 40n} 0 {t_first + (line_cycles - 3) * 40n + 1n} {step_window})
 
 * ----------------------------------------------------------------------------
 * Sequencer, clock and references
@@ -68,19 +68,26 @@ gphoto     fd 0 tx_pixel 0 0
 * follower's gain and the charge shared with the follower gate and reset
 * junction are not known beforehand, and one trial scaled linearly missed
 * 40.00 mV by 0.06 mV at the slow corner. The copy amplifiers load their
-* columns as the channel does, and run from a supply of their own so that
-* the power figure holds only the channel.
+* columns as the channel does. Each copy has a bias block of its own, as the
+* channel has, because a sink gate shared by two columns took the kick of
+* both trial steps and drifted twice as far as the channel's, which moved the
+* step by 0.07 mV. The copies run from a supply of their own, so that the
+* power figure holds only the channel.
 vcal       vdd_cal 0 {vdd}
 
 xpixel_lo  column_lo fd_lo pix_rst tx vdd_logic tx_lo vdd_logic vdd_pixel 0 pixel reset_level={2.4 + reset_shift}
-xsink_lo   column_lo xcolumn.sbias xcolumn.scasc 0 column_sink
-xamp_lo    column_lo out_lo vref rst_a xcolumn.nbias xcolumn.ncasc xcolumn.pbias xcolumn.pcasc vdd_cal vdd_hv 0 column_amp
+xiref_lo   iref_lo 0 iref_source
+xbias_lo   iref_lo nbias_lo ncasc_lo pbias_lo pcasc_lo sbias_lo scasc_lo vdd_cal 0 column_bias
+xsink_lo   column_lo sbias_lo scasc_lo 0 column_sink
+xamp_lo    column_lo out_lo vref rst_a nbias_lo ncasc_lo pbias_lo pcasc_lo vdd_cal vdd_hv 0 column_amp
 xload_lo   out_lo 0 cap_cmim w=25.8u l=25.8u
 gtrial_lo  fd_lo 0 tx_lo 0 {trial_low / (vdd_pixel * 480n)}
 
 xpixel_hi  column_hi fd_hi pix_rst tx vdd_logic tx_hi vdd_logic vdd_pixel 0 pixel reset_level={2.4 + reset_shift}
-xsink_hi   column_hi xcolumn.sbias xcolumn.scasc 0 column_sink
-xamp_hi    column_hi out_hi vref rst_a xcolumn.nbias xcolumn.ncasc xcolumn.pbias xcolumn.pcasc vdd_cal vdd_hv 0 column_amp
+xiref_hi   iref_hi 0 iref_source
+xbias_hi   iref_hi nbias_hi ncasc_hi pbias_hi pcasc_hi sbias_hi scasc_hi vdd_cal 0 column_bias
+xsink_hi   column_hi sbias_hi scasc_hi 0 column_sink
+xamp_hi    column_hi out_hi vref rst_a nbias_hi ncasc_hi pbias_hi pcasc_hi vdd_cal vdd_hv 0 column_amp
 xload_hi   out_hi 0 cap_cmim w=25.8u l=25.8u
 gtrial_hi  fd_hi 0 tx_hi 0 {trial_high / (vdd_pixel * 480n)}
 
@@ -89,13 +96,18 @@ gtrial_hi  fd_hi 0 tx_hi 0 {trial_high / (vdd_pixel * 480n)}
 .csparam cs_gain_lo   = {trial_low / (vdd_pixel * 480n)}
 .csparam cs_gain_hi   = {trial_high / (vdd_pixel * 480n)}
 .csparam cs_step_mv   = {step_mv}
+.csparam cs_line_end  = {t_first + line_cycles * 40n}
+.csparam cs_line_two_end = {t_first + 2 * line_cycles * 40n}
+.csparam cs_dark_read = {t_first + (line_cycles - 4) * 40n}
+.csparam cs_step_read = {t_first + (2 * line_cycles - 4) * 40n}
+.csparam cs_stop      = {t_first + (2 * line_cycles + 1) * 40n}
 
 .control
 set num_threads=1
 save v(column) v(column_lo) v(column_hi) v(rc2) v(sample) v(gray_code) v(valid) i(vsense)
 +    i(vcore) i(vcore_hv) v(comp) v(xcolumn.out) v(xcolumn.hold) v(ramp)
 stop when time = 12u
-tran 2n 37.7u 0 10n
+tran 2n $&cs_stop 0 10n
 
 * calibration in the dark line
 meas tran lo_reset  find v(column_lo) when v(rc2)=0.6 fall=1
@@ -111,17 +123,17 @@ alter gphoto gain = $&photo_gain
 resume
 
 * dark line
-meas tran dark_gray  find v(gray_code) at=18.70u
-meas tran dark_valid find v(valid)     at=18.70u
+meas tran dark_gray  find v(gray_code) at=$&cs_dark_read
+meas tran dark_valid find v(valid)     at=$&cs_dark_read
 
 * step line
 meas tran column_reset  find v(column) when v(rc2)=0.6 fall=2
 meas tran column_signal find v(column) when v(sample)=0.6 fall=2
-meas tran step_gray     find v(gray_code) at=37.50u
-meas tran step_valid    find v(valid)     at=37.50u
-meas tran sink_a        avg i(vsense)   from=18.86u to=37.66u
-meas tran core_a        avg i(vcore)    from=18.86u to=37.66u
-meas tran core_hv_a     avg i(vcore_hv) from=18.86u to=37.66u
+meas tran step_gray     find v(gray_code) at=$&cs_step_read
+meas tran step_valid    find v(valid)     at=$&cs_step_read
+meas tran sink_a        avg i(vsense)   from=$&cs_line_end to=$&cs_line_two_end
+meas tran core_a        avg i(vcore)    from=$&cs_line_end to=$&cs_line_two_end
+meas tran core_hv_a     avg i(vcore_hv) from=$&cs_line_end to=$&cs_line_two_end
 
 let column_step_mv = 1000 * (column_reset - column_signal)
 let column_reset_v = column_reset

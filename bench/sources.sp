@@ -8,8 +8,8 @@
 
 * The XSPICE defaults of 1 ns delay are replaced, so the only timing left
 * between a clock edge and a control edge is the bridge edge and the kit
-* inverter.
-.model sequencer_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer_window.vvp"] delay=10p
+* inverter. The sequencer's own model, sequencer_cosim, comes from
+* sequencer_window.sp or sequencer_full.sp, which set the line length.
 .model logic_in  adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 .model logic_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=1n t_fall=1n
 .model bit_out   dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=1n t_fall=1n
