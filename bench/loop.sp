@@ -81,57 +81,7 @@ rcascr    xampr.ncasc_h ncasc         1e9
 * ----------------------------------------------------------------------------
 * Comparator auto-zero loops
 * ----------------------------------------------------------------------------
-* Each stage's loop is opened at B or C. The loop closes through a copy of
-* its switch pair into a copy of the load on B or C, and the stage input is
-* driven by a source that the search sets to the auto-zero point.
-* hold sits at the reset level, driven through the sample switch
-vhold   hold    0  0.35
-
-* ----------------------------------------------------------------------------
-* Comparator with rc1 and rc2 open
-* ----------------------------------------------------------------------------
-vrc1    rc1_n   0  {vdd}
-vrc2    rc2_n   0  {vdd}
-xirc1   rc1  rc1_n vdd 0 sg13g2_inv_1
-xirc2   rc2  rc2_n vdd 0 sg13g2_inv_1
-xcmp    hold comp vref rc1 rc2 nbias pbias vdd 0 comparator
-xlatch  latch_n comp vdd 0 sg13g2_inv_1
-
-* ----------------------------------------------------------------------------
-* Loop inputs and returns
-* ----------------------------------------------------------------------------
-* B and C are driven by sources that ride on their stages' own outputs
-* through 1 GOhm and 1 uF, so the DC point is the auto-zero point with no
-* search, and the AC drive is the source alone. A bisection railed stage 1
-* on the way and lost convergence at the slow corner.
-rlp1    xcmp.out1 lp1  1G
-clp1    lp1     0  1u
-ebf1    bsrc1   0  lp1 0 1
-vb      xcmp.b  bsrc1  dc 0 ac 0
-rlp2    xcmp.out2 lp2  1G
-clp2    lp2     0  1u
-ebf2    csrc2   0  lp2 0 1
-vc      xcmp.c  csrc2  dc 0 ac 0
-
-xr1a    xcmp.out1 vdd ret1m 0 sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xr1b    ret1m  vdd  ret1   0  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xl1c1   ret1   0  cap_cmim w=5.7u l=5.7u
-xl1c2   ret1   0  cap_cmim w=5.7u l=5.7u
-xl1c3   ret1   0  cap_cmim w=5.7u l=5.7u
-xl1c4   ret1   0  cap_cmim w=5.7u l=5.7u
-xl1c5   ret1   0  cap_cmim w=5.7u l=5.7u
-xl1c6   ret1   0  cap_cmim w=5.7u l=5.7u
-xl1c7   ret1   0  cap_cmim w=5.7u l=5.7u
-xl1c8   ret1   0  cap_cmim w=5.7u l=5.7u
-xl1c9   ret1   0  cap_cmim w=5.7u l=5.7u
-xl1c10  ret1   0  cap_cmim w=5.7u l=5.7u
-xl1g    ret1   0  cparasitic c=4f   $ estimate, B wiring and the stage 1 gate
-
-xr2a    xcmp.out2 vdd ret2m 0 sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xr2b    ret2m  vdd  ret2   0  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xl2c1   ret2   0  cap_cmim w=5.7u l=5.7u
-xl2c2   ret2   0  cap_cmim w=5.7u l=5.7u
-xl2g    ret2   0  cparasitic c=4f   $ estimate, C wiring and the stage 2 gate
+.include autozero_loops.sp
 
 .control
 set num_threads=1
@@ -207,52 +157,5 @@ let tfsdb = db(tfs)
 meas ac loopgain_fs_db find tfsdb at=10k
 alter @iza[acmag] = 0
 
-* ----------------------------------------------------------------------------
-* Auto-zero points
-* ----------------------------------------------------------------------------
-op
-let b_az = v(xcmp.b)
-let out1_az = v(xcmp.out1)
-let c_az = v(xcmp.c)
-let out2_az = v(xcmp.out2)
-echo b_az_v = $&b_az
-echo out1_az_v = $&out1_az
-echo c_az_v = $&c_az
-echo out2_az_v = $&out2_az
-
-* ----------------------------------------------------------------------------
-* Loop gains
-* ----------------------------------------------------------------------------
-alter vb acmag = 1
-ac dec 40 1k 10G
-let t1 = -v(ret1) / v(xcmp.b)
-let t1db = db(t1)
-let t1ph = cph(t1)
-meas ac f1_unity when t1db=0 fall=1
-meas ac ph1 find t1ph at=f1_unity
-let a1 = t1db[0]
-let pm1 = 180 + ph1
-echo stage1_gain_db = $&a1
-echo stage1_pm_deg = $&pm1
-set pm1 = $&pm1
-
-alter vb acmag = 0
-alter vc acmag = 1
-ac dec 40 1k 10G
-let t2 = -v(ret2) / v(xcmp.c)
-let t2db = db(t2)
-let t2ph = cph(t2)
-meas ac f2_unity when t2db=0 fall=1
-meas ac ph2 find t2ph at=f2_unity
-let a2 = t2db[0]
-let pm2 = 180 + ph2
-echo stage2_gain_db = $&a2
-echo stage2_pm_deg = $&pm2
-
-let pm_worst = pm2
-if $pm1 < pm2
-  let pm_worst = $pm1
-end
-echo autozero_pm_deg = $&pm_worst
 .endc
 .end

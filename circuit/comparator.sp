@@ -108,13 +108,4 @@ xg2c    rc2_s vss   cap_cmim w=5.7u l=5.7u
 xz2p    rc2_z rc2_s vdd   vdd  sg13_lv_pmos w=0.3u l=1u   as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xz2n    rc2_z rc2_s vss   vss  sg13_lv_nmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* ----------------------------------------------------------------------------
-* Wire loads, estimates
-* ----------------------------------------------------------------------------
-xwb     b     vss   cparasitic c=2f   $ estimate
-xwout1  out1  vss   cparasitic c=2f   $ estimate
-xwc     c     vss   cparasitic c=1f   $ estimate
-xwout2  out2  vss   cparasitic c=1f   $ estimate
-xwcomp  comp  vss   cparasitic c=2f   $ estimate
-
 .ends comparator
