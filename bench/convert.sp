@@ -1,6 +1,6 @@
 Column channel converting a dark line and a 40 mV line
 * ============================================================================
-* convert.sp  Two windowed conversions of the whole channel
+* convert.sp  Windowed conversions of the whole channel
 * ============================================================================
 
 .include sequencer_window.sp

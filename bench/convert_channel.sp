@@ -32,8 +32,12 @@ vcore_hv   vdd_hv     0  {vdd_pixel}
 vlogic     vdd_logic  0  {vdd}
 vpixel     vdd_pixel  0  {vdd_pixel}
 
-* window code 0 for the dark line, then the step line's window
-vwindow    window_code 0 pwl(0 0 {t_first + (line_cycles - 3) * 40n} 0 {t_first + (line_cycles - 3) * 40n + 1n} {step_window})
+* Three lines: a first line that settles the filtered bias gates from the
+* operating point, the dark line, and the step line in its own window. The
+* first line matters, because a line that follows another draws its sink
+* gate's filter off the operating point, and the same trial charge read
+* 0.036 mV less in the second line than in the first.
+vwindow    window_code 0 pwl(0 0 {t_first + (2 * line_cycles - 3) * 40n} 0 {t_first + (2 * line_cycles - 3) * 40n + 1n} {step_window})
 
 * ----------------------------------------------------------------------------
 * Sequencer, clock and references
@@ -52,7 +56,7 @@ xpixel     column fd pix_rst tx vdd_logic tx_pixel vdd_logic vdd_pixel 0 pixel r
 
 * A dark line whose column rises by dark_shift during tx, which reads below
 * the true dark level.
-vcolumn    column_in column pwl(0 0 {t_first + 100 * 40n} 0 {t_first + 112 * 40n} {dark_shift})
+vcolumn    column_in column pwl(0 0 {t_first + (line_cycles + 100) * 40n} 0 {t_first + (line_cycles + 112) * 40n} {dark_shift})
 vsense     column_in col 0
 xcolumn    col comp ramp vref iref rst_a sample rc1 rc2 vdd_core vdd_hv 0 column
 
@@ -62,17 +66,15 @@ gphoto     fd 0 tx_pixel 0 0
 * ----------------------------------------------------------------------------
 * Calibration pixel
 * ----------------------------------------------------------------------------
-* Two copies of the pixel, each with its own sink and a copy of the amplifier,
-* take a low and a high trial charge in the dark line. The charge of the
-* second line is interpolated between their column steps, because the
-* follower's gain and the charge shared with the follower gate and reset
-* junction are not known beforehand, and one trial scaled linearly missed
-* 40.00 mV by 0.06 mV at the slow corner. The copy amplifiers load their
-* columns as the channel does. Each copy has a bias block of its own, as the
-* channel has, because a sink gate shared by two columns took the kick of
-* both trial steps and drifted twice as far as the channel's, which moved the
-* step by 0.07 mV. The copies run from a supply of their own, so that the
-* power figure holds only the channel.
+* Two copies of the pixel, each with its own sink, bias block and a copy of
+* the amplifier, take a low and a high trial charge in every line. The charge
+* of the step line is interpolated between their column steps in the dark
+* line, because the follower's gain and the charge shared with the follower
+* gate and reset junction are not known beforehand, and one trial scaled
+* linearly missed 40.00 mV by 0.06 mV at the slow corner. A bias block shared
+* by the two copies took the kick of both trial steps and moved the step by
+* 0.07 mV. The copies run from a supply of their own, so that the power
+* figure holds only the channel.
 vcal       vdd_cal 0 {vdd}
 
 xpixel_lo  column_lo fd_lo pix_rst tx vdd_logic tx_lo vdd_logic vdd_pixel 0 pixel reset_level={2.4 + reset_shift}
@@ -96,24 +98,25 @@ gtrial_hi  fd_hi 0 tx_hi 0 {trial_high / (vdd_pixel * 480n)}
 .csparam cs_gain_lo   = {trial_low / (vdd_pixel * 480n)}
 .csparam cs_gain_hi   = {trial_high / (vdd_pixel * 480n)}
 .csparam cs_step_mv   = {step_mv}
-.csparam cs_line_end  = {t_first + line_cycles * 40n}
-.csparam cs_line_two_end = {t_first + 2 * line_cycles * 40n}
-.csparam cs_dark_read = {t_first + (line_cycles - 4) * 40n}
-.csparam cs_step_read = {t_first + (2 * line_cycles - 4) * 40n}
-.csparam cs_stop      = {t_first + (2 * line_cycles + 1) * 40n}
+.csparam cs_cal_stop  = {t_first + (line_cycles + 300) * 40n}
+.csparam cs_dark_read = {t_first + (2 * line_cycles - 4) * 40n}
+.csparam cs_step_from = {t_first + 2 * line_cycles * 40n}
+.csparam cs_step_read = {t_first + (3 * line_cycles - 4) * 40n}
+.csparam cs_step_to   = {t_first + 3 * line_cycles * 40n}
+.csparam cs_stop      = {t_first + (3 * line_cycles + 1) * 40n}
 
 .control
 set num_threads=1
 save v(column) v(column_lo) v(column_hi) v(rc2) v(sample) v(gray_code) v(valid) i(vsense)
 +    i(vcore) i(vcore_hv) v(comp) v(xcolumn.out) v(xcolumn.hold) v(ramp)
-stop when time = 12u
+stop when time = $&cs_cal_stop
 tran 2n $&cs_stop 0 10n
 
 * calibration in the dark line
-meas tran lo_reset  find v(column_lo) when v(rc2)=0.6 fall=1
-meas tran lo_signal find v(column_lo) when v(sample)=0.6 fall=1
-meas tran hi_reset  find v(column_hi) when v(rc2)=0.6 fall=1
-meas tran hi_signal find v(column_hi) when v(sample)=0.6 fall=1
+meas tran lo_reset  find v(column_lo) when v(rc2)=0.6 fall=2
+meas tran lo_signal find v(column_lo) when v(sample)=0.6 fall=2
+meas tran hi_reset  find v(column_hi) when v(rc2)=0.6 fall=2
+meas tran hi_signal find v(column_hi) when v(sample)=0.6 fall=2
 let lo_step_mv = 1000 * (lo_reset - lo_signal)
 let hi_step_mv = 1000 * (hi_reset - hi_signal)
 let photo_gain = cs_gain_lo + (cs_step_mv - lo_step_mv) * (cs_gain_hi - cs_gain_lo) / (hi_step_mv - lo_step_mv)
@@ -127,13 +130,13 @@ meas tran dark_gray  find v(gray_code) at=$&cs_dark_read
 meas tran dark_valid find v(valid)     at=$&cs_dark_read
 
 * step line
-meas tran column_reset  find v(column) when v(rc2)=0.6 fall=2
-meas tran column_signal find v(column) when v(sample)=0.6 fall=2
+meas tran column_reset  find v(column) when v(rc2)=0.6 fall=3
+meas tran column_signal find v(column) when v(sample)=0.6 fall=3
 meas tran step_gray     find v(gray_code) at=$&cs_step_read
 meas tran step_valid    find v(valid)     at=$&cs_step_read
-meas tran sink_a        avg i(vsense)   from=$&cs_line_end to=$&cs_line_two_end
-meas tran core_a        avg i(vcore)    from=$&cs_line_end to=$&cs_line_two_end
-meas tran core_hv_a     avg i(vcore_hv) from=$&cs_line_end to=$&cs_line_two_end
+meas tran sink_a        avg i(vsense)   from=$&cs_step_from to=$&cs_step_to
+meas tran core_a        avg i(vcore)    from=$&cs_step_from to=$&cs_step_to
+meas tran core_hv_a     avg i(vcore_hv) from=$&cs_step_from to=$&cs_step_to
 
 let column_step_mv = 1000 * (column_reset - column_signal)
 let column_reset_v = column_reset

@@ -1,6 +1,6 @@
 Column channel converting a dark line and a 40 mV line over the full ramp
 * ============================================================================
-* full_line.sp  Two full 1024-code conversions of the whole channel
+* full_line.sp  Full 1024-code conversions of the whole channel
 * ============================================================================
 
 .include sequencer_full.sp

@@ -39,7 +39,7 @@ xline   col     0  cap_cmim w=25.8u l=25.8u
 * ----------------------------------------------------------------------------
 vrst_a  rst_a_n  0  pwl(0 0 {60*cycle} 0 {60*cycle+edge} {vdd})
 vrc1    rc1_n    0  pwl(0 0 {85*cycle} 0 {85*cycle+edge} {vdd})
-vrc2    rc2_n    0  pwl(0 0 {90*cycle} 0 {90*cycle+edge} {vdd})
+vrc2    rc2_n    0  pwl(0 0 {95*cycle} 0 {95*cycle+edge} {vdd})
 vsample sample_n 0  pwl(0 0 {200*cycle} 0 {200*cycle+edge} {vdd})
 xirst   rst_a  rst_a_n  vdd vss sg13g2_inv_1
 xirc1   rc1    rc1_n    vdd vss sg13g2_inv_1
@@ -47,10 +47,10 @@ xirc2   rc2    rc2_n    vdd vss sg13g2_inv_1
 xisam   sample sample_n vdd vss sg13g2_inv_1
 
 * ----------------------------------------------------------------------------
-* Ramp, 8-code pedestal at cycle 202, falling from cycle 205 for 30 codes
+* Ramp, 8-code pedestal at cycle 202, falling from cycle 204 for 30 codes
 * ----------------------------------------------------------------------------
 vramp   ramp_level 0  pwl(0 {level} {202*cycle} {level} {202*cycle+edge} {level+8*ramp_step}
-+                        {205*cycle} {level+8*ramp_step} {235*cycle} {level-22*ramp_step})
++                        {204*cycle} {level+8*ramp_step} {234*cycle} {level-22*ramp_step})
 rramp   ramp_level ramp  1k
 
 * ----------------------------------------------------------------------------

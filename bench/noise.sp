@@ -144,11 +144,11 @@ setplot previous
 write compare.raw
 
 * constants of the estimate
-* The reset sample is taken when rc2 opens (cycle 90) and the signal sample
+* The reset sample is taken when rc2 opens (cycle 95) and the signal sample
 * when sample opens (cycle 200). The comparator's own noise counts from rc1
 * (cycle 85) to its decision: cycle 213 for a dark pixel, which is the read
 * noise, and at most cycle 1229 at full scale, where shot noise is far larger.
-echo cds_delta_t = 4.4e-6
+echo cds_delta_t = 4.2e-6
 echo dark_delta_t = 5.12e-6
 echo full_scale_delta_t = 45.76e-6
 echo cc_ff = 496.5

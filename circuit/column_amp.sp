@@ -129,13 +129,4 @@ xl3pb   b3    a3    vdd_hv vdd_hv sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p p
 xl3on   g3    a3    vss   vss  sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xl3op   g3    a3    vdd_hv vdd_hv sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* ----------------------------------------------------------------------------
-* Wire loads, estimates
-* ----------------------------------------------------------------------------
-xwin    in    vss   cparasitic c=5f   $ estimate
-xwfb    fb    vss   cparasitic c=5f   $ estimate
-xwx     x     vss   cparasitic c=3f   $ estimate
-xwout   out   vss   cparasitic c=20f  $ estimate
-xwcol   col   vss   cparasitic c=10f  $ estimate
-
 .ends column_amp

@@ -15,7 +15,10 @@ corner) and kept only faults that a failing case shows. Nothing was
 simulated in either review. The findings of the first review are R1 to R10,
 those of the second S1 to S3. The second review's cases were then checked
 against the first-cut circuits with the shortest simulation that shows
-them.
+them. The first-cut channel was reviewed a third time, from its netlists,
+benches and one typical conversion, and its findings are L1 to L7. L1 to L3
+were shown by single-bench simulations, L4 in Icarus, and L5 to L7 by
+reading the files.
 
 2. Findings
 -----------
@@ -145,3 +148,58 @@ figure worsens without failing a row.
        with valid high. 1023 with valid low stays for a line that was
        released and never tripped.
      - logic bench case with comp held high through the count
+   * - L1
+     - Stage 1 of the comparator has no load capacitance, so its thermal
+       noise integrates to about 100 MHz and gives 113.9 uV of 154.8 uV at
+       fast. The estimate counted the comparator's white noise twice and
+       left out stage 2 and the rc2 kT/C.
+     - risk
+     - 200 fF on out1 sets stage 1's pole near 1.5 MHz and a 2 um mirror
+       raises its gain. The estimate reads stage 2's output, counts white
+       comparator noise once and adds rc1 and rc2 kT/C.
+     - noise at every corner with each part printed (schematic: 92.8,
+       83.1 and 107.4 uV, typical, slow, fast)
+   * - L2
+     - The rst_a switch leaves about 1.2 fC on the virtual ground, which
+       starts the output 19 to 31 mV above vref and compresses the top
+       codes at 1.08 V, 85 C and a 3.6 V pixel supply.
+     - risk
+     - A dummy at 0.7 of the switch's width, switched on after the switch
+       opens, takes the charge back.
+     - the project's rows output_start (every corner, pixel supply 3.0 V,
+       3.3 V and 3.6 V, within 5 mV), fullscale_hot_ss and fullscale_hot_ff
+       (85 C, 1.08 V, 3.6 V, within 2 LSB)
+   * - L3
+     - The output still settles 2.4 mV after rc1 and 1.1 mV after rc2, so
+       the dark code moves about 2 codes.
+     - risk
+     - The P cascode bypass is 0.25 pF instead of 1 pF, so its master
+       recovers from the reset step's kick before rc1.
+     - settle prints reset_tail_mv; mismatch_dark (dark trip) at the
+       crossings
+   * - L4
+     - The column code is live only until the next line starts.
+     - degrades
+     - A transfer register, not built yet, stands in the pending list.
+     - none yet
+   * - L5
+     - Bench copies differ from the blocks: the rst_a switch in switches,
+       the sample switch in loop, the load of mismatch_gain.
+     - risk
+     - The switches bench copies the block's sizes, and loop and
+       mismatch_gain load the amplifier with the sample_hold and comparator
+       blocks. The calibration pixels and the settle amplifiers each have a
+       bias block of their own.
+     - reading of the benches against the blocks
+   * - L6
+     - model/ holds bench measurements, not the model.
+     - degrades
+     - Not moved yet. It stands in the pending list with the model.
+     - none yet
+   * - L7
+     - No column pitch is stated.
+     - risk
+     - The three drawn blocks are strips 60 um wide that stack into a
+       column, and the datasheet gives each strip's height.
+     - the datasheet's layout section
+

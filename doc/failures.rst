@@ -201,3 +201,56 @@ attempt at it.
    starts and captures only on a rising comp edge while counting, which
    proves that comp was released.
 
+
+7. Repairs after the first-cut review
+-------------------------------------
+
+7.1 Reset switch charge on the feedback capacitor
+   The output started 18.8 to 30.3 mV above vref after reset (settle,
+   typical, slow and fast), because the rst_a switch left about 1.2 fC on
+   the virtual ground. A dummy of the switch's own width, driven by the
+   inverse of its gate, over-corrected to -3.8 to -12.4 mV. The switch is
+   now 0.4 um wide and the dummy 0.28 um, and the start lies within
+   -1.7 mV to +1.8 mV at every corner and at pixel supplies of 3.0 V to
+   3.6 V (settle, output_start).
+
+7.2 Comparator noise bandwidth
+   Stage 1's output carried only about 10 fF, so its pole sat near 100 MHz
+   and its thermal noise gave 113.9 uV of the 154.8 uV total at fast. A
+   200 fF capacitor on out1 and a 2 um long mirror (stage gain 11 to 15)
+   put the pole near 1.5 MHz. The comparator's share fell to 23.5 uV and the
+   total to 107.4 uV (noise, fast, schematic).
+
+7.3 Operating point of node C in the noise bench
+   Reading the noise at stage 2's output needs node C at its auto-zero
+   level. The 1 GOhm path that set it closed a loop around stage 2, which
+   cut the comparator gain at 10 kHz from about 270 to 52. A 1 TOhm path let
+   the stage-2 pair's gate leakage move C 360 mV off and railed stage 2, and
+   10 GOhm still moved it 22 mV. B, C and hold now reach their levels
+   through 1e12 H, which carries the leakage with no drop and opens the path
+   above 1 Hz.
+
+7.4 Slow tail out of reset
+   The output still sat 0.43 mV (typical) to 1.06 mV (slow, 85 C) above its
+   final value when rc2 opened, because the amplifier's P cascode gate
+   recovered from the reset step's kick through its master's 400 kOhm and a
+   1 pF bypass. Holding that gate on a capacitor of its own removed the tail
+   but kept the kick of the signal step, which cost 2.3 % of gain, 2.3 to
+   3.0 LSB of full-scale compression and 7.6 mV of output start, so it was
+   dropped. The bypass is now 0.25 pF, and the tail at rc2 is 0.10 mV at
+   typical and 0.46 mV at slow and 85 C, where the rest is the loop's own
+   settling (settle, reset_tail_mv).
+
+7.5 Test current left on in the loop bench
+   The loop bench left its 1 A test current on the amplifier output after
+   the full-scale loop gain. Once the amplifier was loaded by the real
+   sample-and-hold and comparator, that current reached vref and the
+   comparator loops read -24 deg of margin at slow. Every test source is
+   now switched off after its analysis, and the comparator loops read 81 deg.
+
+7.6 Bench copies sharing bias lines
+   The calibration pixels' amplifiers shared the channel's bias lines, and
+   the two settle amplifiers shared one bias block, so one column's step
+   kicked the other's cascode gates. Each copy now has a bias block of its
+   own. Sharing one block between the two calibration copies moved the
+   channel's column step to 39.929 mV, outside 40.00 +/- 0.05 mV.

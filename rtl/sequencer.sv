@@ -32,13 +32,18 @@ module sequencer #(
     localparam int PIX_RST_END  = 50;
     localparam int RST_A_END    = 60;
     localparam int RC1_END      = 85;
-    localparam int RC2_END      = 90;
+    localparam int RC2_END      = 95;
     localparam int TX_BEGIN     = 100;
     localparam int TX_END       = 112;
     localparam int SAMPLE_END   = 200;
     localparam int RAMP_RST_END = 202;
     localparam int COUNT_BEGIN  = 205;
     localparam int COUNT_END    = COUNT_BEGIN + COUNT_LENGTH;
+
+    // The ramp leads the count by one cycle, which takes up the comparator's
+    // delay of about one code, so the dark line still reads near 8.
+    localparam int RAMP_BEGIN   = COUNT_BEGIN - 1;
+    localparam int RAMP_END     = RAMP_BEGIN + COUNT_LENGTH;
 
     localparam int CYCLE_BITS   = $clog2(LINE_LENGTH + 1);
 
@@ -102,7 +107,7 @@ module sequencer #(
             rc2      <= !next_active || in_span(next_cycle, 0, RC2_END);
             sample   <= !next_active || in_span(next_cycle, 0, SAMPLE_END);
             ramp_rst <= !next_active || in_span(next_cycle, 0, RAMP_RST_END);
-            ramp_en  <= next_active && in_span(next_cycle, COUNT_BEGIN, COUNT_END);
+            ramp_en  <= next_active && in_span(next_cycle, RAMP_BEGIN, RAMP_END);
             tx       <= next_active && in_span(next_cycle, TX_BEGIN, TX_END);
         end
     end

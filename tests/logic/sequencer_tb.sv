@@ -10,8 +10,11 @@ module sequencer_tb;
     parameter int LINE_LENGTH  = 1235;
 
     localparam realtime PERIOD      = 40.0;
+    localparam int      RC2_END     = 95;
     localparam int      COUNT_BEGIN = 205;
     localparam int      COUNT_END   = COUNT_BEGIN + COUNT_LENGTH;
+    localparam int      RAMP_BEGIN  = COUNT_BEGIN - 1;
+    localparam int      RAMP_END    = RAMP_BEGIN + COUNT_LENGTH;
 
     logic       clk   = 1'b0;
     logic       rst_n;
@@ -97,8 +100,8 @@ module sequencer_tb;
         logic [7:0] seen;
         for (int c = 0; c < LINE_LENGTH; c++) begin
             at_cycle(c + 0.5);
-            expected = {c < 50, c < 60, c < 85, c < 90, c < 200, c < 202,
-                        c >= COUNT_BEGIN && c < COUNT_END, c >= 100 && c < 112};
+            expected = {c < 50, c < 60, c < 85, c < RC2_END, c < 200, c < 202,
+                        c >= RAMP_BEGIN && c < RAMP_END, c >= 100 && c < 112};
             seen = {pix_rst, rst_a, rc1, rc2, sample, ramp_rst, ramp_en, tx};
             checks++;
             if (seen !== expected)
@@ -136,7 +139,7 @@ module sequencer_tb;
             check_line_timing(name);
             begin
                 comp = 1'b0;
-                at_cycle(90.5);
+                at_cycle(RC2_END + 0.5);
                 comp = 1'b1;
                 at_cycle(202.6);
                 comp = 1'b0;
@@ -180,8 +183,8 @@ module sequencer_tb;
         fork
             check_line_timing("toggling");
             begin
-                at_cycle(90.2);
-                for (real c = 90.2; c < 202.0; c += 3.7) begin
+                at_cycle(RC2_END + 0.2);
+                for (real c = RC2_END + 0.2; c < 202.0; c += 3.7) begin
                     at_cycle(c);
                     comp = ~comp;
                     checks++;
@@ -206,7 +209,7 @@ module sequencer_tb;
         fork
             check_line_timing("no release");
             begin
-                at_cycle(90.5);
+                at_cycle(RC2_END + 0.5);
                 comp = 1'b1;
             end
         join
@@ -218,7 +221,7 @@ module sequencer_tb;
         fork
             check_line_timing("trip before count");
             begin
-                at_cycle(90.5);
+                at_cycle(RC2_END + 0.5);
                 comp = 1'b1;
                 at_cycle(202.6);
                 comp = 1'b0;
@@ -234,7 +237,7 @@ module sequencer_tb;
         fork
             check_line_timing("never trips");
             begin
-                at_cycle(90.5);
+                at_cycle(RC2_END + 0.5);
                 comp = 1'b1;
                 at_cycle(202.6);
                 comp = 1'b0;
@@ -265,7 +268,7 @@ module sequencer_tb;
         fork
             check_line_timing("back-to-back first");
             begin
-                at_cycle(90.5);
+                at_cycle(RC2_END + 0.5);
                 comp = 1'b1;
                 at_cycle(202.6);
                 comp = 1'b0;
@@ -283,7 +286,7 @@ module sequencer_tb;
                 at_cycle(1.0);
                 start = 1'b0;
                 comp  = 1'b0;
-                at_cycle(90.5);
+                at_cycle(RC2_END + 0.5);
                 comp = 1'b1;
                 at_cycle(202.6);
                 comp = 1'b0;
@@ -299,7 +302,7 @@ module sequencer_tb;
 
         // Reset in mid-line, during the count after a trip
         begin_line(10'd0);
-        at_cycle(90.5);
+        at_cycle(RC2_END + 0.5);
         comp = 1'b1;
         at_cycle(202.6);
         comp = 1'b0;
