@@ -61,9 +61,9 @@ xl1c10    ret1      0       cap_cmim w=5.7u l=5.7u
 et1       tail1     0       xcmp.t1 0 1
 eo1       drain1    0       xcmp.out1 0 1
 xl1m      drain1 ret1 tail1 tail1 sg13_lv_pmos w=0.6u l=0.5u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xl1wo     ret1      drain1  cparasitic c=1.90f
-xl1wt     ret1      tail1   cparasitic c=0.52f
-xl1w      ret1      0       cparasitic c=18.2f
+xl1wo     ret1      drain1  cparasitic c=0.18f
+xl1wt     ret1      tail1   cparasitic c=0.46f
+xl1w      ret1      0       cparasitic c=17.0f
 
 * ----------------------------------------------------------------------------
 * Stage 2 return, switch trio and load of C
@@ -80,7 +80,7 @@ eo2       drain2    0       xcmp.out2 0 1
 xl2m      drain2 ret2 tail2 tail2 sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xl2wo     ret2      drain2  cparasitic c=0.44f
 xl2wt     ret2      tail2   cparasitic c=1.09f
-xl2w      ret2      0       cparasitic c=10.5f
+xl2w      ret2      0       cparasitic c=10.6f
 
 .control
 set num_threads=1

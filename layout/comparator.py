@@ -32,19 +32,21 @@ WELL_GAP   = 2.5
 PLAIN_GAP  = 0.8
 
 # Tracks, counted up from the nmos side. A stub from the nmos band must end
-# below every stub from the pmos band that it passes within 0.4 um.
+# below every stub from the pmos band that it passes within 0.4 um. B takes
+# the top track, so that its stub from the pair runs beside out1's for under
+# 1 um.
 TRACKS = {
     "mid1":  0, "rc1":   0, "g1x":   0, "rc2":   0, "g2x":   0, "mid2":  0,
     "rc1_n": 1, "nbias": 1,
     "rc1_z": 2, "comp":  2, "rc2_n": 2, "rc2_z": 2,
     "rc1_s": 3, "rc2_s": 3,
     "out1":  4,
-    "b":     5, "out2":  5,
+    "out2":  5,
     "m1":    6, "m2":    6,
     "vref":  7,
     "t1":    8, "c":     8,
     "t2":    9,
-    "vc1":   10, "pbias": 10,
+    "vc1":   10, "pbias": 10, "b":     10,
 }
 
 # ----------------------------------------------------------------------------
@@ -111,7 +113,7 @@ WELLS = [
 ]
 
 # ----------------------------------------------------------------------------
-# Capacitor array, 8 x 5 units of 50 fF
+# Capacitor array, 8 x 6 units of 50 fF
 # ----------------------------------------------------------------------------
 # Units of different nets sit 0.6 um apart in Metal5, the spacing for sheets
 # wider than 5 um that run side by side for more than 10 um.
@@ -119,37 +121,39 @@ UNIT    = 5.7
 MARGIN  = 0.6
 PITCH   = 7.5
 COLUMNS = 8
-ROWS    = 5
+ROWS    = 6
 ARRAY_X = (WIDTH - (COLUMNS - 1) * PITCH - UNIT - 2 * MARGIN) / 2
 ARRAY_Y = 1.15
 BRIDGE  = 1.64
 
 # Roles as (top plate, bottom plate). An exit unit has both plates on one net
 # and brings it down on Metal4. The delay capacitors stand in the ring, away
-# from B and C.
+# from B and C. A row of dummies parts Cc from the limit and Cp rows, so that
+# no top plate of B faces one of out1 or C. The open slot holds no unit.
 ROLES = {
     "cc":        ("b",     "hold"),
     "limit":     ("out1",  "vss"),
     "cp":        ("c",     "out1"),
     "dummy":     ("vss",   "vss"),
-    "exit_b":    ("b",     "b"),
     "exit_out1": ("out1",  "out1"),
     "exit_c":    ("c",     "c"),
     "delay1":    ("rc1_s", "vss"),
     "delay2":    ("rc2_s", "vss"),
+    "open":      (None,    None),
 }
 
 PLAN = [
     "dummy   dummy   dummy   dummy   dummy      dummy   dummy   dummy",
     "dummy   cc      cc      cc      cc         cc      dummy   dummy",
-    "exit_b  cc      cc      cc      cc         cc      dummy   dummy",
+    "open    cc      cc      cc      cc         cc      dummy   dummy",
+    "dummy   dummy   dummy   dummy   dummy      dummy   dummy   dummy",
     "dummy   limit   limit   limit   limit      cp      cp      dummy",
     "delay1  dummy   dummy   dummy   exit_out1  exit_c  dummy   delay2",
 ]
 
 CC_SPINE    = 1
 HOLD_COLUMN = 3
-B_DROP_X    = 2.2
+B_EXIT_X    = 2.2
 
 
 # ----------------------------------------------------------------------------
@@ -364,7 +368,8 @@ def sheet(column, row):
 def draw_array(drawing, drops):
     for column in range(COLUMNS):
         for row in range(ROWS):
-            drawing.place("cmim", {"w": f"{UNIT}u", "l": f"{UNIT}u"}, *unit_origin(column, row))
+            if unit_role(column, row) != "open":
+                drawing.place("cmim", {"w": f"{UNIT}u", "l": f"{UNIT}u"}, *unit_origin(column, row))
 
     # Bottom plates
     gap = PITCH - UNIT - 2 * MARGIN
@@ -372,7 +377,7 @@ def draw_array(drawing, drops):
         for row in range(ROWS):
             x1, y1, x2, y2 = square_box(column, row)
             net = sheet(column, row)
-            if net.startswith("exit"):
+            if net is None or net.startswith("exit"):
                 continue
             if sheet(column + 1, row) == net:
                 drawing.box("Metal5", x2, y1, x2 + gap, y2)
@@ -387,7 +392,7 @@ def draw_array(drawing, drops):
         for row in range(ROWS):
             net = top_net(column, row)
             x1, y1, x2, y2 = plate_box(column, row)
-            if net == "vss":
+            if net in ("vss", None):
                 continue
             if inside(column + 1, row) and top_net(column + 1, row) == net:
                 middle = (y1 + y2) / 2
@@ -414,7 +419,7 @@ def draw_array(drawing, drops):
         for row in range(ROWS):
             role = unit_role(column, row)
             inner = 0 < column < COLUMNS - 1 and 0 < row < ROWS - 1
-            if role.startswith("delay") or (inner and role != "dummy"):
+            if role in ("delay1", "delay2", "open") or (inner and role != "dummy"):
                 continue
             if inner:
                 gap_tie(column, row, 1)
@@ -448,12 +453,32 @@ def draw_array(drawing, drops):
         drawing.box("TopMetal1", via_x - BRIDGE / 2, via_y - 0.63, via_x + BRIDGE / 2, y2)
         exits[top_net(column, 0)] = (via_x, via_y)
 
+    # B's exit
+    # Cc's top plate reaches into the open slot, onto a Metal5 island over B's
+    # track. An exit unit there had a vss dummy above and below it.
+    for column in range(COLUMNS):
+        for row in range(ROWS):
+            if unit_role(column, row) != "open":
+                continue
+            plate_x = plate_box(column + 1, row)[0]
+            via_y = (plate_box(column, row)[1] + plate_box(column, row)[3]) / 2
+            drawing.box("TopMetal1", B_EXIT_X - 0.63, via_y - BRIDGE / 2, plate_x, via_y + BRIDGE / 2)
+            drawing.box("Metal5", B_EXIT_X - 0.31, via_y - 0.31, B_EXIT_X + 0.31, via_y + 0.31)
+            drawing.box("TopVia1", B_EXIT_X - 0.21, via_y - 0.21, B_EXIT_X + 0.21, via_y + 0.21)
+            exits["b"] = (B_EXIT_X, via_y)
+
     # Down to the channel
-    # B leaves its unit well inside the square, clear of the vss strap.
-    exits["b"] = (B_DROP_X, exits["b"][1])
+    # B comes down in Metal2, which under the vss sheets carries about 40%
+    # less capacitance per um than Metal4.
     for net, (x, y) in exits.items():
         via(drawing, "Via4", "Metal4", "Metal5", x, y, (0.3, 0.3), (0.29, 0.29))
-        drop(drawing, x, y, track_y(net))
+        if net == "b":
+            # Metal4 square for its 0.144 um2 minimum area
+            via(drawing, "Via3", "Metal3", "Metal4", x, y, (0.4, 0.4), (0.4, 0.4))
+            via(drawing, "Via2", "Metal2", "Metal3", x, y, (0.29, 0.2), (0.4, 0.4))
+            drawing.box("Metal2", x - 0.1, track_y(net), x + 0.1, y)
+        else:
+            drop(drawing, x, y, track_y(net))
         drops.append((net, x))
 
     # Cp's bottom plate to the out1 exit
