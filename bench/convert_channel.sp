@@ -10,7 +10,7 @@
 * ----------------------------------------------------------------------------
 * Line settings
 * ----------------------------------------------------------------------------
-.param ramp_lsb     = 0.5047m
+.param ramp_lsb     = 0.5228m
 .param ramp_level   = 0.6
 .param trial_low    = 0.52f
 .param trial_high   = 0.60f

@@ -9,7 +9,7 @@
 
 * Line timing in 40 ns cycles, nominal ramp step at the RAMP pin
 .param cycle     = 40n
-.param ramp_step = 0.5047m
+.param ramp_step = 0.5228m
 .param level     = 0.6
 .param edge      = 2n
 

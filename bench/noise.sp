@@ -48,14 +48,15 @@ xwhold     hold 0 cparasitic c=10f   $ hold to Cc, estimate
 * search: the amplifier input to its own output through a level shift that
 * the control section sets, B and C to their stages' outputs, and hold to the
 * amplifier's output. Searches that railed the amplifier on the way lost
-* convergence at the slow corner. B, C and hold take 1e12 H, which carries
-* the pA of gate leakage with no drop and resonates with the node below
-* 1 Hz. A resistor high enough to open those loops at the ramp's
-* frequencies let the leakage move C by 20 mV to 360 mV.
+* convergence at the slow corner. These paths are 1e12 H, which carries the
+* pA of leakage with no drop and resonates with the node below 1 Hz. A
+* resistor high enough to open the loops at the ramp's frequencies let the
+* leakage move C by 20 mV to 360 mV, and the extracted amplifier's input by
+* 47 mV at 85 C.
 vfd_op     fd_op   0 2.4
 rfd_op     fd      fd_op        1T noisy=0
 vshift_op  in_op   out          0
-rin_op     xamp.in in_op        1T noisy=0
+lin_op     xamp.in in_op        1e12
 lb_op      xcmp.b  xcmp.out1    1e12
 lc_op      xcmp.c  xcmp.out2    1e12
 lhold_op   hold    out          1e12

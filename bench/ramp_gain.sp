@@ -7,7 +7,7 @@
 .include ../circuit/comparator.sp
 
 * Nominal ramp step at the RAMP pin, 0.5 mV per code over the nominal division
-.param ramp_step = 0.5047m
+.param ramp_step = 0.5228m
 .param level     = 0.6
 
 * ----------------------------------------------------------------------------
