@@ -29,8 +29,8 @@ xt1c    t1    pbias vdd   vdd  sg13_lv_pmos w=4u   l=1u   as=1.36p ad=1.36p ps=8
 xt1d    t1    pbias vdd   vdd  sg13_lv_pmos w=4u   l=1u   as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ tail unit, 1 uA
 xm1a    m1    vref  t1    t1   sg13_lv_pmos w=0.6u l=0.5u as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ pair, 1.7 uA/um, gm/ID 13 (lv_pmos_0p5)
 xm1b    out1  b     t1    t1   sg13_lv_pmos w=0.6u l=0.5u as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ pair, narrow to keep gate tunnelling off B
-xn1a    m1    m1    vss   vss  sg13_lv_nmos w=1u   l=2u   as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ mirror, gm/ID 20 (lv_nmos_2), long for stage gain
-xn1b    out1  m1    vss   vss  sg13_lv_nmos w=1u   l=2u   as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ mirror
+xn1a    m1    m1    vss   vss  sg13_lv_nmos w=1u   l=1u   as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ mirror, 1 uA/um, gm/ID 20 (lv_nmos_1)
+xn1b    out1  m1    vss   vss  sg13_lv_nmos w=1u   l=1u   as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ mirror
 
 * Output clamp
 * The follower is 1/107 of the replica that sits on vref, so it carries under
@@ -47,14 +47,14 @@ xs1a    out1  rc1_s mid1  vss  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p p
 xs1b    mid1  rc1_s b     vss  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xs1r    mid1  rc1_z vref  vss  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* Noise bandwidth limit, 4 units
+* Noise bandwidth limit, 2 units
 * Without it stage 1's pole sits near 100 MHz, and its thermal noise over that
-* band was most of the channel's noise. 200 fF puts the pole near 1.5 MHz, a
-* delay of about 2 codes that the count alignment takes up.
+* band was most of the channel's noise. 100 fF puts the pole near 3 MHz, a
+* delay of about one code that the ramp's lead on the count takes up. A
+* larger load slowed stage 1 so much that it still moved after rc2 opened,
+* and a dark line then failed to release the comparator at the pedestal.
 xlim1   out1  vss   cap_cmim w=5.7u l=5.7u
 xlim2   out1  vss   cap_cmim w=5.7u l=5.7u
-xlim3   out1  vss   cap_cmim w=5.7u l=5.7u
-xlim4   out1  vss   cap_cmim w=5.7u l=5.7u
 
 * ----------------------------------------------------------------------------
 * Pass capacitor Cp, 2 units, top plate on C

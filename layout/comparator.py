@@ -62,7 +62,7 @@ LOWER = [
         ("xs1b",  "nmos", 0.3,  0.13, 1, ["b", "mid1"],                      [((0,), "rc1_s", "jog")],       DEVICE_GAP),
         ("xs1a",  "nmos", 0.3,  0.13, 1, ["mid1", "out1"],                   [((0,), "rc1_s", "jog")],       DEVICE_GAP),
         ("xs1r",  "nmos", 0.3,  0.13, 1, ["mid1", "vref"],                   [((0,), "rc1_z", "jog")],       DEVICE_GAP),
-        ("xn1",   "nmos", 2.0,  2.0,  4, ["m1", "vss", "out1", "vss", "m1"], [((0, 1, 2, 3), "m1", 0)],      DEVICE_GAP),
+        ("xn1",   "nmos", 2.0,  1.0,  4, ["m1", "vss", "out1", "vss", "m1"], [((0, 1, 2, 3), "m1", 0)],      DEVICE_GAP),
     ]),
     ("xr1p", [
         ("xr1n",  "nmos", 0.5,  0.13, 1, ["vss", "rc1_n"],                   [((0,), "rc1", "jog")],         DEVICE_GAP),
@@ -147,7 +147,7 @@ PLAN = [
     "dummy   cc      cc      cc      cc         cc      dummy   dummy",
     "open    cc      cc      cc      cc         cc      dummy   dummy",
     "dummy   dummy   dummy   dummy   dummy      dummy   dummy   dummy",
-    "dummy   limit   limit   limit   limit      cp      cp      dummy",
+    "dummy   dummy   dummy   limit   limit      cp      cp      dummy",
     "delay1  dummy   dummy   dummy   exit_out1  exit_c  dummy   delay2",
 ]
 
@@ -422,7 +422,7 @@ def draw_array(drawing, drops):
             if role in ("delay1", "delay2", "open") or (inner and role != "dummy"):
                 continue
             if inner:
-                gap_tie(column, row, 1)
+                gap_tie(column, row, 1 if unit_role(column + 1, row) == "dummy" else -1)
                 continue
             if row == ROWS - 1 and 0 < column < COLUMNS - 1:
                 gap_tie(column, row, -1)
