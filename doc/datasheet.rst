@@ -46,15 +46,17 @@ circuit/. The channel top (column.sp) joins them.
      - Cascoded common-source amplifier at 8 uA, sg13_hv input and N
        cascode, lv P cascode, sg13_hv PMOS load whose gate and N cascode
        gate are held from the end of rst_a. Cin 8 and Cfb 1 cap_cmim units
-       of 49.7 fF. hv switches with in-block level shifters
+       of 49.7 fF. hv switches with in-block level shifters, and a dummy
+       at 0.7 of the rst_a switch that takes back its charge
    * - sample_hold
      - out hold ramp sample vdd vdd_hv vss
      - sg13_hv sample switch with a 0.57-size dummy, Cs of 20 units (993 fF)
        from hold to ramp
    * - comparator
      - hold comp vref rc1 rc2 nbias pbias vdd vss
-     - Cc of 10 units, PMOS-input stage 1 (4 uA) with rc1 and an output
-       clamp, Cp of 2 units, stage 2 (2 uA) with rc2, skewed inverter
+     - Cc of 10 units, PMOS-input stage 1 (4 uA) with rc1, an output clamp
+       and a 100 fF noise limit on its output, Cp of 2 units, stage 2
+       (2 uA) with rc2, skewed inverter
    * - sequencer (rtl/)
      - clk rst_n start window comp, rst_a sample rc1 rc2 ramp_rst ramp_en
        pix_rst tx code valid
@@ -79,7 +81,7 @@ its start as listed below.
      - rst_a released; Cfb-to-output closes 19 ns to 29 ns later
    * - 85
      - rc1 released
-   * - 90
+   * - 95
      - rc2 released (reset sample)
    * - 100 to 112
      - tx asserted
@@ -88,10 +90,17 @@ its start as listed below.
    * - 202
      - ramp_rst released; the ramp steps by the pedestal of 8 codes less the
        window's first code
+   * - 204
+     - ramp_en asserted; the ramp falls 0.5 mV per code at hold
    * - 205
-     - ramp_en asserted; the count starts at the window's first code
-   * - 205 + N
+     - the count starts at the window's first code
+   * - 204 + N
      - ramp_en released after N codes (1024 in a line, 256 in the benches)
+
+The ramp leads the count by one cycle, which takes up the comparator's delay
+of about one code, so that a dark line reads near the 8-code pedestal. rc2
+opens 10 cycles after rc1, because stage 1 of the comparator is band-limited
+for noise and needs that time to settle before stage 2 takes its reference.
 
 The column latch is held cleared until cycle 205. It captures the Gray count
 on the first rising comp edge while counting and raises valid. A line whose
@@ -104,13 +113,19 @@ line that was released and never tripped returns 1023 with valid low.
 The ramp must move hold by 0.5 mV per code. The ramp step at the RAMP pin is
 that step divided by the nominal ramp division
 
-   Cs / (Cs + Cc CB / (Cc + CB) + Chold) = 992.9 / 1002.2 = 0.9907
+   Cs / (Cs + Cc CB / (Cc + CB) + Chold) = 1009.7 / 1055.8 = 0.9564
 
-with Cs = 992.9 fF, Cc = 496.5 fF, CB = 2.82 fF (railed stage-1 input gate,
-rc1 junction and B wiring) and Chold = 6.5 fF (hold wiring, switch and dummy
-junctions). The nominal ramp step is 0.5047 mV per code at the RAMP pin. It
-is used unchanged at every corner and sample. The ramp_gain bench measures
-the real division at each corner.
+which is computed once from the drawn core's capacitances. Cs = 1009.7 fF
+holds the 20 units (992.9 fF) and the 16.8 fF of plate edge from hold to the
+ramp sheet in the drawn storage. Cc = 504.1 fF holds the 10 units and 7.6 fF
+of wiring from B to hold. CB = 10.8 fF is the railed stage-1 input gate and
+the rc1 junction (0.8 fF) with B's drawn wiring to everything but hold
+(10.0 fF). Chold = 35.5 fF is the wiring of hold inside the storage
+(10.0 fF) and the comparator (14.0 fF), 10 fF estimated between the strips,
+and the switch and dummy junctions (1.5 fF). The nominal ramp step is
+0.5228 mV per code at the RAMP pin. It is used unchanged at every corner and
+sample, and no simulated code entered it. The ramp_gain bench measures the
+real division with stage 1 railed at each corner.
 
 5. Performance
 --------------
@@ -242,13 +257,150 @@ comes from the pixel supply at 3.3 V and is counted in the power figure.
    * - Column sink (pixel supply)
      - 3.7 uA to 4.1 uA over the corners
 
-7. Verification status
-----------------------
+7. Layout
+---------
 
-Every figure above is from the schematic. The layout, the Python model, the
-sequencer's pass through the OpenROAD flow, the full 1024-code line and the
-crossing runs outside the locked corners are not built yet, and each stands
-in signoff/pending. The loop bench closes the amplifier's loops through bench
-copies of the switches, not the block's own devices. The switches bench
-copies each switch's device at its block's size. The settle bench loads the
-amplifier with sample_hold tracking and the comparator auto-zeroed.
+The amplifier, the sample-and-hold and the comparator are drawn as strips of
+one width that stack into a column, so the channel is placed at a column
+pitch of 60.0 um. Each strip is drawn by its own script in layout/ from the
+kit's PCells, with every port labelled on metal in the top cell. The strips
+are listed below with the figures of their own sign-off runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Strip
+     - Width x height
+     - Area
+     - Drawn wiring
+     - Matched parts
+   * - column_amp
+     - 60.0 um x 124.5 um
+     - 7470 um2
+     - 560 fF
+     - Cin and Cfb in a 3 x 3 common centroid with Cfb in the centre and a
+       ring of 16 dummies; eight load units in a 3 x 3 grid with the master
+       in the centre
+   * - sample_hold
+     - 60.0 um x 50.6 um
+     - 3036 um2
+     - 82 fF
+     - Cs as a 4 x 5 array inside a ring of dummies
+   * - comparator
+     - 60.0 um x 45.6 um
+     - 2733 um2
+     - about 150 fF
+     - Cc, the noise limit and Cp in one array with dummies, a dummy row
+       between Cc and out1; both input pairs and both mirrors ABBA
+   * - column (three strips)
+     - 60.0 um x 220.7 um
+     - 13239 um2
+     -
+     -
+
+The bias block, the sink and the wiring between the strips are not drawn.
+The channel's benches carry 10 fF estimates for out and hold between the
+strips and 20 fF for each bias and reference line. The pictures below are
+generated from the GDS by doc/layout_pictures.py.
+
+.. image:: column_amp.png
+.. image:: sample_hold.png
+.. image:: comparator.png
+
+8. Crossings and full line
+--------------------------
+
+Each block's shortest bench was run once outside the locked corners, by
+`make crossings` (signoff sim on bench/crossings.toml, extracted core, run
+on revision aefb198), at the corners listed below and at pixel supplies of
+3.0 V and 3.6 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process, core supply, temperature
+     - Passives
+   * - ss_hot
+     - ss, 1.08 V, 85 C
+     - wcs
+   * - ff_hot_low
+     - ff, 1.08 V, 85 C
+     - bcs
+   * - ff_cold
+     - ff, 1.32 V, -20 C
+     - bcs
+   * - ss_passive_bcs
+     - ss, 1.08 V, -20 C
+     - bcs
+   * - ff_passive_wcs
+     - ff, 1.32 V, 85 C
+     - wcs
+
+The worst figure of each bench over those ten cases is given below. No
+block stopped working and no row was missed, so no new row was added.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figure
+     - Worst case
+   * - noise
+     - input-referred noise
+     - 106.2 uV (ff_hot_low, 3.6 V)
+   * - settle
+     - error 2.5 us after a 320 mV step
+     - 0.0107 mV (ss_hot)
+   * - settle
+     - full-scale error
+     - -1.72 LSB (ff_passive_wcs)
+   * - settle
+     - output start against vref
+     - +3.66 mV (ss_passive_bcs, 3.0 V)
+   * - settle
+     - reset tail when rc2 opens
+     - 0.55 mV (ss_hot)
+   * - hold_settle
+     - hold error 2.5 us after a 320 mV step
+     - 0.0108 mV (ss_hot)
+   * - loop
+     - amplify / reset / auto-zero phase margin
+     - 94.5 / 85.0 / 75.8 deg
+   * - loop
+     - loop gain at out = 0.866 V
+     - 24.4 dB (ff_hot_low)
+   * - autozero
+     - comparator auto-zero phase margin
+     - 76.0 deg (ss_passive_bcs)
+   * - ramp_gain
+     - division with stage 1 railed
+     - 0.9606 to 0.9673
+   * - ramp_gain
+     - droop of B referred to hold
+     - -0.0032 mV/us (ff_hot_low)
+   * - mismatch_dark
+     - dark trip, nominal sample
+     - 6.6 to 9.3 codes
+   * - switches
+     - worst on-resistance (rst_a, Cfb to out, Cfb to vref, sample, rc1)
+     - 7.0 / 3.1 / 20.3 / 5.3 / 74.1 kOhm
+
+FULL_LINE_RESULT
+
+9. Verification status
+-----------------------
+
+The channel's rows run on the extracted core: column_amp, sample_hold and
+comparator are simulated from their extracted netlists, and the bias block,
+the sink, the pixel and the wiring between the strips are schematics with
+estimated wire loads. Each drawn block also passes its own configuration
+(zero DRC errors, an LVS match and its row on the extracted netlist at every
+corner). The Python model, the readout register, the sequencer's pass
+through the OpenROAD flow and the model and logic faults are not built, and
+each stands in signoff/pending with the full-line miss of section 8. The
+planted fault on the sink cascode's gate filter is no longer caught, because
+the noise row has grown its margin, and it stands in the pending list as a
+listed miss. A second circuit fault, a PMOS cascode master drawn ten times
+too wide, is caught by the full-scale row at fast and 1.08 V. `make technique` was last run
+before this revision and was not run again.

@@ -154,11 +154,14 @@ figure worsens without failing a row.
        fast. The estimate counted the comparator's white noise twice and
        left out stage 2 and the rc2 kT/C.
      - risk
-     - 200 fF on out1 sets stage 1's pole near 1.5 MHz and a 2 um mirror
-       raises its gain. The estimate reads stage 2's output, counts white
-       comparator noise once and adds rc1 and rc2 kT/C.
-     - noise at every corner with each part printed (schematic: 92.8,
-       83.1 and 107.4 uV, typical, slow, fast)
+     - 100 fF on out1 sets stage 1's pole near 3 MHz. rc2 opens at cycle
+       95 so that the slower stage settles first, and the ramp leads the
+       count by one cycle to take up the added delay. The estimate reads
+       stage 2's output, counts white comparator noise once and adds rc1
+       and rc2 kT/C.
+     - noise at every corner with each part printed (extracted core: 92.7,
+       83.2 and 106.7 uV, typical, slow, fast); mismatch_dark at slow, where
+       every sample must release and trip
    * - L2
      - The rst_a switch leaves about 1.2 fC on the virtual ground, which
        starts the output 19 to 31 mV above vref and compresses the top
@@ -174,7 +177,9 @@ figure worsens without failing a row.
        the dark code moves about 2 codes.
      - risk
      - The P cascode bypass is 0.25 pF instead of 1 pF, so its master
-       recovers from the reset step's kick before rc1.
+       recovers from the reset step's kick before rc1. The convert bench's
+       calibration copies and the settle amplifiers have bias blocks of
+       their own, so no other column kicks the channel's bias lines.
      - settle prints reset_tail_mv; mismatch_dark (dark trip) at the
        crossings
    * - L4

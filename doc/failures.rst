@@ -254,3 +254,66 @@ attempt at it.
    kicked the other's cascode gates. Each copy now has a bias block of its
    own. Sharing one block between the two calibration copies moved the
    channel's column step to 39.929 mV, outside 40.00 +/- 0.05 mV.
+
+7.7 Drawn core stretched the step
+   With the drawn sample-and-hold and comparator in the channel, the 40 mV
+   step read 659 to 665 codes against 620 to 660 at typical (convert,
+   every corner). The comparator array put the noise-limit units next to
+   Cc, so 1.9 fF joined B to out1, which stage 1's gain turned into about
+   25 fF on B, and the drawn hold and B wiring added about 30 fF against the
+   first estimate. A row of dummies now parts Cc from out1 (0.18 fF left),
+   and the nominal ramp step was recomputed from the drawn capacitances,
+   from 0.5047 mV to 0.5228 mV at the RAMP pin (section 4 of the datasheet).
+
+7.8 Comparator not released at slow
+   On the extracted core at slow the dark line read 0, because the
+   comparator was never released by the pedestal (convert, slow). Stage 1,
+   band-limited for noise, still moved for about 0.3 us after rc1, so stage
+   2 took its reference 5 cycles later from a moving out1, and the pedestal
+   had only 3 cycles to pull stage 1 back. Three changes were made, each
+   checked with mismatch_dark at slow.
+
+   Attempt 1: rc2 opens at cycle 95 instead of 90, and the ramp starts one
+   cycle ahead of the count. The nominal line released (dark 7.9 codes),
+   but 7 of 30 mismatch samples did not.
+
+   Attempt 2: the stage-1 mirror was shortened from 2 um to 1 um, which
+   halves stage 1's gain and its settling time. 2 of 30 samples did not
+   release.
+
+   Attempt 3: the noise-limit capacitor went from 4 units to 2. Every
+   sample released, with a dark spread of 0.40 LSB, and the noise at fast
+   rose from 105.6 to 106.7 uV (extracted core).
+
+7.9 First line after the operating point
+   The same trial charge moved the calibration column 0.036 mV less in the
+   second line than in the first, because the filtered sink gate leaves
+   its operating point once the lines run. Calibrated in the first line, the
+   step line read 39.953 mV to 40.049 mV against 40.00 +/- 0.05 mV. The
+   convert bench now runs a settling line first, calibrates in the dark
+   line and converts the step in the third line.
+
+7.10 Leakage on the extracted amplifier input
+   In the noise bench the extracted amplifier's input sat 47 mV off at
+   85 C, because leakage crossed its 1 TOhm operating-point path. Magic
+   gives the input's dummy switch the whole Metal1 area of the net as
+   junction, which raises its leakage. The path is now 1e12 H, as for B, C
+   and hold.
+
+7.11 Dummy tied into a live plate
+   Turning two noise-limit units into dummies shorted out1 to vss, because
+   a dummy inside the ring ties its top plate in the gap to its right,
+   which was now a live unit. LVS caught it. An inner dummy now ties toward
+   a dummy neighbour.
+
+7.12 Full line against the windowed line
+   One full 1024-code line at fast (make full-line) read a dark code of 8
+   and a 40 mV step of 626 codes, against 8 and 628 codes in the windowed
+   run of the same deck, so the step missed the 1-code agreement by one
+   code. The column steps differed by 0.019 mV (0.3 code). The rest is a
+   slow drift of the comparator's reference over the extra 20.6 us before
+   the full line's trip. ramp_gain puts B's own droop at 0.0032 mV/us
+   referred to hold at fast, 0.13 code over that time, so most of it is
+   expected from the stage-2 input C, whose gate leakage moved it about
+   0.75 mV/us at fast in an earlier transient (schematic). No attempt at it
+   was made yet, and the item stands in the pending list.

@@ -67,8 +67,13 @@ Run the project's tests and the whole sign-off, as CI does:
 
     make check
 
-Other targets: `make rtl` (the sequencer images), `make sizing` (the gm/ID
-tables) and `make technique` (the double-sampling demonstration below).
+Other targets: `make rtl` (the sequencer images), `make layout` (the drawn
+strips into build/gds), `make pictures` (the layout pictures in doc/),
+`make sizing` (the gm/ID tables), `make technique` (the double-sampling
+demonstration below), and two runs kept outside CI whose results are
+recorded in the datasheet: `make crossings` (each block's shortest bench at
+the range crossings) and `make full-line` (one full 1024-code line at fast
+beside the windowed one).
 
 ## Double sampling at work
 
@@ -91,10 +96,11 @@ The last run of `make technique` (typical corner) gave:
 | Folder | Content |
 |---|---|
 | circuit/ | one SPICE subcircuit a block, and the channel top column.sp |
+| layout/ | one KLayout drawing script per drawn block and their shared helpers |
 | bench/ | ngspice decks and bench-only parts (pixel, ramp, sources) |
 | rtl/ | the sequencer |
 | sizing/ | gm/ID tables and their ngspice generator |
 | model/ | bench measurements (Gray decoder, log reader, noise integration) |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the sign-off configurations (the channel and each drawn block), the locked limits and the pending list |
 | tests/ | own tests, the logic testbench, design-review cases and planted faults |
 | doc/ | datasheet, design review and design failures |
