@@ -66,43 +66,33 @@ gphoto     fd 0 tx_pixel 0 0
 * ----------------------------------------------------------------------------
 * Calibration pixel
 * ----------------------------------------------------------------------------
-* Two copies of the pixel, each with its own sink and bias block, take a low
-* and a high trial charge in every line. The charge of the step line is
-* interpolated between their column steps in the dark line, because the
-* follower's gain and the charge shared with the follower gate and reset
-* junction are not known beforehand, and one trial scaled linearly missed
-* 40.00 mV by 0.06 mV at the slow corner. A bias block shared by the two
-* copies took the kick of both trial steps and moved the step by 0.07 mV.
-* Each copy's column carries the amplifier's input load, Cin's 8 units to a
-* held virtual ground, in place of an amplifier, which would cost a whole
-* extracted block per copy.
+* Two copies of the pixel, each with its own sink, bias block and a copy of
+* the amplifier, take a low and a high trial charge in every line. The charge
+* of the step line is interpolated between their column steps in the dark
+* line, because the follower's gain and the charge shared with the follower
+* gate and reset junction are not known beforehand, and one trial scaled
+* linearly missed 40.00 mV by 0.06 mV at the slow corner. A bias block shared
+* by the two copies took the kick of both trial steps and moved the step by
+* 0.07 mV, and copies that carried only Cin in place of the amplifier missed
+* it by up to 0.1 mV at fast. The copies run from a supply of their own, so
+* that the power figure holds only the channel.
 vcal       vdd_cal 0 {vdd}
-vground    virtual_ground 0 0.5
 
 xpixel_lo  column_lo fd_lo pix_rst tx vdd_logic tx_lo vdd_logic vdd_pixel 0 pixel reset_level={2.4 + reset_shift}
 xiref_lo   iref_lo 0 iref_source
 xbias_lo   iref_lo nbias_lo ncasc_lo pbias_lo pcasc_lo sbias_lo scasc_lo vdd_cal 0 column_bias
 xsink_lo   column_lo sbias_lo scasc_lo 0 column_sink
-xcin_lo    column_lo virtual_ground cin_load
+xamp_lo    column_lo out_lo vref rst_a nbias_lo ncasc_lo pbias_lo pcasc_lo vdd_cal vdd_hv 0 column_amp
+xload_lo   out_lo 0 cap_cmim w=25.8u l=25.8u
 gtrial_lo  fd_lo 0 tx_lo 0 {trial_low / (vdd_pixel * 480n)}
 
 xpixel_hi  column_hi fd_hi pix_rst tx vdd_logic tx_hi vdd_logic vdd_pixel 0 pixel reset_level={2.4 + reset_shift}
 xiref_hi   iref_hi 0 iref_source
 xbias_hi   iref_hi nbias_hi ncasc_hi pbias_hi pcasc_hi sbias_hi scasc_hi vdd_cal 0 column_bias
 xsink_hi   column_hi sbias_hi scasc_hi 0 column_sink
-xcin_hi    column_hi virtual_ground cin_load
+xamp_hi    column_hi out_hi vref rst_a nbias_hi ncasc_hi pbias_hi pcasc_hi vdd_cal vdd_hv 0 column_amp
+xload_hi   out_hi 0 cap_cmim w=25.8u l=25.8u
 gtrial_hi  fd_hi 0 tx_hi 0 {trial_high / (vdd_pixel * 480n)}
-
-.subckt cin_load col in
-xc1  col in cap_cmim w=5.7u l=5.7u
-xc2  col in cap_cmim w=5.7u l=5.7u
-xc3  col in cap_cmim w=5.7u l=5.7u
-xc4  col in cap_cmim w=5.7u l=5.7u
-xc5  col in cap_cmim w=5.7u l=5.7u
-xc6  col in cap_cmim w=5.7u l=5.7u
-xc7  col in cap_cmim w=5.7u l=5.7u
-xc8  col in cap_cmim w=5.7u l=5.7u
-.ends cin_load
 
 .csparam cs_vdd       = {vdd}
 .csparam cs_vdd_pixel = {vdd_pixel}
@@ -124,20 +114,10 @@ stop when time = $&cs_cal_stop
 tran 2n $&cs_stop 0 10n
 
 * calibration in the dark line
-* Each level is the column's mean over the 160 ns that end 40 ns before the
-* control opens, because the switch that opens kicks the channel's column
-* through its own stage and not the copies', and a point read at the edge
-* scattered the step by up to 0.08 mV.
-meas tran t_rc2_dark    when v(rc2)=0.6 fall=2
-meas tran t_sample_dark when v(sample)=0.6 fall=2
-let reset_from  = t_rc2_dark - 200n
-let reset_to    = t_rc2_dark - 40n
-let signal_from = t_sample_dark - 200n
-let signal_to   = t_sample_dark - 40n
-meas tran lo_reset  avg v(column_lo) from=$&reset_from to=$&reset_to
-meas tran lo_signal avg v(column_lo) from=$&signal_from to=$&signal_to
-meas tran hi_reset  avg v(column_hi) from=$&reset_from to=$&reset_to
-meas tran hi_signal avg v(column_hi) from=$&signal_from to=$&signal_to
+meas tran lo_reset  find v(column_lo) when v(rc2)=0.6 fall=2
+meas tran lo_signal find v(column_lo) when v(sample)=0.6 fall=2
+meas tran hi_reset  find v(column_hi) when v(rc2)=0.6 fall=2
+meas tran hi_signal find v(column_hi) when v(sample)=0.6 fall=2
 let lo_step_mv = 1000 * (lo_reset - lo_signal)
 let hi_step_mv = 1000 * (hi_reset - hi_signal)
 let photo_gain = cs_gain_lo + (cs_step_mv - lo_step_mv) * (cs_gain_hi - cs_gain_lo) / (hi_step_mv - lo_step_mv)
@@ -151,14 +131,8 @@ meas tran dark_gray  find v(gray_code) at=$&cs_dark_read
 meas tran dark_valid find v(valid)     at=$&cs_dark_read
 
 * step line
-meas tran t_rc2_step    when v(rc2)=0.6 fall=3
-meas tran t_sample_step when v(sample)=0.6 fall=3
-let reset_from  = t_rc2_step - 200n
-let reset_to    = t_rc2_step - 40n
-let signal_from = t_sample_step - 200n
-let signal_to   = t_sample_step - 40n
-meas tran column_reset  avg v(column) from=$&reset_from to=$&reset_to
-meas tran column_signal avg v(column) from=$&signal_from to=$&signal_to
+meas tran column_reset  find v(column) when v(rc2)=0.6 fall=3
+meas tran column_signal find v(column) when v(sample)=0.6 fall=3
 meas tran step_gray     find v(gray_code) at=$&cs_step_read
 meas tran step_valid    find v(valid)     at=$&cs_step_read
 meas tran sink_a        avg i(vsense)   from=$&cs_step_from to=$&cs_step_to

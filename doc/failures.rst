@@ -317,3 +317,17 @@ attempt at it.
    expected from the stage-2 input C, whose gate leakage moved it about
    0.75 mV/us at fast in an earlier transient (schematic). No attempt at it
    was made yet, and the item stands in the pending list.
+
+7.13 Column step of the calibrated line
+   With the drawn core, the step line's column step scattered by up to
+   0.1 mV around 40.00 mV, against the bench's own +/- 0.05 mV. Copies that
+   carried only Cin in place of an amplifier read 39.963, 40.077 and
+   40.046 mV (typical, slow, fast). A relative tolerance of 5e-6 gave 40.023,
+   40.006 and 39.94 mV, and a charge tolerance of 1e-17 C more than doubled
+   the run time. Levels read as means over 160 ns before each edge gave
+   39.96 and 40.099 mV (typical, fast). Copies with their own extracted
+   amplifier, as in the bench now, read 40.009 and 40.026 mV (typical,
+   fast) in the first run that had them, because the extracted amplifier's
+   input and its leakage at 85 C load the column as the channel's does.
+   Each convert run then holds three extracted amplifiers and takes about
+   35 minutes.
