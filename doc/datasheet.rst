@@ -130,18 +130,17 @@ real division with stage 1 railed at each corner.
 5. Performance
 --------------
 
-The figures below are from schematic simulations in ngspice with the kit's
-corner models, junction areas and estimated wire loads. No figure comes from
-an extracted layout, and no layout exists yet. The run that made each figure
-is named beside it.
+The figures below come from ngspice runs on the extracted core: the drawn
+column_amp, sample_hold and comparator are simulated from their extracted
+netlists, and the bias block, the sink and the bench pixel from their
+schematics with junction areas and estimated wire loads, with the kit's
+corner models. "signoff run" is the whole sign-off of revision REVISION
+(`make check`, all four configurations). Every convert run first checks
+that the column step is 40.00 +/- 0.05 mV, the column reset level 1.2 V to
+2.0 V and the sink current 4 uA +/- 10 %.
 
 The table lists each row of the specification and the project's own rows,
-with the worst figure over the corners that the row is held at. "signoff
-run" is the whole sign-off of this revision; a bench name alone is a single
-bench run of this revision with signoff sim. Every convert run first
-checks that the column step is 40.00 +/- 0.05 mV (39.969 to 40.009 mV), the
-column reset level 1.2 V to 2.0 V and the sink current 4 uA +/- 10 %
-(3.72 uA to 4.14 uA).
+with the worst figure over the corners that the row is held at.
 
 .. list-table::
    :header-rows: 1
