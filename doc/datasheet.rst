@@ -134,7 +134,7 @@ The figures below come from ngspice runs on the extracted core: the drawn
 column_amp, sample_hold and comparator are simulated from their extracted
 netlists, and the bias block, the sink and the bench pixel from their
 schematics with junction areas and estimated wire loads, with the kit's
-corner models. "signoff run" is the whole sign-off of revision REVISION
+corner models. "signoff run" is the whole sign-off of revision 0a333ea
 (`make check`, all four configurations). Every convert run first checks
 that the column step is 40.00 +/- 0.05 mV, the column reset level 1.2 V to
 2.0 V and the sink current 4 uA +/- 10 %.
@@ -150,59 +150,59 @@ with the worst figure over the corners that the row is held at.
      - Figure
      - Corners
      - Run
-   * - 40 mV step, transistors
+   * - 40 mV step
      - 640 +/- 20 codes at typical, +/- 32 at every corner
-     - 639 (typical), 640 (slow), 635 (fast)
+     - 631 (typical), 631 (slow); the fast run stops on the column-step check (40.083 mV) and its log reads 629
      - all
-     - convert
-   * - Dark code, transistors
+     - signoff run, convert
+   * - Dark code
      - 4 to 12 at typical, 1 to 16 at every corner
-     - 6 (typical), 5 (slow), 5 (fast)
+     - 8 (typical), 7 (slow); the fast run's log reads 8
      - all
-     - convert
+     - signoff run, convert
    * - Power per column
      - at most 45 uW
-     - 35.1 uW
+     - 34.9 uW
      - typical
-     - convert
+     - signoff run, convert
    * - Dark line 160 uV below black (own row)
      - a code from 1 to 12 with valid
-     - 3, valid
+     - 5, valid
      - typical
-     - convert_below_black
+     - signoff run, convert_below_black
    * - 24 mV step at 1.08 V, slow, -20 C (own row)
      - 384 +/- 20 codes
-     - 384
+     - 378
      - slow
-     - convert_24mv
+     - signoff run, convert_24mv
    * - Input-referred noise
      - at most 160 uV rms
-     - 123.6 / 103.8 / 154.8 uV (typical / slow / fast)
+     - 92.7 / 83.2 / 106.7 uV (typical / slow / fast)
      - all
      - signoff run, noise
    * - Noise, stretch
      - at most 110 uV rms
-     - 154.8 uV at fast (missed; stretch rows gate nothing)
+     - 106.7 uV at fast (met)
      - all
      - signoff run, noise
    * - Settling, 320 mV output step
      - at most 0.25 mV at 2.5 us
-     - 0.0117 mV (fast)
+     - 0.01 mV (fast)
      - all
      - signoff run, settle
    * - Phase margin, amplify / reset / auto-zero
      - at least 60 deg
-     - 92.8 / 75.9 / 78.2 deg (worst corners)
+     - 95.2 / 87.1 / 77.8 deg (worst corners)
      - all
      - signoff run, loop
    * - Dark spread, 30 samples
      - at most 2 LSB rms
-     - 0.49 LSB (mean 6.88 codes)
+     - 0.40 LSB (mean 7.78 codes)
      - slow, 1.08 V, -20 C
      - signoff run, mismatch_dark
    * - Gain spread, 30 samples
      - at most 1 % rms
-     - 0.23 % (mean 7.908 V/V)
+     - 0.16 % (mean 7.859 V/V)
      - slow, 1.08 V, -20 C
      - signoff run, mismatch_gain
    * - Sequencer bench and reset test
@@ -210,11 +210,31 @@ with the worst figure over the corners that the row is held at.
      - 0 failures, 0 unknown outputs
      - RTL
      - signoff run, logic
-   * - Full-scale step at 1.08 V, 85 C (own row)
+   * - Full scale at 1.08 V and 85 C (own rows)
      - within +/- 2 LSB of the linear step
-     - +1.91 LSB
-     - slow, 85 C
+     - +0.44 (slow, 3.0 V), +0.37 (slow, 3.6 V), +0.33 LSB (fast, 3.6 V)
+     - slow, fast
      - signoff run, settle
+   * - Output start after reset (own row)
+     - within +/- 5 mV of vref at pixel supplies of 3.0 V, 3.3 V and 3.6 V
+     - +0.59 mV to +3.18 mV
+     - all
+     - signoff run, settle
+   * - Drawn amplifier alone, settling
+     - at most 0.25 mV
+     - 0.01 mV (fast)
+     - all
+     - signoff run, column_amp
+   * - Drawn storage alone, hold settling
+     - at most 0.25 mV
+     - 0.0007 mV (fast)
+     - all
+     - signoff run, sample_hold
+   * - Drawn comparator alone, auto-zero margin
+     - at least 60 deg
+     - 77.9 deg (slow)
+     - all
+     - signoff run, comparator
    * - Model code against transistors
      - +/- 4 LSB
      - not built
@@ -226,14 +246,21 @@ with the worst figure over the corners that the row is held at.
      - RTL
      - none
 
+The fast corner's convert run checks its stimulus before it reads codes,
+and the column step it got, 40.083 mV, lies outside the bench's own
+40.00 +/- 0.05 mV, so the step and dark rows hold no fast figure and stand
+in the pending list. The codes that the run's log holds (dark 8, step 629)
+are given for information only.
+
 The noise figure is a .noise estimate at the sampling states, not a
 transient: ngspice has no periodic noise analysis and its devices are silent
 in transient. The chain's output noise at hold is weighted by the double
-sampling transfer 4 sin^2(pi f dt) with dt = 4.4 us, the comparator's noise by
-the same transfer from rc1 to a dark decision (5.12 us), and the kT/C frozen
-on node B and the quantization noise (18.0 uV) are added. The comparator
-term counts its white noise twice, so the estimate errs high. At fast the
-shares are 121 uV comparator, 79 uV pixel, 53 uV amplifier, 31 uV bias.
+sampling transfer 4 sin^2(pi f dt) with dt = 4.2 us (rc2 to sample). The
+comparator's noise is read at stage 2's output and weighted by the same
+transfer from rc1 to a dark decision (5.12 us) below 1/(6 dt), and counted
+once above it. The kT/C left on B by rc1 and on C by rc2, and the
+quantization noise (18.0 uV), are added. The parts are printed by the noise
+bench at every corner.
 
 6. Supplies and power
 ---------------------
@@ -385,7 +412,31 @@ block stopped working and no row was missed, so no new row was added.
      - worst on-resistance (rst_a, Cfb to out, Cfb to vref, sample, rc1)
      - 7.0 / 3.1 / 20.3 / 5.3 / 74.1 kOhm
 
-FULL_LINE_RESULT
+One full 1024-code line at fast was converted by `make full-line` and
+compared with the windowed run of the same deck at the same corner. Both
+ran a working version of the convert deck whose calibration copies carried
+Cin in place of an amplifier, which was not committed as such.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run at fast
+     - Column step
+     - Dark code
+     - 40 mV step
+   * - windowed (256 codes)
+     - 40.046 mV
+     - 8
+     - 628 codes
+   * - full line (1024 codes)
+     - 40.027 mV
+     - 8
+     - 626 codes
+
+The full line reads two codes fewer, one code outside the 1-code agreement
+that it must show. The column steps account for 0.3 code. The rest is
+taken to be the drift of the comparator's reference over the extra 20.6 us
+before the full line's trip, at 85 C. The miss stands in the pending list.
 
 9. Verification status
 -----------------------

@@ -194,7 +194,8 @@ figure worsens without failing a row.
      - The switches bench copies the block's sizes, and loop and
        mismatch_gain load the amplifier with the sample_hold and comparator
        blocks. The calibration pixels and the settle amplifiers each have a
-       bias block of their own.
+       bias block of their own, and each calibration pixel loads its column
+       with its own copy of the amplifier.
      - reading of the benches against the blocks
    * - L6
      - model/ holds bench measurements, not the model.

@@ -20,36 +20,43 @@ Icarus.
 
 ## Results
 
-All figures are from schematic simulations (kit corner models, junction
-areas, estimated wire loads). No layout exists yet, so no figure is from an
-extracted netlist, and the Python model is not built yet. Each figure names
-the run that made it: "signoff run" is `signoff run signoff/column.toml` of
-this commit, and a bench name refers to its deck under bench/.
+The channel's rows run on the extracted core: column_amp, sample_hold and
+comparator are drawn (60 um wide strips, 220.7 um of column in all) and
+simulated from their extracted netlists, while the bias block, the sink and
+the bench pixel stay schematics with estimated wire loads. The Python model
+is not built yet. "signoff run" is `make check` of revision 0a333ea, which
+runs `signoff run` on every configuration in signoff/.
 
-The table lists the specification's rows with the worst figure over their
-corners (schematic; the Python model and the layout are not built).
+The table lists the specification's rows and the project's own, with the
+worst figure over the corners each is held at.
 
-| Row | Limit | Figure | Run |
+| Row | Limit | Figure (extracted core) | Run |
 |---|---|---|---|
-| 40 mV step, typical, transistors | 620 to 660 codes | 639 codes | convert, typical |
-| Dark code, typical, transistors | 4 to 12 codes | 6 | convert, typical |
-| 40 mV step, every corner | 608 to 672 codes | 639 typical, 640 slow, 635 fast | convert |
-| Dark code, every corner | 1 to 16 codes | 6 typical, 5 slow, 5 fast | convert |
-| Dark line 160 uV below black (own row) | 1 to 12 codes, valid | 3, valid | convert_below_black, typical |
-| 24 mV step at slow (own row) | 364 to 404 codes | 384 | convert_24mv, slow |
-| Full-scale step at 1.08 V, 85 C (own row) | within +/- 2 LSB | +1.91 LSB | signoff run, settle |
-| Power, typical | at most 45 uW | 35.1 uW | convert, typical |
-| Input-referred noise, every corner | at most 160 uV rms | 154.8 uV at fast (123.6 typical, 103.8 slow) | signoff run, noise |
-| Noise, stretch | at most 110 uV rms | 154.8 uV (missed, stretch) | signoff run, noise |
-| Settling after a 320 mV output step | at most 0.25 mV at 2.5 us | 0.0117 mV | signoff run, settle |
-| Phase margin, amplify / reset / auto-zero | at least 60 deg | 92.8 / 75.9 / 78.2 deg | signoff run, loop |
-| Dark spread, 30 samples, slow | at most 2 LSB rms | 0.49 LSB | signoff run, mismatch_dark |
-| Gain spread, 30 samples, slow | at most 1 % | 0.23 % | signoff run, mismatch_gain |
+| 40 mV step, typical | 620 to 660 codes | 631 | signoff run, convert |
+| Dark code, typical | 4 to 12 codes | 8 | signoff run, convert |
+| 40 mV step, every corner | 608 to 672 codes | 631 typical, 631 slow; fast stops on the bench's column-step check (pending), its log reads 629 | signoff run, convert |
+| Dark code, every corner | 1 to 16 codes | 8 typical, 7 slow; fast as above (pending), its log reads 8 | signoff run, convert |
+| Power, typical | at most 45 uW | 34.9 uW | signoff run, convert |
+| Input-referred noise, every corner | at most 160 uV rms | 92.7 / 83.2 / 106.7 uV (typical / slow / fast) | signoff run, noise |
+| Noise, stretch | at most 110 uV rms | 106.7 uV (met) | signoff run, noise |
+| Settling after a 320 mV output step | at most 0.25 mV at 2.5 us | 0.01 mV | signoff run, settle |
+| Phase margin, amplify / reset / auto-zero | at least 60 deg | 95.2 / 87.1 / 77.8 deg | signoff run, loop |
+| Dark spread, 30 samples, slow | at most 2 LSB rms | 0.40 LSB | signoff run, mismatch_dark |
+| Gain spread, 30 samples, slow | at most 1 % | 0.16 % | signoff run, mismatch_gain |
 | Sequencer bench and reset test | 0 failures, 0 unknown outputs | 0 and 0 | signoff run, logic |
+| Dark line 160 uV below black (own row) | 1 to 12 codes, valid | 5, valid | signoff run, convert_below_black |
+| 24 mV step at slow (own row) | 364 to 404 codes | 378 | signoff run, convert_24mv |
+| Full scale at 1.08 V, 85 C, slow / ss 3.6 V / ff 3.6 V (own rows) | within +/- 2 LSB | +0.44 / +0.37 / +0.33 LSB | signoff run, settle |
+| Output start after reset, every pixel supply (own row) | within +/- 5 mV of vref | +3.18 mV | signoff run, settle |
+| Drawn amplifier settling (column_amp) | at most 0.25 mV | 0.01 mV | signoff run, column_amp |
+| Drawn storage settling (sample_hold) | at most 0.25 mV | 0.0007 mV | signoff run, sample_hold |
+| Drawn comparator auto-zero margin | at least 60 deg | 77.9 deg | signoff run, comparator |
 | Model against transistors | +/- 4 LSB | not built | none |
 | Sequencer through the stock flow | no negative slack or violation | not built | none |
 
-What is not met or not built stands in signoff/pending, which CI prints.
+Each drawn block shows zero DRC errors and an LVS match in its own
+configuration. What is not met or not built stands in signoff/pending,
+which CI prints.
 
 ## Commands
 
@@ -83,7 +90,8 @@ amplifier input device's threshold moved up by 5 mV (a series source in a
 copy of the amplifier, never in the product). The cascaded double sampling
 cancels both, so the dark code must stay within 1 code.
 
-The last run of `make technique` (typical corner) gave:
+The last run of `make technique` (typical corner, revision a2c8cfa, before
+the drawn core and this revision's repairs; not run again since) gave:
 
 | Variant | Dark code |
 |---|---|
