@@ -12,8 +12,6 @@
 * ----------------------------------------------------------------------------
 .param ramp_lsb     = 0.5228m
 .param ramp_level   = 0.6
-.param trial_low    = 0.52f
-.param trial_high   = 0.60f
 .param step_mv      = 40
 .param dark_shift   = 0
 .param reset_shift  = 0
@@ -35,8 +33,8 @@ vpixel     vdd_pixel  0  {vdd_pixel}
 * Three lines: a first line that settles the filtered bias gates from the
 * operating point, the dark line, and the step line in its own window. The
 * first line matters, because a line that follows another draws its sink
-* gate's filter off the operating point, and the same trial charge read
-* 0.036 mV less in the second line than in the first.
+* gate's filter off the operating point, and the same charge read 0.036 mV
+* less in the second line than in the first.
 vwindow    window_code 0 pwl(0 0 {t_first + (2 * line_cycles - 3) * 40n} 0 {t_first + (2 * line_cycles - 3) * 40n + 1n} {step_window})
 
 * ----------------------------------------------------------------------------
@@ -60,46 +58,49 @@ vcolumn    column_in column pwl(0 0 {t_first + (line_cycles + 100) * 40n} 0 {t_f
 vsense     column_in col 0
 xcolumn    col comp ramp vref iref rst_a sample rc1 rc2 vdd_core vdd_hv 0 column
 
-* photo charge, set between the lines from the calibration pixel
+* photo charge, set after the dark line's tx (below)
 gphoto     fd 0 tx_pixel 0 0
 
 * ----------------------------------------------------------------------------
-* Calibration pixel
+* Photo charge of the step line
 * ----------------------------------------------------------------------------
-* Two copies of the pixel, each with its own sink, bias block and a copy of
-* the amplifier, take a low and a high trial charge in every line. The charge
-* of the step line is interpolated between their column steps in the dark
-* line, because the follower's gain and the charge shared with the follower
-* gate and reset junction are not known beforehand, and one trial scaled
-* linearly missed 40.00 mV by 0.06 mV at the slow corner. A bias block shared
-* by the two copies took the kick of both trial steps and moved the step by
-* 0.07 mV, and copies that carried only Cin in place of the amplifier missed
-* it by up to 0.1 mV at fast. The copies run from a supply of their own, so
-* that the power figure holds only the channel.
-vcal       vdd_cal 0 {vdd}
+* gphoto takes its charge during tx. The column step that a charge makes
+* depends on the follower's gain, the charge shared with the follower gate
+* and reset junction, and the kick of tx, none known beforehand to 0.1 %.
+* So the step line's first charge is a guess from the nominal sensitivity,
+* and two trims after tx read the column's own step and add what is missing:
+* the first at cycle trim1_cycle, the second at trim2_cycle, each as a
+* charge on fd over trim_width, scaled by the sensitivity the guess showed.
+* Copies of the pixel with their own amplifier took two trial charges in the
+* dark line before (failure notes 7.13); their interpolation left up to
+* 0.08 mV on the step line, and the copies tripled the run time.
+.param sense_guess  = 70        $ mV/fC, follower gain about 0.8 over about 11 fF at fd
+.param trim1_cycle  = 150       $ column settled 38 cycles after tx
+.param trim2_cycle  = 185       $ leaves 15 cycles before sample opens
+.param trim_width   = 80n
 
-xpixel_lo  column_lo fd_lo pix_rst tx vdd_logic tx_lo vdd_logic vdd_pixel 0 pixel reset_level={2.4 + reset_shift}
-xiref_lo   iref_lo 0 iref_source
-xbias_lo   iref_lo nbias_lo ncasc_lo pbias_lo pcasc_lo sbias_lo scasc_lo vdd_cal 0 column_bias
-xsink_lo   column_lo sbias_lo scasc_lo 0 column_sink
-xamp_lo    column_lo out_lo vref rst_a nbias_lo ncasc_lo pbias_lo pcasc_lo vdd_cal vdd_hv 0 column_amp
-xload_lo   out_lo 0 cap_cmim w=25.8u l=25.8u
-gtrial_lo  fd_lo 0 tx_lo 0 {trial_low / (vdd_pixel * 480n)}
-
-xpixel_hi  column_hi fd_hi pix_rst tx vdd_logic tx_hi vdd_logic vdd_pixel 0 pixel reset_level={2.4 + reset_shift}
-xiref_hi   iref_hi 0 iref_source
-xbias_hi   iref_hi nbias_hi ncasc_hi pbias_hi pcasc_hi sbias_hi scasc_hi vdd_cal 0 column_bias
-xsink_hi   column_hi sbias_hi scasc_hi 0 column_sink
-xamp_hi    column_hi out_hi vref rst_a nbias_hi ncasc_hi pbias_hi pcasc_hi vdd_cal vdd_hv 0 column_amp
-xload_hi   out_hi 0 cap_cmim w=25.8u l=25.8u
-gtrial_hi  fd_hi 0 tx_hi 0 {trial_high / (vdd_pixel * 480n)}
+vtrim1     trim1 0 pwl(0 0 {t_first + (2 * line_cycles + trim1_cycle) * 40n} 0
++          {t_first + (2 * line_cycles + trim1_cycle) * 40n + 1n} 1
++          {t_first + (2 * line_cycles + trim1_cycle) * 40n + 1n + trim_width} 1
++          {t_first + (2 * line_cycles + trim1_cycle) * 40n + 2n + trim_width} 0)
+vtrim2     trim2 0 pwl(0 0 {t_first + (2 * line_cycles + trim2_cycle) * 40n} 0
++          {t_first + (2 * line_cycles + trim2_cycle) * 40n + 1n} 1
++          {t_first + (2 * line_cycles + trim2_cycle) * 40n + 1n + trim_width} 1
++          {t_first + (2 * line_cycles + trim2_cycle) * 40n + 2n + trim_width} 0)
+gtrim1     fd 0 trim1 0 0
+gtrim2     fd 0 trim2 0 0
 
 .csparam cs_vdd       = {vdd}
 .csparam cs_vdd_pixel = {vdd_pixel}
-.csparam cs_gain_lo   = {trial_low / (vdd_pixel * 480n)}
-.csparam cs_gain_hi   = {trial_high / (vdd_pixel * 480n)}
 .csparam cs_step_mv   = {step_mv}
-.csparam cs_cal_stop  = {t_first + (line_cycles + 300) * 40n}
+.csparam cs_guess     = {step_mv / sense_guess * 1f / (vdd_pixel * 480n)}
+.csparam cs_charge    = {step_mv / sense_guess * 1f}
+.csparam cs_trim_s    = {trim_width}
+.csparam cs_guess_at  = {t_first + (line_cycles + 300) * 40n}
+.csparam cs_trim1_at  = {t_first + (2 * line_cycles + trim1_cycle) * 40n - 2n}
+.csparam cs_trim2_at  = {t_first + (2 * line_cycles + trim2_cycle) * 40n - 2n}
+.csparam cs_stop1     = {t_first + (2 * line_cycles + trim1_cycle) * 40n - 1n}
+.csparam cs_stop2     = {t_first + (2 * line_cycles + trim2_cycle) * 40n - 1n}
 .csparam cs_dark_read = {t_first + (2 * line_cycles - 4) * 40n}
 .csparam cs_step_from = {t_first + 2 * line_cycles * 40n}
 .csparam cs_step_read = {t_first + (3 * line_cycles - 4) * 40n}
@@ -108,22 +109,33 @@ gtrial_hi  fd_hi 0 tx_hi 0 {trial_high / (vdd_pixel * 480n)}
 
 .control
 set num_threads=1
-save v(column) v(column_lo) v(column_hi) v(rc2) v(sample) v(gray_code) v(valid) i(vsense)
+save v(column) v(rc2) v(sample) v(gray_code) v(valid) i(vsense)
 +    i(vcore) i(vcore_hv) v(comp) v(xcolumn.out) v(xcolumn.hold) v(ramp)
-stop when time = $&cs_cal_stop
+stop when time = $&cs_guess_at
+stop when time = $&cs_stop1
+stop when time = $&cs_stop2
 tran 2n $&cs_stop 0 10n
 
-* calibration in the dark line
-meas tran lo_reset  find v(column_lo) when v(rc2)=0.6 fall=2
-meas tran lo_signal find v(column_lo) when v(sample)=0.6 fall=2
-meas tran hi_reset  find v(column_hi) when v(rc2)=0.6 fall=2
-meas tran hi_signal find v(column_hi) when v(sample)=0.6 fall=2
-let lo_step_mv = 1000 * (lo_reset - lo_signal)
-let hi_step_mv = 1000 * (hi_reset - hi_signal)
-let photo_gain = cs_gain_lo + (cs_step_mv - lo_step_mv) * (cs_gain_hi - cs_gain_lo) / (hi_step_mv - lo_step_mv)
-echo lo_step_mv = $&lo_step_mv
-echo hi_step_mv = $&hi_step_mv
-alter gphoto gain = $&photo_gain
+* the guessed charge, set after the dark line's tx
+alter gphoto gain = $&cs_guess
+resume
+
+* first trim, from the step the guess made
+meas tran column_reset find v(column) when v(rc2)=0.6 fall=3
+meas tran trim1_column find v(column) at=$&cs_trim1_at
+let guess_step_mv = 1000 * (column_reset - trim1_column)
+let sense_mv_per_c = guess_step_mv / cs_charge
+let trim1_gain = (cs_step_mv - guess_step_mv) / sense_mv_per_c / cs_trim_s
+echo guess_step_mv = $&guess_step_mv
+alter gtrim1 gain = $&trim1_gain
+resume
+
+* second trim, for what the first left
+meas tran trim2_column find v(column) at=$&cs_trim2_at
+let trim1_step_mv = 1000 * (column_reset - trim2_column)
+let trim2_gain = (cs_step_mv - trim1_step_mv) / sense_mv_per_c / cs_trim_s
+echo trim1_step_mv = $&trim1_step_mv
+alter gtrim2 gain = $&trim2_gain
 resume
 
 * dark line
@@ -131,7 +143,6 @@ meas tran dark_gray  find v(gray_code) at=$&cs_dark_read
 meas tran dark_valid find v(valid)     at=$&cs_dark_read
 
 * step line
-meas tran column_reset  find v(column) when v(rc2)=0.6 fall=3
 meas tran column_signal find v(column) when v(sample)=0.6 fall=3
 meas tran step_gray     find v(gray_code) at=$&cs_step_read
 meas tran step_valid    find v(valid)     at=$&cs_step_read
@@ -149,7 +160,7 @@ echo sink_ua = $&sink_ua
 echo power_uw = $&power_uw
 
 if abs(column_step_mv - cs_step_mv) > 0.05
-  echo Error: the column step is $&column_step_mv mV, not 40.00 +/- 0.05 mV
+  echo Error: the column step is $&column_step_mv mV, not $&cs_step_mv +/- 0.05 mV
 end
 if (column_reset_v < 1.2) | (column_reset_v > 2.0)
   echo Error: the column resets to $&column_reset_v V, outside 1.2 V to 2.0 V

@@ -152,12 +152,12 @@ with the worst figure over the corners that the row is held at.
      - Run
    * - 40 mV step
      - 640 +/- 20 codes at typical, +/- 32 at every corner
-     - 631 (typical), 631 (slow); the fast run stops on the column-step check (40.083 mV) and its log reads 629
+     - 631 (typical), 631 (slow), 627 (fast)
      - all
      - signoff run, convert
    * - Dark code
      - 4 to 12 at typical, 1 to 16 at every corner
-     - 8 (typical), 7 (slow); the fast run's log reads 8
+     - 8 (typical), 7 (slow), 8 (fast)
      - all
      - signoff run, convert
    * - Power per column
@@ -246,11 +246,9 @@ with the worst figure over the corners that the row is held at.
      - RTL
      - none
 
-The fast corner's convert run checks its stimulus before it reads codes,
-and the column step it got, 40.083 mV, lies outside the bench's own
-40.00 +/- 0.05 mV, so the step and dark rows hold no fast figure and stand
-in the pending list. The codes that the run's log holds (dark 8, step 629)
-are given for information only.
+The step line's charge is trimmed on the channel's own column: a first
+charge from the nominal sensitivity during tx, then two trims on fd at
+cycles 150 and 185 that read the column step and add what is missing.
 
 The noise figure is a .noise estimate at the sampling states, not a
 transient: ngspice has no periodic noise analysis and its devices are silent
@@ -413,9 +411,8 @@ block stopped working and no row was missed, so no new row was added.
      - 7.0 / 3.1 / 20.3 / 5.3 / 74.1 kOhm
 
 One full 1024-code line at fast was converted by `make full-line` and
-compared with the windowed run of the same deck at the same corner. Both
-ran a working version of the convert deck whose calibration copies carried
-Cin in place of an amplifier, which was not committed as such.
+compared with the windowed convert run at the same corner, both on the
+deck whose step line is trimmed on the channel's own column.
 
 .. list-table::
    :header-rows: 1
@@ -425,18 +422,18 @@ Cin in place of an amplifier, which was not committed as such.
      - Dark code
      - 40 mV step
    * - windowed (256 codes)
-     - 40.046 mV
+     - 40.001 mV
      - 8
-     - 628 codes
+     - 627 codes
    * - full line (1024 codes)
-     - 40.027 mV
+     - 40.001 mV
      - 8
-     - 626 codes
+     - 625 codes
 
 The full line reads two codes fewer, one code outside the 1-code agreement
-that it must show. The column steps account for 0.3 code. The rest is
-taken to be the drift of the comparator's reference over the extra 20.6 us
-before the full line's trip, at 85 C. The miss stands in the pending list.
+that it must show. The column steps are equal, so the difference is taken
+to be the drift of the comparator's reference over the extra 20.6 us before
+the full line's trip, at 85 C. The miss stands in the pending list.
 
 9. Verification status
 -----------------------

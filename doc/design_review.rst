@@ -51,8 +51,10 @@ figure worsens without failing a row.
      - A charge of 40 mV x C_FD / A_sf ignores the follower gate and reset
        junction on FD, so the column moves 36.4 mV (582 codes).
      - risk
-     - A calibration copy of the pixel takes a trial charge in the dark line.
-       Its column step scales the charge of the second line.
+     - The step line's charge is a guess from the nominal sensitivity, and
+       two trims after tx read the channel's own column step and add on fd
+       the charge that is missing, scaled by the sensitivity the guess
+       showed.
      - convert fails unless column_step_mv is 40.00 +/- 0.05 mV
    * - R3
      - The ramp correction needs the stage-1 gate charge CB, which is no
@@ -177,9 +179,9 @@ figure worsens without failing a row.
        the dark code moves about 2 codes.
      - risk
      - The P cascode bypass is 0.25 pF instead of 1 pF, so its master
-       recovers from the reset step's kick before rc1. The convert bench's
-       calibration copies and the settle amplifiers have bias blocks of
-       their own, so no other column kicks the channel's bias lines.
+       recovers from the reset step's kick before rc1. The settle
+       amplifiers have bias blocks of their own, so no other column kicks
+       the channel's bias lines.
      - settle prints reset_tail_mv; mismatch_dark (dark trip) at the
        crossings
    * - L4
@@ -193,9 +195,9 @@ figure worsens without failing a row.
      - risk
      - The switches bench copies the block's sizes, and loop and
        mismatch_gain load the amplifier with the sample_hold and comparator
-       blocks. The calibration pixels and the settle amplifiers each have a
-       bias block of their own, and each calibration pixel loads its column
-       with its own copy of the amplifier.
+       blocks. The settle amplifiers each have a bias block of their own. The
+       convert bench trims the step on the channel's own column, so no
+       copy of the pixel stands in for it.
      - reading of the benches against the blocks
    * - L6
      - model/ holds bench measurements, not the model.

@@ -315,8 +315,11 @@ attempt at it.
    the full line's trip. ramp_gain puts B's own droop at 0.0032 mV/us
    referred to hold at fast, 0.13 code over that time, so most of it is
    expected from the stage-2 input C, whose gate leakage moved it about
-   0.75 mV/us at fast in an earlier transient (schematic). No attempt at it
-   was made yet, and the item stands in the pending list.
+   0.75 mV/us at fast in an earlier transient (schematic). With the step
+   line trimmed on the channel's own column, both runs read 40.001 mV and
+   the full line read 625 codes against 627, so the column step was not
+   the cause. No attempt at the drift was made yet, and the item stands in
+   the pending list.
 
 7.13 Column step of the calibrated line
    With the drawn core, the step line's column step scattered by up to
@@ -330,4 +333,11 @@ attempt at it.
    fast) in the first run that had them, because the extracted amplifier's
    input and its leakage at 85 C load the column as the channel's does.
    Each convert run then holds three extracted amplifiers and takes about
-   35 minutes.
+   35 minutes, and the clean-clone run of revision 138f33d still read
+   40.083 mV at fast and stopped there.
+   Fix: no copies. The step line's charge is a guess from the nominal
+   sensitivity (70 mV/fC), and two trims after tx, at cycles 150 and 185,
+   read the channel's own column step and add the missing charge on fd.
+   The first run of this deck read 40.003, 40.002 and 40.001 mV (typical,
+   slow, fast; signoff sim convert), and each convert run takes about
+   9 minutes.

@@ -34,8 +34,8 @@ worst figure over the corners each is held at.
 |---|---|---|---|
 | 40 mV step, typical | 620 to 660 codes | 631 | signoff run, convert |
 | Dark code, typical | 4 to 12 codes | 8 | signoff run, convert |
-| 40 mV step, every corner | 608 to 672 codes | 631 typical, 631 slow; fast stops on the bench's column-step check (pending), its log reads 629 | signoff run, convert |
-| Dark code, every corner | 1 to 16 codes | 8 typical, 7 slow; fast as above (pending), its log reads 8 | signoff run, convert |
+| 40 mV step, every corner | 608 to 672 codes | 631 / 631 / 627 (typical / slow / fast) | signoff run, convert |
+| Dark code, every corner | 1 to 16 codes | 8 / 7 / 8 (typical / slow / fast) | signoff run, convert |
 | Power, typical | at most 45 uW | 34.9 uW | signoff run, convert |
 | Input-referred noise, every corner | at most 160 uV rms | 92.7 / 83.2 / 106.7 uV (typical / slow / fast) | signoff run, noise |
 | Noise, stretch | at most 110 uV rms | 106.7 uV (met) | signoff run, noise |
