@@ -134,7 +134,7 @@ The figures below come from ngspice runs on the extracted core: the drawn
 column_amp, sample_hold and comparator are simulated from their extracted
 netlists, and the bias block, the sink and the bench pixel from their
 schematics with junction areas and estimated wire loads, with the kit's
-corner models. "signoff run" is the whole sign-off of revision 0a333ea
+corner models. "signoff run" is the whole sign-off of revision cc46348
 (`make check`, all four configurations). Every convert run first checks
 that the column step is 40.00 +/- 0.05 mV, the column reset level 1.2 V to
 2.0 V and the sink current 4 uA +/- 10 %.
@@ -162,7 +162,7 @@ with the worst figure over the corners that the row is held at.
      - signoff run, convert
    * - Power per column
      - at most 45 uW
-     - 34.9 uW
+     - 34.8 uW
      - typical
      - signoff run, convert
    * - Dark line 160 uV below black (own row)
@@ -172,7 +172,7 @@ with the worst figure over the corners that the row is held at.
      - signoff run, convert_below_black
    * - 24 mV step at 1.08 V, slow, -20 C (own row)
      - 384 +/- 20 codes
-     - 378
+     - 379
      - slow
      - signoff run, convert_24mv
    * - Input-referred noise

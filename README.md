@@ -24,7 +24,7 @@ The channel's rows run on the extracted core: column_amp, sample_hold and
 comparator are drawn (60 um wide strips, 220.7 um of column in all) and
 simulated from their extracted netlists, while the bias block, the sink and
 the bench pixel stay schematics with estimated wire loads. The Python model
-is not built yet. "signoff run" is `make check` of revision 0a333ea, which
+is not built yet. "signoff run" is `make check` of revision cc46348, which
 runs `signoff run` on every configuration in signoff/.
 
 The table lists the specification's rows and the project's own, with the
@@ -36,7 +36,7 @@ worst figure over the corners each is held at.
 | Dark code, typical | 4 to 12 codes | 8 | signoff run, convert |
 | 40 mV step, every corner | 608 to 672 codes | 631 / 631 / 627 (typical / slow / fast) | signoff run, convert |
 | Dark code, every corner | 1 to 16 codes | 8 / 7 / 8 (typical / slow / fast) | signoff run, convert |
-| Power, typical | at most 45 uW | 34.9 uW | signoff run, convert |
+| Power, typical | at most 45 uW | 34.8 uW | signoff run, convert |
 | Input-referred noise, every corner | at most 160 uV rms | 92.7 / 83.2 / 106.7 uV (typical / slow / fast) | signoff run, noise |
 | Noise, stretch | at most 110 uV rms | 106.7 uV (met) | signoff run, noise |
 | Settling after a 320 mV output step | at most 0.25 mV at 2.5 us | 0.01 mV | signoff run, settle |
@@ -45,7 +45,7 @@ worst figure over the corners each is held at.
 | Gain spread, 30 samples, slow | at most 1 % | 0.16 % | signoff run, mismatch_gain |
 | Sequencer bench and reset test | 0 failures, 0 unknown outputs | 0 and 0 | signoff run, logic |
 | Dark line 160 uV below black (own row) | 1 to 12 codes, valid | 5, valid | signoff run, convert_below_black |
-| 24 mV step at slow (own row) | 364 to 404 codes | 378 | signoff run, convert_24mv |
+| 24 mV step at slow (own row) | 364 to 404 codes | 379 | signoff run, convert_24mv |
 | Full scale at 1.08 V, 85 C, slow / ss 3.6 V / ff 3.6 V (own rows) | within +/- 2 LSB | +0.44 / +0.37 / +0.33 LSB | signoff run, settle |
 | Output start after reset, every pixel supply (own row) | within +/- 5 mV of vref | +3.18 mV | signoff run, settle |
 | Drawn amplifier settling (column_amp) | at most 0.25 mV | 0.01 mV | signoff run, column_amp |
