@@ -410,8 +410,9 @@ block stopped working and no row was missed, so no new row was added.
      - worst on-resistance (rst_a, Cfb to out, Cfb to vref, sample, rc1)
      - 7.0 / 3.1 / 20.3 / 5.3 / 74.1 kOhm
 
-One full 1024-code line at fast was converted by the two benches of `make full-line`, each run on its own
-compared with the windowed convert run at the same corner, both on the
+One full 1024-code line at fast was converted by the full_line bench of
+`make full-line` and compared with its convert bench at the same corner,
+each run on its own with signoff sim, both on the
 deck whose step line is trimmed on the channel's own column.
 
 .. list-table::
