@@ -64,7 +64,7 @@ convert: rtl
 	$(SIGNOFF) sim $(CONFIG) convert --corner $(CORNER)
 
 technique: rtl
-	$(PYTHON) -m model.technique --corner $(CORNER)
+	$(PYTHON) -m bench.technique --corner $(CORNER)
 
 # Outside CI: the range crossings and one full 1024-code line, each with its
 # results kept under build/ for the datasheet.

@@ -202,8 +202,10 @@ figure worsens without failing a row.
    * - L6
      - model/ holds bench measurements, not the model.
      - degrades
-     - Not moved yet. It stands in the pending list with the model.
-     - none yet
+     - The bench measurements (convert and noise post-processing, Gray
+       decoder, log and raw readers) are placed in bench/ with their tests
+       in tests/bench/. model/ holds the error and noise model alone.
+     - layout of folders
    * - L7
      - No column pitch is stated.
      - risk

@@ -4,7 +4,7 @@
 
 import pytest
 
-from model import spice_log
+from bench import spice_log
 
 LOG = """
 No. of Data Rows : 653

@@ -10,13 +10,13 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from model import convert_post, spice_log
+from bench import convert_post, spice_log
 
 ROOT = Path(__file__).resolve().parent.parent
 WORK = ROOT / "build" / "technique"
 SHIFT_V = 5e-3
 TOLERANCE = 1
-COPIED = ("circuit", "bench", "model", "signoff", "tests", "rtl")
+COPIED = ("circuit", "bench", "signoff", "tests", "rtl")
 
 
 def copy_project(name):

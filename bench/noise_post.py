@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model import rawfile, spice_log
+from bench import rawfile, spice_log
 
 LSB_V = 62.5e-6
 QUANTIZATION_V = LSB_V / math.sqrt(12)

@@ -7,7 +7,7 @@ import math
 import numpy as np
 import pytest
 
-from model import noise_post, rawfile
+from bench import noise_post, rawfile
 
 
 def one_pole(frequency, floor, corner):

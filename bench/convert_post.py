@@ -6,7 +6,7 @@ import os
 import sys
 from pathlib import Path
 
-from model import gray, spice_log
+from bench import gray, spice_log
 
 LINES = ("dark", "step")
 

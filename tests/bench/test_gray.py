@@ -4,7 +4,7 @@
 
 import pytest
 
-from model import gray
+from bench import gray
 
 
 def test_known_words():

@@ -4,7 +4,7 @@
 
 import pytest
 
-from model import convert_post, gray
+from bench import convert_post, gray
 
 
 def write(tmp_path, dark, step, valid=1.0, dark_word=None):
