@@ -73,7 +73,7 @@ crossings: rtl layout
 	    --at vdd_pixel=3.0,3.6 --samples 0 -j 8 --out $(BUILD)/crossings
 
 full-line: rtl layout
-	$(SIGNOFF) sim $(CONFIG) convert full_line --corner fast -j 2 --out $(BUILD)/full_line
+	$(SIGNOFF) sim $(CONFIG) convert full_line trip_drift --corner fast -j 3 --out $(BUILD)/full_line
 
 # ----------------------------------------------------------------------------
 # Sign-off

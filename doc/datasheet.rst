@@ -20,10 +20,16 @@ Section II).
 
 One LSB is 62.5 uV at the column line and 0.5 mV at the amplifier output.
 The amplifier output starts at the 0.35 V reference after reset and rises
-with signal to at most 0.87 V.
+with signal to at most 0.87 V. The pixel in the diagram below is a bench
+model and not part of the channel.
 
-2. Blocks
----------
+::
+
+   pixel (bench)   | column channel (1.2 V core, 3.3 V switch drive)                           | sequencer
+   FD -> SF --col--+--Cin--+--[amp]--+--out--[S]--hold--Cc--B--[stage1]--Cp--[stage2]--[inv]--+--> comp
+          |        |       +--Cfb----+   rst_a: in=out, Cfb plate on vref  |                  |   Gray latch
+        [sink]     |                                  Cs (bottom plate = ramp)                |   rst_a sample
+                   |                                   ramp <- ramp source through 1 kOhm     |   rc1 rc2 ramp
 
 The channel is built from the blocks below, each a SPICE subcircuit in
 circuit/. The channel top (column.sp) joins them.
@@ -60,13 +66,123 @@ circuit/. The channel top (column.sp) joins them.
    * - sequencer (rtl/)
      - clk rst_n start window comp, rst_a sample rc1 rc2 ramp_rst ramp_en
        pix_rst tx code valid
-     - Line timing, 10-bit Gray counter and asynchronous column latch
+     - Line timing, 10-bit Gray counter, asynchronous column latch and
+       transfer register
+
+2. Pins
+-------
+
+The pins of the channel top (column) are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Domain and level
+     - Function
+   * - col
+     - input
+     - analog, 1.2 V to 2.0 V at reset
+     - Pixel column line, loaded by the channel's 4 uA sink
+   * - ramp
+     - input
+     - analog, about 0.07 V to 0.61 V
+     - Bottom plate of Cs, driven by the single-slope ramp
+   * - vref
+     - input
+     - analog, 0.35 V
+     - Reset level of the amplifier output and reference of both comparator
+       stages
+   * - iref
+     - input
+     - current, 1 uA into the pin at 0.5 V to 0.85 V
+     - Reference current of every bias in the channel
+   * - rst_a
+     - input
+     - vdd logic, active high
+     - Amplifier reset (input to output, Cfb plate on vref)
+   * - sample
+     - input
+     - vdd logic, active high
+     - Sample switch closed (hold tracks out)
+   * - rc1
+     - input
+     - vdd logic, active high
+     - Auto-zero of comparator stage 1
+   * - rc2
+     - input
+     - vdd logic, active high
+     - Auto-zero of comparator stage 2
+   * - comp
+     - output
+     - vdd logic
+     - Comparator decision, asserted when the ramp has crossed the held level
+   * - vdd
+     - supply
+     - 1.08 V to 1.32 V
+     - Core supply of every block
+   * - vdd_hv
+     - supply
+     - 3.0 V to 3.6 V
+     - Switch drive of the rst_a, Cfb-to-output and sample switches
+   * - vss
+     - supply
+     - 0 V
+     - Ground
+
+The pins of the sequencer are listed below. Every pin is vdd logic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - clk
+     - input
+     - Line clock, 25 MHz, one code a cycle
+   * - rst_n
+     - input
+     - Asynchronous reset, active low. Reset and idle hold every stage in
+       reset
+   * - start
+     - input
+     - A line starts on the clock edge where start is high and the
+       sequencer is idle or in the last cycle of a line
+   * - window[9:0]
+     - input
+     - First code of the count, taken at the line start. It is 0 in a full
+       line
+   * - comp
+     - input
+     - Comparator decision from the channel. Its rising edge clocks the
+       column latch
+   * - rst_a, sample, rc1, rc2
+     - output
+     - Channel controls
+   * - ramp_rst, ramp_en
+     - output
+     - Ramp controls (reset level and pedestal, then the slope)
+   * - pix_rst, tx
+     - output
+     - Pixel reset and transfer
+   * - code[9:0]
+     - output
+     - Gray code of the previous line, from the transfer register
+   * - valid
+     - output
+     - The code in the transfer register is a conversion
 
 3. Operation
 ------------
 
-The sequencer runs from a 25 MHz clock. A line is timed in clock cycles from
-its start as listed below.
+3.1 Line timing
+~~~~~~~~~~~~~~~
+
+The sequencer runs from a 25 MHz clock. A line lasts 1235 cycles (49.4 us),
+and lines follow each other while start is held high. The events of a line
+are timed in clock cycles from its start as listed below.
 
 .. list-table::
    :header-rows: 1
@@ -78,7 +194,7 @@ its start as listed below.
    * - 50
      - pix_rst released
    * - 60
-     - rst_a released; Cfb-to-output closes 19 ns to 29 ns later
+     - rst_a released. Cfb-to-output closes 19 ns to 29 ns later
    * - 85
      - rc1 released
    * - 95
@@ -88,27 +204,53 @@ its start as listed below.
    * - 200
      - sample released (signal sample)
    * - 202
-     - ramp_rst released; the ramp steps by the pedestal of 8 codes less the
-       window's first code
+     - ramp_rst released. The ramp steps by the pedestal of 8 codes less
+       the window's first code
    * - 204
-     - ramp_en asserted; the ramp falls 0.5 mV per code at hold
+     - ramp_en asserted. The ramp falls by 0.5 mV per code at hold
    * - 205
-     - the count starts at the window's first code
+     - The count starts at the window's first code
    * - 204 + N
      - ramp_en released after N codes (1024 in a line, 256 in the benches)
+   * - 205 + N
+     - End of the count. Code and valid are copied into the transfer
+       register at the end of this cycle (1229 in a line)
 
 The ramp leads the count by one cycle, which takes up the comparator's delay
-of about one code, so that a dark line reads near the 8-code pedestal. rc2
-opens 10 cycles after rc1, because stage 1 of the comparator is band-limited
-for noise and needs that time to settle before stage 2 takes its reference.
+of about one code, so a dark line reads near the 8-code pedestal. rc2 opens
+10 cycles after rc1, because stage 1 of the comparator is band-limited for
+noise and needs that time to settle before stage 2 takes its reference.
 
-The column latch is held cleared until cycle 205. It captures the Gray count
-on the first rising comp edge while counting and raises valid. A line whose
-comp is still asserted at the end of the count returns 0 with valid high. A
-line that was released and never tripped returns 1023 with valid low.
+The column latch is held cleared until cycle 205. During the count it
+captures the Gray count on the first rising edge of comp and marks the line
+as tripped. comp clocks the latch directly, so the code does not wait for
+the clock.
 
-4. Ramp
--------
+3.2 Lines that do not trip
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A line that does not trip during the count is judged by comp at the end of
+the count. A line whose comp is still asserted there was never released by
+the pedestal (a pixel below black) and returns code 0 with valid high. A
+line that was released and never tripped (a pixel above full scale) returns
+code 1023 with valid low.
+
+3.3 Readout
+~~~~~~~~~~~
+
+The code and valid of a line are copied into the transfer register at the
+end of the count, cycle 1229 (205 + 1024), and are held there through the
+whole next line until that line's own copy. The column latch is disarmed one
+cycle before the copy and cleared only when the next line starts, so the
+copy needs no synchroniser. A column array can therefore be read out during
+the following line at one word a cycle. After reset the register reads code
+0 with valid low until the first line has been copied.
+
+4. Ramp, reference and bias requirements
+----------------------------------------
+
+4.1 Ramp
+~~~~~~~~
 
 The ramp must move hold by 0.5 mV per code. The ramp step at the RAMP pin is
 that step divided by the nominal ramp division
@@ -125,19 +267,71 @@ the rc1 junction (0.8 fF) with B's drawn wiring to everything but hold
 and the switch and dummy junctions (1.5 fF). The nominal ramp step is
 0.5228 mV per code at the RAMP pin. It is used unchanged at every corner and
 sample, and no simulated code entered it. The ramp_gain bench measures the
-real division with stage 1 railed at each corner.
+real division with stage 1 railed, and reads 0.9606 to 0.9673 at the
+crossings of section 10.
 
-5. Performance
---------------
+A relative error of the ramp step appears as the same relative error of
+every code above the pedestal. The 40 mV step is 640 codes, so 1 % of ramp
+step moves it by about 6 codes.
 
-The figures below come from ngspice runs on the extracted core: the drawn
+4.2 Sources and supplies
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The benches feed the channel as listed below. An integrator must meet the
+same levels and must not present a higher source impedance.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input
+     - Requirement
+     - Bench source
+   * - ramp
+     - 0.6 V from cycle 0 to cycle 202, a pedestal step of 8 codes less the
+       window's first code when ramp_rst falls, then a fall of one code
+       (0.5228 mV) a clock cycle from cycle 204
+     - Behavioural ramp through 1 kOhm, 20 fF of line in the column
+   * - vref
+     - 0.35 V. Each channel pushes about 1 uA into it from the stage-1
+       clamp replica
+     - 0.35 V through 1 kOhm with 10 pF at the pin
+   * - iref
+     - 1 uA into the pin. The sink must read 4 uA +/- 10 %
+     - 1 uA with 10 MOhm of output resistance
+   * - col
+     - Reset level 1.2 V to 2.0 V. A 40 mV step must be driven to
+       40.00 +/- 0.05 mV within 88 cycles of tx
+     - sg13_hv source follower at 4 uA on the pixel supply, 1 pF line
+   * - clk
+     - 25 MHz, vdd logic
+     - 50 Ohm with 2 ns edges
+   * - rst_a, sample, rc1, rc2
+     - vdd logic with real edges
+     - Kit inverter (sg13g2_inv_1) per control
+   * - vdd
+     - 1.08 V to 1.32 V
+     - Ideal source
+   * - vdd_hv and pixel supply
+     - 3.0 V to 3.6 V
+     - Ideal source, the same in the benches
+   * - Temperature
+     - -20 C to 85 C
+     -
+
+5. Electrical characteristics
+-----------------------------
+
+The figures below come from ngspice runs on the extracted core. The drawn
 column_amp, sample_hold and comparator are simulated from their extracted
 netlists, and the bias block, the sink and the bench pixel from their
 schematics with junction areas and estimated wire loads, with the kit's
-corner models. "signoff run" is the whole sign-off of revision cc46348
-(`make check`, all four configurations). Every convert run first checks
-that the column step is 40.00 +/- 0.05 mV, the column reset level 1.2 V to
-2.0 V and the sink current 4 uA +/- 10 %.
+corner models. Run "signoff run" is the whole sign-off of revision cc46348
+(`make check`, all four configurations) from a clean clone. Run "final run"
+is the whole sign-off of revision @@FIGURE final_revision@@. The corners are
+typical (tt, 1.2 V, 3.3 V, 27 C), slow (ss, 1.08 V, 3.0 V, -20 C, wcs
+passives) and fast (ff, 1.32 V, 3.6 V, 85 C, bcs passives). Every convert
+run first checks that the column step is 40.00 +/- 0.05 mV, the column reset
+level 1.2 V to 2.0 V and the sink current 4 uA +/- 10 %.
 
 The table lists each row of the specification and the project's own rows,
 with the worst figure over the corners that the row is held at.
@@ -149,139 +343,260 @@ with the worst figure over the corners that the row is held at.
      - Limit
      - Figure
      - Corners
+     - Source
      - Run
    * - 40 mV step
      - 640 +/- 20 codes at typical, +/- 32 at every corner
      - 631 (typical), 631 (slow), 627 (fast)
      - all
+     - extracted core
      - signoff run, convert
    * - Dark code
      - 4 to 12 at typical, 1 to 16 at every corner
      - 8 (typical), 7 (slow), 8 (fast)
      - all
+     - extracted core
      - signoff run, convert
    * - Power per column
      - at most 45 uW
      - 34.8 uW
      - typical
+     - extracted core
      - signoff run, convert
    * - Dark line 160 uV below black (own row)
      - a code from 1 to 12 with valid
      - 5, valid
      - typical
+     - extracted core
      - signoff run, convert_below_black
    * - 24 mV step at 1.08 V, slow, -20 C (own row)
      - 384 +/- 20 codes
      - 379
      - slow
+     - extracted core
      - signoff run, convert_24mv
    * - Input-referred noise
      - at most 160 uV rms
      - 92.7 / 83.2 / 106.7 uV (typical / slow / fast)
      - all
+     - extracted core, .noise estimate
      - signoff run, noise
    * - Noise, stretch
      - at most 110 uV rms
      - 106.7 uV at fast (met)
      - all
+     - extracted core, .noise estimate
      - signoff run, noise
    * - Settling, 320 mV output step
      - at most 0.25 mV at 2.5 us
      - 0.01 mV (fast)
      - all
+     - extracted core
      - signoff run, settle
    * - Phase margin, amplify / reset / auto-zero
      - at least 60 deg
      - 95.2 / 87.1 / 77.8 deg (worst corners)
      - all
+     - extracted core
      - signoff run, loop
    * - Dark spread, 30 samples
      - at most 2 LSB rms
      - 0.40 LSB (mean 7.78 codes)
      - slow, 1.08 V, -20 C
+     - extracted core
      - signoff run, mismatch_dark
    * - Gain spread, 30 samples
      - at most 1 % rms
      - 0.16 % (mean 7.859 V/V)
      - slow, 1.08 V, -20 C
+     - extracted core
      - signoff run, mismatch_gain
-   * - Sequencer bench and reset test
-     - no failure, no unknown output
-     - 0 failures, 0 unknown outputs
-     - RTL
-     - signoff run, logic
    * - Full scale at 1.08 V and 85 C (own rows)
      - within +/- 2 LSB of the linear step
      - +0.44 (slow, 3.0 V), +0.37 (slow, 3.6 V), +0.33 LSB (fast, 3.6 V)
      - slow, fast
+     - extracted core
      - signoff run, settle
    * - Output start after reset (own row)
      - within +/- 5 mV of vref at pixel supplies of 3.0 V, 3.3 V and 3.6 V
      - +0.59 mV to +3.18 mV
      - all
+     - extracted core
      - signoff run, settle
    * - Drawn amplifier alone, settling
      - at most 0.25 mV
      - 0.01 mV (fast)
      - all
+     - extracted amplifier
      - signoff run, column_amp
    * - Drawn storage alone, hold settling
      - at most 0.25 mV
      - 0.0007 mV (fast)
      - all
+     - extracted storage
      - signoff run, sample_hold
    * - Drawn comparator alone, auto-zero margin
      - at least 60 deg
      - 77.9 deg (slow)
      - all
+     - extracted comparator
      - signoff run, comparator
-   * - Model code against transistors
+   * - Model code of the 40 mV step against transistors
      - +/- 4 LSB
-     - not built
+     - @@FIGURE model.code_error_lsb.typical@@ (typical),
+       @@FIGURE model.code_error_lsb.slow@@ (slow),
+       @@FIGURE model.code_error_lsb.fast@@ LSB (fast)
      - all
-     - none
-   * - Sequencer through the stock flow
-     - no negative slack, no violation
-     - not built
+     - model and extracted core
+     - final run, model
+   * - Model INL, stretch
+     - at most 1 LSB over the full span
+     - @@FIGURE model.inl_lsb.typical@@ (typical),
+       @@FIGURE model.inl_lsb.slow@@ (slow),
+       @@FIGURE model.inl_lsb.fast@@ LSB (fast)
+     - all
+     - model
+     - final run, model
+   * - Model DNL
+     - none, printed
+     - @@FIGURE model.dnl_lsb.typical@@ (typical),
+       @@FIGURE model.dnl_lsb.slow@@ (slow),
+       @@FIGURE model.dnl_lsb.fast@@ LSB (fast)
+     - all
+     - model
+     - final run, model
+   * - Sequencer bench and reset test, with the transfer register read in
+       the middle of the next line
+     - no failure, no unknown output
+     - @@FIGURE logic.failures@@ failures,
+       @@FIGURE logic.unknown_outputs@@ unknown outputs
      - RTL
-     - none
+     - Icarus
+     - final run, logic
+   * - Sequencer through the stock flow, setup and hold slack with a 5 %
+       derate
+     - no negative slack
+     - @@FIGURE flow.setup_slack_ns@@ ns setup,
+       @@FIGURE flow.hold_slack_ns@@ ns hold
+     - slow, fast
+     - routed sequencer
+     - final run, flow
+   * - Sequencer through the stock flow, routing
+     - no violation
+     - @@FIGURE flow.route_violations@@ violations
+     - slow, fast
+     - routed sequencer
+     - final run, flow
 
-The step line's charge is trimmed on the channel's own column: a first
-charge from the nominal sensitivity during tx, then two trims on fd at
-cycles 150 and 185 that read the column step and add what is missing.
+The step line's charge is trimmed on the channel's own column. A first charge
+comes from the nominal sensitivity during tx, and two trims on fd at cycles
+150 and 185 read the column step and add what is missing.
 
 The noise figure is a .noise estimate at the sampling states, not a
-transient: ngspice has no periodic noise analysis and its devices are silent
-in transient. The chain's output noise at hold is weighted by the double
-sampling transfer 4 sin^2(pi f dt) with dt = 4.2 us (rc2 to sample). The
-comparator's noise is read at stage 2's output and weighted by the same
+transient, because ngspice has no periodic noise analysis and its devices are
+silent in transient. The chain's output noise at hold is weighted by the
+double-sampling transfer 4 sin^2(pi f dt) with dt = 4.2 us (rc2 to sample).
+The comparator's noise is read at stage 2's output and weighted by the same
 transfer from rc1 to a dark decision (5.12 us) below 1/(6 dt), and counted
 once above it. The kT/C left on B by rc1 and on C by rc2, and the
 quantization noise (18.0 uV), are added. The parts are printed by the noise
 bench at every corner.
 
-6. Supplies and power
----------------------
+6. Transfer, DNL and INL
+------------------------
 
-The channel draws from the 1.2 V core supply and the 3.3 V switch-drive
-supply. Its levels shifters draw no static current. The column sink's 4 uA
-comes from the pixel supply at 3.3 V and is counted in the power figure.
+The full 10-bit transfer comes from the Python model of errors and noise,
+not from transistors, because a 1024-code line on transistors takes too long
+for every corner. At each corner the model takes the amplifier's gain
+against output level, its offset and settling error at the sample instant,
+the sample switch's injection, the measured ramp division, the droop of node
+B, the comparator's delay and the latch's quantization from block benches at
+that corner, and converts column inputs from 0 to 64 mV. Its code of the
+40 mV step is compared with the transistors' code at the same corner (row
+"Model code" of section 5). INL is taken against the end-point line.
+
+The pictures below show the code against the column input, and DNL and INL
+against code, at every corner (final run, model).
+
+.. image:: transfer.png
+
+.. image:: linearity.png
+
+The model's figures at each corner are listed below.
 
 .. list-table::
    :header-rows: 1
 
-   * - Branch
-     - Current
-   * - Amplifier core and load master
-     - 9 uA
-   * - Comparator stage 1 and stage 2
-     - 4 uA and 2 uA, plus 1 uA into the stage-1 clamp replica
-   * - Bias masters
-     - about 5.5 uA
-   * - Column sink (pixel supply)
-     - 3.7 uA to 4.1 uA over the corners
+   * - Figure
+     - Typical
+     - Slow
+     - Fast
+   * - Model code of the 40 mV step
+     - @@FIGURE model.step_code.typical@@
+     - @@FIGURE model.step_code.slow@@
+     - @@FIGURE model.step_code.fast@@
+   * - Transistor code of the 40 mV step
+     - @@FIGURE model.transistor_step_code.typical@@
+     - @@FIGURE model.transistor_step_code.slow@@
+     - @@FIGURE model.transistor_step_code.fast@@
+   * - Worst INL (LSB)
+     - @@FIGURE model.inl_lsb.typical@@
+     - @@FIGURE model.inl_lsb.slow@@
+     - @@FIGURE model.inl_lsb.fast@@
+   * - Worst DNL (LSB)
+     - @@FIGURE model.dnl_lsb.typical@@
+     - @@FIGURE model.dnl_lsb.slow@@
+     - @@FIGURE model.dnl_lsb.fast@@
 
-7. Layout
+7. Noise against a storage-first column
+---------------------------------------
+
+A column that samples the pixel straight onto a storage capacitor keeps that
+capacitor's kT/C at the column, with no gain ahead of it. In this channel
+the amplifier comes first, so every later stage is divided by its gain of 8,
+and each reset level is cancelled by the following sample. The model sets
+the two budgets side by side from the parts that the noise bench prints,
+with the same pixel, sink, bias and comparator in both.
+
+The budget at the typical corner is listed below in uV rms at the column
+(final run, model). Parts add as the root of the sum of squares.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - This channel
+     - Storage first
+   * - Pixel and sink
+     - @@FIGURE noise_budget.typical.pixel.channel_uv@@
+     - @@FIGURE noise_budget.typical.pixel.storage_first_uv@@
+   * - Bias
+     - @@FIGURE noise_budget.typical.bias.channel_uv@@
+     - @@FIGURE noise_budget.typical.bias.storage_first_uv@@
+   * - Amplifier
+     - @@FIGURE noise_budget.typical.amplifier.channel_uv@@
+     - @@FIGURE noise_budget.typical.amplifier.storage_first_uv@@
+   * - Sample-and-hold and storage kT/C
+     - @@FIGURE noise_budget.typical.sample_hold.channel_uv@@
+     - @@FIGURE noise_budget.typical.sample_hold.storage_first_uv@@
+   * - Comparator
+     - @@FIGURE noise_budget.typical.comparator.channel_uv@@
+     - @@FIGURE noise_budget.typical.comparator.storage_first_uv@@
+   * - rc1 and rc2 kT/C
+     - @@FIGURE noise_budget.typical.autozero_ktc.channel_uv@@
+     - @@FIGURE noise_budget.typical.autozero_ktc.storage_first_uv@@
+   * - Quantization
+     - @@FIGURE noise_budget.typical.quantization.channel_uv@@
+     - @@FIGURE noise_budget.typical.quantization.storage_first_uv@@
+   * - Total
+     - @@FIGURE noise_budget.typical.total.channel_uv@@
+     - @@FIGURE noise_budget.typical.total.storage_first_uv@@
+
+The picture below shows both budgets at every corner (final run, model).
+
+.. image:: noise.png
+
+8. Layout
 ---------
 
 The amplifier, the sample-and-hold and the comparator are drawn as strips of
@@ -303,7 +618,7 @@ are listed below with the figures of their own sign-off runs.
      - 7470 um2
      - 560 fF
      - Cin and Cfb in a 3 x 3 common centroid with Cfb in the centre and a
-       ring of 16 dummies; eight load units in a 3 x 3 grid with the master
+       ring of 16 dummies. Eight load units in a 3 x 3 grid with the master
        in the centre
    * - sample_hold
      - 60.0 um x 50.6 um
@@ -315,7 +630,7 @@ are listed below with the figures of their own sign-off runs.
      - 2733 um2
      - about 150 fF
      - Cc, the noise limit and Cp in one array with dummies, a dummy row
-       between Cc and out1; both input pairs and both mirrors ABBA
+       between Cc and out1. Both input pairs and both mirrors ABBA
    * - column (three strips)
      - 60.0 um x 220.7 um
      - 13239 um2
@@ -331,12 +646,40 @@ generated from the GDS by doc/layout_pictures.py.
 .. image:: sample_hold.png
 .. image:: comparator.png
 
-8. Crossings and full line
---------------------------
+9. Power by block
+-----------------
 
-Each block's shortest bench was run once outside the locked corners, by
-`make crossings` (signoff sim on bench/crossings.toml, extracted core, run
-on revision aefb198), at the corners listed below and at pixel supplies of
+The power bench (bench/power.sp) converts one windowed line with the
+sequencer in d_cosim, a 40 mV column step and the trip inside the window,
+and averages each block's supply current over the whole line. Each block has
+a supply source of its own. The sink is charged its current at the pixel
+supply, because every amp of it comes from the pixel's 3.3 V supply through
+the source follower. The switch drivers are the level shifters on vdd_hv of
+the amplifier and the sample-and-hold, with the sample-and-hold's own 1.2 V
+inverter. The 1.2 V switch timing inside the amplifier and the comparator is
+counted with its block. The ramp, the clock, the sequencer, vref and the
+1 uA into iref are not counted.
+
+The power of each block is listed below in uW (signoff sim, power, on the
+extracted core, revision cc46348 with bench/power.sp added).
+
+POWER_TABLE
+
+The line average at typical, @@POWER_TOTAL@@ uW, agrees with the convert
+bench's 34.787 uW (signoff run) within 0.2 %. The convert bench takes the
+channel top on one core supply, feeds the column from the bench pixel and
+averages the third line, in which the step converts. The power bench feeds
+the column from a source behind 5 kOhm and averages the first line. The
+reset state, which is also the state of an idle channel, draws
+@@POWER_RESET@@ uW at typical. The comparator draws more during the count,
+because stage 1 and stage 2 leave their auto-zero points.
+
+10. Crossings and full line
+---------------------------
+
+Each block's shortest bench was run once outside the locked corners by
+`make crossings` (signoff sim on bench/crossings.toml, extracted core,
+revision aefb198). The corners are listed below, each at pixel supplies of
 3.0 V and 3.6 V.
 
 .. list-table::
@@ -411,9 +754,9 @@ block stopped working and no row was missed, so no new row was added.
      - 7.0 / 3.1 / 20.3 / 5.3 / 74.1 kOhm
 
 One full 1024-code line at fast was converted by the full_line bench of
-`make full-line` and compared with its convert bench at the same corner,
-each run on its own with signoff sim, both on the
-deck whose step line is trimmed on the channel's own column.
+`make full-line` and compared with the convert bench at the same corner.
+Both were run on their own with signoff sim, on the deck whose step line is
+trimmed on the channel's own column. The results are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -432,23 +775,29 @@ deck whose step line is trimmed on the channel's own column.
      - 625 codes
 
 The full line reads two codes fewer, one code outside the 1-code agreement
-that it must show. The column steps are equal, so the difference is taken
-to be the drift of the comparator's reference over the extra 20.6 us before
-the full line's trip, at 85 C. The miss stands in the pending list.
+that it must show (section 11).
 
-9. Verification status
------------------------
+11. Unmet items
+---------------
 
-The channel's rows run on the extracted core: column_amp, sample_hold and
-comparator are simulated from their extracted netlists, and the bias block,
-the sink, the pixel and the wiring between the strips are schematics with
-estimated wire loads. Each drawn block also passes its own configuration
-(zero DRC errors, an LVS match and its row on the extracted netlist at every
-corner). The Python model, the readout register, the sequencer's pass
-through the OpenROAD flow and the model and logic faults are not built, and
-each stands in signoff/pending with the full-line miss of section 8. The
-planted fault on the sink cascode's gate filter is no longer caught, because
-the noise row has grown its margin, and it stands in the pending list as a
-listed miss. A second circuit fault, a PMOS cascode master drawn ten times
-too wide, is caught by the full-scale row at fast and 1.08 V. `make technique` was last run
-before this revision and was not run again.
+The items below stand in the pending list of the sign-off and are printed by
+every sign-off run. No limit was eased for them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Figure
+     - Reason
+   * - Full line against the windowed line at fast
+     - 625 codes against 627, limit 1 code
+     - The column steps are equal, so the difference is taken to be the
+       drift of the comparator's reference over the extra 20.6 us before the
+       full line's trip at 85 C. No attempt at it was made yet.
+   * - Planted fault on the sink cascode's gate filter
+     - noise at fast 115.8 uV with the fault against 106.7 uV without it
+     - The fault still raises the noise, but the 160 uV row no longer
+       catches it since the comparator was band-limited. It stays in as a
+       listed miss.
+
+`make technique` was last run before the drawn core and was not run again.

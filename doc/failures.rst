@@ -318,8 +318,40 @@ attempt at it.
    0.75 mV/us at fast in an earlier transient (schematic). With the step
    line trimmed on the channel's own column, both runs read 40.001 mV and
    the full line read 625 codes against 627, so the column step was not
-   the cause. No attempt at the drift was made yet, and the item stands in
-   the pending list.
+   the cause.
+
+   Cause: bench/trip_drift.sp converts the 40 mV level against a windowed
+   and a full ramp side by side (sample_hold and comparator, extracted) and
+   reads -1.77, -0.30 and -0.09 codes (full minus windowed; fast, typical,
+   slow; signoff sim trip_drift), the same miss in 40 s instead of a full
+   line. At the trip, C sits at 344.5 mV in both ramps, but out1 sits
+   10.4 mV lower and B 1.22 mV higher in the full one (schematic, fast).
+   While stage 1 is railed, out1 rests at the clamp near 36 mV and C near
+   70 mV, and node C charges at about 0.5 mV/us: 28 pA of subthreshold
+   current through the inner rc2 device, whose middle node sits at vref,
+   and 26 pA of gate tunnelling into the stage-2 pair's gate (fast, 85 C,
+   10 us into the full ramp). Stage 1's gain of about 8.5 at the trip
+   refers that to B. The schematic figures of the attempts below come from
+   the same deck (full minus windowed, fast, schematic, baseline -2.36).
+
+   Attempt 1: the inner rc2 device 0.3 or 0.5 um long instead of 0.13 um.
+   -6.85 and -9.07 codes: in the kit's model the longer device leaks more
+   at 85 C.
+
+   Attempt 2: the stage-2 pair 1 um wide instead of 2 um, to halve its gate
+   area. -2.58 codes: the smaller gate capacitance on C offsets the smaller
+   current.
+
+   Attempt 3: Cp of 4 and of 6 units instead of 2, so the same current
+   moves C less. -1.58 and -1.18 codes. The figure falls as 0.5 + 214 fF
+   over C's capacitance, so even a much larger Cp leaves half a code, and
+   the drawn comparator would need a new array for it. Not taken into the
+   product.
+
+   Best figure: 625 against 627 codes on the full line (fast, extracted).
+   The item stays in the pending list. A clamp that holds out1 near its
+   auto-zero level would keep C beside vref, where the middle node of rc2
+   takes the leakage away; that needs the comparator redrawn.
 
 7.13 Column step of the calibrated line
    With the drawn core, the step line's column step scattered by up to

@@ -211,7 +211,22 @@ module sequencer #(
         end
     end
 
-    assign code  = tripped ? captured : result_code;
-    assign valid = tripped || result_valid;
+    // ------------------------------------------------------------------------
+    // Transfer register
+    // ------------------------------------------------------------------------
+
+    // tripped and captured are set by comp, yet they are copied on clk with
+    // no synchroniser. The latch is disarmed one whole cycle before the copy
+    // and is cleared only when the next line starts, so both are stable at
+    // the copying edge.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            code  <= '0;
+            valid <= 1'b0;
+        end else if (active && int'(cycle) == COUNT_END) begin
+            code  <= tripped ? captured : result_code;
+            valid <= tripped || result_valid;
+        end
+    end
 
 endmodule

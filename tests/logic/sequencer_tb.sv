@@ -35,6 +35,14 @@ module sequencer_tb;
     realtime line_start;
     bit      watch           = 1'b0;
 
+    // Result of the line before, shown until this line's transfer
+    string      held_name     = "reset value";
+    int         held_expected = 0;
+    int         held_other    = -1;
+    logic       held_flag     = 1'b0;
+    logic [9:0] held_code     = '0;
+    logic       held_valid    = 1'b0;
+
     // ------------------------------------------------------------------------
     // Unknown watch
     // ------------------------------------------------------------------------
@@ -47,6 +55,22 @@ module sequencer_tb;
         if (watch && $isunknown(outputs)) begin
             unknown_outputs++;
             $display("%0t unknown output %b", $realtime, outputs);
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // Output hold watch
+    // ------------------------------------------------------------------------
+
+    // code and valid may move only under reset or on the clock edge that
+    // ends cycle COUNT_END, which is the transfer.
+    always @(code or valid) begin
+        realtime transfer;
+        transfer = line_start + (COUNT_END + 1) * PERIOD;
+        if (watch && rst_n === 1'b1 && (line_start == 0 || $realtime - transfer > 0.0005
+                                        || transfer - $realtime > 0.0005)) begin
+            failures++;
+            $display("FAIL %0t code %b valid %b changed outside the transfer", $realtime, code, valid);
         end
     end
 
@@ -107,8 +131,12 @@ module sequencer_tb;
             if (seen !== expected)
                 fail($sformatf("%s cycle %0d: pix_rst rst_a rc1 rc2 sample ramp_rst ramp_en tx = %b, expected %b",
                                name, c, seen, expected));
-            if (c <= COUNT_BEGIN && (valid !== 1'b0 || code !== '0))
-                fail($sformatf("%s cycle %0d: result not cleared (code %b valid %b)", name, c, code, valid));
+            if (c <= COUNT_END && (code !== held_code || valid !== held_valid))
+                fail($sformatf("%s cycle %0d: code %b valid %b, expected %s held (code %b valid %b)",
+                               name, c, code, valid, held_name, held_code, held_valid));
+            if (c == LINE_LENGTH / 2)
+                expect_result($sformatf("%s, read in the middle of %s", held_name, name),
+                              held_expected, held_flag, held_other);
         end
     endtask
 
@@ -122,6 +150,27 @@ module sequencer_tb;
                            alternative >= 0 ? $sformatf(" or %0d", alternative) : "", expected_valid));
         else
             $display("pass %s: code %0d valid %b", name, read, valid);
+    endtask
+
+    // The result at the end of a line becomes the value held through the next.
+    task automatic end_line(input string name, input int expected, input logic expected_valid,
+                            input int alternative = -1);
+        expect_result(name, expected, expected_valid, alternative);
+        held_name     = name;
+        held_expected = expected;
+        held_other    = alternative;
+        held_flag     = expected_valid;
+        held_code     = code;
+        held_valid    = valid;
+    endtask
+
+    task automatic forget_line();
+        held_name     = "reset value";
+        held_expected = 0;
+        held_other    = -1;
+        held_flag     = 1'b0;
+        held_code     = '0;
+        held_valid    = 1'b0;
     endtask
 
     task automatic expect_not_armed(input string name);
@@ -151,7 +200,7 @@ module sequencer_tb;
                 comp = 1'b0;
             end
         join
-        expect_result(name, expected, 1'b1, alternative);
+        end_line(name, expected, 1'b1, alternative);
     endtask
 
     // ------------------------------------------------------------------------
@@ -188,7 +237,7 @@ module sequencer_tb;
                     at_cycle(c);
                     comp = ~comp;
                     checks++;
-                    if (valid !== 1'b0 || dut.tripped !== 1'b0)
+                    if (dut.tripped !== 1'b0)
                         fail("toggling: captured before the count");
                 end
                 at_cycle(202.0);
@@ -201,7 +250,7 @@ module sequencer_tb;
                 comp = 1'b1;
             end
         join
-        expect_result("toggling", 95, 1'b1);
+        end_line("toggling", 95, 1'b1);
         comp = 1'b0;
 
         // Comparator never released
@@ -213,7 +262,7 @@ module sequencer_tb;
                 comp = 1'b1;
             end
         join
-        expect_result("no release", 0, 1'b1);
+        end_line("no release", 0, 1'b1);
         comp = 1'b0;
 
         // Released just after the step and asserted before the count starts
@@ -229,7 +278,7 @@ module sequencer_tb;
                 comp = 1'b1;
             end
         join
-        expect_result("trip before count", 0, 1'b1);
+        end_line("trip before count", 0, 1'b1);
         comp = 1'b0;
 
         // Released and never tripped
@@ -243,7 +292,7 @@ module sequencer_tb;
                 comp = 1'b0;
             end
         join
-        expect_result("never trips", 1023, 1'b0);
+        end_line("never trips", 1023, 1'b0);
         checks++;
         if (code !== 10'b10_0000_0000)
             fail($sformatf("never trips: raw code %b, expected the Gray image of 1023", code));
@@ -259,7 +308,7 @@ module sequencer_tb;
                 comp = 1'b1;
             end
         join
-        expect_result("saturated count", 1023, 1'b1);
+        end_line("saturated count", 1023, 1'b1);
         comp = 1'b0;
 
         // Back-to-back lines with start held
@@ -278,7 +327,7 @@ module sequencer_tb;
                 window = 10'd520;
             end
         join
-        expect_result("back-to-back first", 8, 1'b1);
+        end_line("back-to-back first", 8, 1'b1);
         line_start = line_start + LINE_LENGTH * PERIOD;
         fork
             check_line_timing("back-to-back second");
@@ -294,7 +343,7 @@ module sequencer_tb;
                 comp = 1'b1;
             end
         join
-        expect_result("back-to-back second", 648, 1'b1);
+        end_line("back-to-back second", 648, 1'b1);
         at_cycle(LINE_LENGTH + 2.5);
         expect_idle("idle after back-to-back");
         expect_result("result held in idle", 648, 1'b1);
@@ -315,6 +364,7 @@ module sequencer_tb;
         checks++;
         if (code !== '0 || valid !== 1'b0)
             fail($sformatf("reset in mid-line: code %b valid %b not cleared", code, valid));
+        forget_line();
         at_cycle(253.3);
         rst_n = 1'b1;
         comp  = 1'b0;

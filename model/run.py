@@ -1,0 +1,220 @@
+# ============================================================================
+# run.py  Model of the channel at one corner against its conversion
+# ============================================================================
+
+import contextlib
+import io
+import math
+import os
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from bench import convert_post, noise_post, spice_log
+from model import decks, linearity, noise, transfer
+
+ROOT = Path(__file__).resolve().parent.parent
+CELLS = ("column_bias", "column_sink", "column_amp", "sample_hold", "comparator", "sg13g2_inv_1", "sg13g2_levelup")
+FRONT_COPIES = 9
+DELAY_LINES = ("dark", "middle", "railed")
+STORAGE_F = 1e-12
+STEP_MV = 40.0
+
+# Longest first, so that the conversion runs beside all the others
+DECKS = {
+    "convert":   ROOT / "bench" / "convert.sp",
+    "front":     ROOT / "bench" / "model_front.sp",
+    "delay":     ROOT / "bench" / "model_delay.sp",
+    "ramp_gain": ROOT / "bench" / "ramp_gain.sp",
+    "noise":     ROOT / "bench" / "noise.sp",
+}
+PARALLEL = 2
+
+
+class InputMissing(Exception):
+    pass
+
+
+def corner_files():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise InputMissing("not set: " + ", ".join(missing))
+    header, netlist, folder = (Path(os.environ[name]) for name in names)
+    for path in (header, netlist):
+        if not path.is_file():
+            raise InputMissing(f"{path} is missing")
+    return header, netlist, folder
+
+
+def run_decks(header, netlist, folder):
+    def one(name):
+        text = decks.assemble(DECKS[name], header, netlist, ROOT, CELLS)
+        decks.simulate(text, folder / name)
+        return name
+
+    with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
+        jobs = [pool.submit(one, name) for name in DECKS]
+        failures = []
+        for job in jobs:
+            try:
+                job.result()
+            except (decks.DeckError, OSError) as error:
+                failures.append(str(error))
+    if failures:
+        raise decks.DeckError("; ".join(failures))
+
+
+# ----------------------------------------------------------------------------
+# Figures of the block benches
+# ----------------------------------------------------------------------------
+def front_rows(folder):
+    rows = ("column_step_mv", "out_step_mv", "settle_error_mv", "inject_mv")
+    names = [f"{row}_{copy}" for row in rows for copy in range(FRONT_COPIES)]
+    values = spice_log.read(folder / "front" / "run.log", names)
+    return {row: tuple(values[index * FRONT_COPIES:(index + 1) * FRONT_COPIES]) for index, row in enumerate(rows)}
+
+
+def delay_rows(folder):
+    names = [f"{kind}_codes_{line}" for line in DELAY_LINES for kind in ("cross", "delay")]
+    values = dict(zip(names, spice_log.read(folder / "delay" / "run.log", names)))
+    signal = tuple(values[f"cross_codes_{line}"] - transfer.PEDESTAL_CODES for line in DELAY_LINES)
+    delay = tuple(values[f"delay_codes_{line}"] for line in DELAY_LINES)
+    return signal, delay
+
+
+def channel_inputs(folder):
+    front = front_rows(folder)
+    signal, delay = delay_rows(folder)
+    division, droop = spice_log.read(folder / "ramp_gain" / "run.log", ["division", "droop_mv_per_us"])
+    return transfer.Channel(
+        column_mv=front["column_step_mv"],
+        out_step_mv=front["out_step_mv"],
+        settle_error_mv=front["settle_error_mv"],
+        inject_mv=front["inject_mv"],
+        division=division,
+        droop_mv_per_us=droop,
+        delay_signal_codes=signal,
+        delay_codes=delay,
+    )
+
+
+def noise_inputs(folder):
+    """Parts of the noise bench through its own estimate."""
+    bench = folder / "noise"
+    report = io.StringIO()
+    with contextlib.redirect_stdout(report):
+        noise_post.main(bench)
+    found = spice_log.figures(report.getvalue())
+    names = [f"{part}_uv" for part in noise.PARTS] + ["input_uv"]
+    parts = dict(zip(noise.PARTS, spice_log.need(found, names)))
+    chain_gain, kelvin = spice_log.read(bench / "run.log", ["chain_gain", "temp_k"])
+    return parts, found["input_uv"], chain_gain, kelvin
+
+
+def transistor_codes(folder):
+    log = folder / "convert" / "run.log"
+    names = ["dark_gray", "dark_valid", "step_gray", "step_valid"]
+    spice_log.read(log, names)
+    codes = convert_post.codes(spice_log.figures(log.read_text(errors="replace")))
+    if codes["dark_flag"] != 1 or codes["step_flag"] != 1:
+        raise InputMissing("a transistor line never tripped its comparator")
+    return codes
+
+
+# ----------------------------------------------------------------------------
+# Model
+# ----------------------------------------------------------------------------
+def span_linearity(channel):
+    """DNL and INL over the codes whose edges lie in the column span, INL from the end-point line."""
+    codes, edges = transfer.code_edges(channel)
+    inside = (edges >= transfer.SPAN_MV[0]) & (edges <= transfer.SPAN_MV[1])
+    codes, edges = codes[inside], edges[inside]
+    return codes, edges, linearity.dnl(edges), linearity.inl(edges)
+
+
+def write_transfer(path, codes, edges, dnl, inl):
+    lines = ["code,edge_mv,dnl_lsb,inl_lsb"]
+    for code, edge, width, distance in zip(codes[:-1], edges[:-1], dnl, inl[:-1]):
+        lines.append(f"{code},{edge:.6f},{width:.5f},{distance:.5f}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def write_noise(path, channel_parts, storage_parts):
+    lines = ["part,channel_uv,storage_first_uv"]
+    for part in noise.PARTS:
+        lines.append(f"{part},{channel_parts[part]:.3f},{storage_parts[part]:.3f}")
+    lines.append(f"total,{noise.total(channel_parts):.3f},{noise.total(storage_parts):.3f}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def figures(channel, codes, dnl, inl, transistor, channel_parts, storage_parts):
+    model_dark = int(transfer.code(channel, 0.0))
+    model_step = transfer.step_codes(channel, STEP_MV)
+    level = transfer.continuous_code(channel, np.array([0.0, STEP_MV]))
+    size = transfer.code_size_mv(channel)
+    gain = {column: float(transfer.amplified_mv(channel, column)) / column for column in (8.0, 40.0, 64.0)}
+    return {
+        "code_error_lsb":          model_step - transistor["step_codes"],
+        "inl_lsb":                 abs(linearity.worst(inl)),
+        "dnl_lsb":                 abs(linearity.worst(dnl)),
+        "model_step_codes":        model_step,
+        "transistor_step_codes":   transistor["step_codes"],
+        "model_dark_code":         model_dark,
+        "transistor_dark_code":    transistor["dark_code"],
+        "model_step_level_codes":  float(level[1] - level[0]),
+        "model_dark_level_codes":  float(level[0]),
+        "span_first_code":         int(codes[0]),
+        "span_last_code":          int(codes[-1]),
+        "gain_8mv":                gain[8.0],
+        "gain_40mv":               gain[40.0],
+        "gain_64mv":               gain[64.0],
+        "offset_uv":               1e3 * transfer.offset_mv(channel),
+        "settle_error_40mv_uv":    1e3 * float(transfer.settling_mv(channel, 40.0)),
+        "inject_dark_uv":          1e3 * float(transfer.injection_mv(channel, 0.0)),
+        "inject_40mv_uv":          1e3 * float(transfer.injection_mv(channel, 40.0)),
+        "inject_64mv_uv":          1e3 * float(transfer.injection_mv(channel, 64.0)),
+        "division":                channel.division,
+        "code_size_uv":            1e3 * size,
+        "droop_uv_per_us":         1e3 * channel.droop_mv_per_us,
+        "delay_dark_codes":        channel.delay_codes[0],
+        "delay_middle_codes":      channel.delay_codes[1],
+        "delay_railed_codes":      channel.delay_codes[2],
+        "noise_total_uv":          noise.total(channel_parts),
+        "storage_first_ktc_uv":    storage_parts["sample_hold"],
+        "storage_first_total_uv":  noise.total(storage_parts),
+    }
+
+
+def main():
+    start = time.monotonic()
+    header, netlist, folder = corner_files()
+    run_decks(header, netlist, folder)
+
+    channel = channel_inputs(folder)
+    parts, input_uv, chain_gain, kelvin = noise_inputs(folder)
+    channel_parts = noise.channel_budget(parts, input_uv)
+    storage_parts = noise.storage_first_budget(parts, chain_gain, kelvin, STORAGE_F)
+    transistor = transistor_codes(folder)
+
+    codes, edges, dnl, inl = span_linearity(channel)
+    write_transfer(folder / "transfer.csv", codes, edges, dnl, inl)
+    write_noise(folder / "noise_budget.csv", channel_parts, storage_parts)
+
+    for name, value in figures(channel, codes, dnl, inl, transistor, channel_parts, storage_parts).items():
+        if not math.isfinite(value):
+            raise InputMissing(f"{name} is not a finite number")
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    print(f"model run took {(time.monotonic() - start) / 60:.1f} minutes", file=sys.stderr)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (InputMissing, decks.DeckError, transfer.InputError, linearity.EdgeError, noise.NoiseError,
+            spice_log.LogError, noise_post.rawfile.RawError, ValueError, OSError) as error:
+        print(f"Error: model run failed: {error}")
+        sys.exit(1)

@@ -1,0 +1,61 @@
+# ============================================================================
+# test_noise.py  Noise budget and the storage-first column
+# ============================================================================
+
+import math
+
+import pytest
+
+from model import noise
+
+PARTS = {"pixel": 69.3, "bias": 17.9, "amplifier": 45.1, "sample_hold": 9.0, "comparator": 24.8,
+         "rc1_ktc": 11.7, "rc2_ktc": 2.5, "other": 16.7, "quantization": 18.0}
+
+
+def test_total_is_the_root_sum_of_squares():
+    assert noise.total({"a": 3.0, "b": 4.0}) == pytest.approx(5.0)
+    budget = noise.channel_budget(PARTS, noise.total(PARTS))
+    assert budget == PARTS
+
+
+def test_total_that_does_not_add_up_fails():
+    with pytest.raises(noise.NoiseError):
+        noise.channel_budget(PARTS, 2 * noise.total(PARTS))
+
+
+def test_storage_first_column():
+    budget = noise.storage_first_budget(PARTS, chain_gain=7.84, kelvin=300.0, storage_f=1e-12)
+    assert budget["amplifier"] == 0
+    assert budget["sample_hold"] == pytest.approx(91.0, abs=0.1)
+    assert budget["comparator"] == pytest.approx(24.8 * 7.84)
+    assert budget["rc1_ktc"] == pytest.approx(11.7 * 7.84)
+    assert budget["pixel"] == PARTS["pixel"] and budget["quantization"] == PARTS["quantization"]
+    assert noise.total(budget) > noise.total(PARTS)
+
+
+def test_storage_kt_over_c_follows_temperature_and_capacitance():
+    cold = noise.storage_first_budget(PARTS, 7.84, 300.0, 1e-12)["sample_hold"]
+    hot = noise.storage_first_budget(PARTS, 7.84, 600.0, 1e-12)["sample_hold"]
+    large = noise.storage_first_budget(PARTS, 7.84, 300.0, 4e-12)["sample_hold"]
+    assert hot == pytest.approx(cold * math.sqrt(2))
+    assert large == pytest.approx(cold / 2)
+
+
+@pytest.mark.parametrize("change", [{"pixel": None}, {"comparator": float("nan")}, {"bias": -1.0}])
+def test_missing_or_garbled_part_fails(change):
+    parts = dict(PARTS)
+    for name, value in change.items():
+        if value is None:
+            del parts[name]
+        else:
+            parts[name] = value
+    with pytest.raises(noise.NoiseError):
+        noise.storage_first_budget(parts, 7.84, 300.0, 1e-12)
+    with pytest.raises(noise.NoiseError):
+        noise.channel_budget(parts, 100.0)
+
+
+@pytest.mark.parametrize("gain, kelvin, farad", [(0, 300, 1e-12), (7.8, -1, 1e-12), (7.8, 300, 0)])
+def test_bad_constants_fail(gain, kelvin, farad):
+    with pytest.raises(noise.NoiseError):
+        noise.storage_first_budget(PARTS, gain, kelvin, farad)

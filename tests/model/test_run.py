@@ -1,0 +1,127 @@
+# ============================================================================
+# test_run.py  Inputs and outputs of the model command
+# ============================================================================
+
+import numpy as np
+import pytest
+
+from bench import gray, spice_log
+from model import run, transfer
+
+STEPS = [8.0 * copy for copy in range(run.FRONT_COPIES)]
+
+
+def write_front(folder, gain=7.9, inject=-0.1, skip=None):
+    lines = []
+    for copy, step in enumerate(STEPS):
+        rows = {"column_step_mv": step, "out_step_mv": 2.0 + gain * step, "settle_error_mv": -0.001,
+                "inject_mv": inject}
+        lines += [f"{name}_{copy} = {value}" for name, value in rows.items() if f"{name}_{copy}" != skip]
+    (folder / "front").mkdir(parents=True, exist_ok=True)
+    (folder / "front" / "run.log").write_text("\n".join(lines) + "\n")
+
+
+def write_delay(folder, skip=None):
+    rows = {"cross_codes_dark": 8.2, "delay_codes_dark": 1.1, "cross_codes_middle": 32.1, "delay_codes_middle": 1.3,
+            "cross_codes_railed": 208.0, "delay_codes_railed": 1.4}
+    (folder / "delay").mkdir(parents=True, exist_ok=True)
+    (folder / "delay" / "run.log").write_text("".join(f"{k} = {v}\n" for k, v in rows.items() if k != skip))
+
+
+def write_ramp(folder, division="0.96422"):
+    (folder / "ramp_gain").mkdir(parents=True, exist_ok=True)
+    (folder / "ramp_gain" / "run.log").write_text(f"division = {division}\ndroop_mv_per_us = -0.00063\n")
+
+
+def write_convert(folder, dark=8, step=639, step_valid=1):
+    (folder / "convert").mkdir(parents=True, exist_ok=True)
+    (folder / "convert" / "run.log").write_text(
+        f"dark_gray = {gray.to_gray(dark)}\ndark_valid = 1\nstep_gray = {gray.to_gray(step)}\nstep_valid = {step_valid}\n")
+
+
+def test_inputs_are_read_in_order(tmp_path):
+    write_front(tmp_path)
+    write_delay(tmp_path)
+    write_ramp(tmp_path)
+    channel = run.channel_inputs(tmp_path)
+    assert channel.column_mv == tuple(STEPS)
+    assert channel.out_step_mv[5] == pytest.approx(2.0 + 7.9 * 40)
+    assert channel.delay_signal_codes == pytest.approx((0.2, 24.1, 200.0))
+    assert channel.delay_codes == (1.1, 1.3, 1.4)
+    assert channel.division == pytest.approx(0.96422)
+    assert float(transfer.amplified_mv(channel, 40.0)) == pytest.approx(7.9 * 40)
+
+
+@pytest.mark.parametrize("skip", ["inject_mv_8", "column_step_mv_0"])
+def test_missing_front_figure_fails(tmp_path, skip):
+    write_front(tmp_path, skip=skip)
+    write_delay(tmp_path)
+    write_ramp(tmp_path)
+    with pytest.raises(spice_log.LogError):
+        run.channel_inputs(tmp_path)
+
+
+def test_missing_delay_figure_fails(tmp_path):
+    write_front(tmp_path)
+    write_delay(tmp_path, skip="delay_codes_railed")
+    write_ramp(tmp_path)
+    with pytest.raises(spice_log.LogError):
+        run.channel_inputs(tmp_path)
+
+
+def test_garbled_division_fails(tmp_path):
+    write_front(tmp_path)
+    write_delay(tmp_path)
+    write_ramp(tmp_path, division="nan")
+    with pytest.raises(spice_log.LogError):
+        run.channel_inputs(tmp_path)
+
+
+def test_missing_log_fails(tmp_path):
+    write_front(tmp_path)
+    write_delay(tmp_path)
+    with pytest.raises(OSError):
+        run.channel_inputs(tmp_path)
+
+
+def test_transistor_codes_and_a_line_that_never_tripped(tmp_path):
+    write_convert(tmp_path)
+    assert run.transistor_codes(tmp_path)["step_codes"] == 631
+    write_convert(tmp_path, step=1023, step_valid=0)
+    with pytest.raises(run.InputMissing):
+        run.transistor_codes(tmp_path)
+
+
+def test_error_is_model_minus_transistor_in_both_orders(tmp_path):
+    write_front(tmp_path)
+    write_delay(tmp_path)
+    write_ramp(tmp_path)
+    channel = run.channel_inputs(tmp_path)
+    model_step = transfer.step_codes(channel)
+    codes, edges, dnl, inl = run.span_linearity(channel)
+    parts = dict.fromkeys(run.noise.PARTS, 1.0)
+    above = run.figures(channel, codes, dnl, inl, {"step_codes": model_step - 3, "dark_code": 8}, parts, parts)
+    below = run.figures(channel, codes, dnl, inl, {"step_codes": model_step + 3, "dark_code": 8}, parts, parts)
+    assert above["code_error_lsb"] == 3
+    assert below["code_error_lsb"] == -3
+    assert above["inl_lsb"] >= 0 and above["dnl_lsb"] >= 0
+
+
+def test_transfer_file(tmp_path):
+    write_front(tmp_path)
+    write_delay(tmp_path)
+    write_ramp(tmp_path)
+    codes, edges, dnl, inl = run.span_linearity(run.channel_inputs(tmp_path))
+    run.write_transfer(tmp_path / "transfer.csv", codes, edges, dnl, inl)
+    lines = (tmp_path / "transfer.csv").read_text().splitlines()
+    assert lines[0] == "code,edge_mv,dnl_lsb,inl_lsb"
+    first = lines[1].split(",")
+    assert int(first[0]) == codes[0] and float(first[1]) == pytest.approx(edges[0], abs=1e-6)
+    assert len(lines) == len(codes)
+    assert np.all(np.diff([float(line.split(",")[1]) for line in lines[1:]]) > 0)
+
+
+def test_missing_corner_files_fail(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(run.InputMissing):
+        run.corner_files()
