@@ -77,6 +77,13 @@ tran 2n $&cs_stop 0 10n
 * ----------------------------------------------------------------------------
 * Line averages
 * ----------------------------------------------------------------------------
+* An average whose end lies past the last time point is taken up to that
+* point without a word, so a run that stopped early must fail here.
+let last_s = time[length(time) - 1]
+if last_s < cs_to
+  echo Error: the transient stopped at $&last_s s before the line ended
+end
+
 meas tran bias_a      avg i(vbias)    from=$&cs_from to=$&cs_to
 meas tran amp_a       avg i(vamp)     from=$&cs_from to=$&cs_to
 meas tran amp_hv_a    avg i(vamp_hv)  from=$&cs_from to=$&cs_to

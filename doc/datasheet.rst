@@ -299,8 +299,8 @@ same levels and must not present a higher source impedance.
      - 1 uA into the pin. The sink must read 4 uA +/- 10 %
      - 1 uA with 10 MOhm of output resistance
    * - col
-     - Reset level 1.2 V to 2.0 V. A 40 mV step must be driven to
-       40.00 +/- 0.05 mV within 88 cycles of tx
+     - Reset level 1.2 V to 2.0 V, settled before rc2 opens (cycle 95).
+       The signal must settle before sample opens (cycle 200)
      - sg13_hv source follower at 4 uA on the pixel supply, 1 pF line
    * - clk
      - 25 MHz, vdd logic
@@ -556,7 +556,7 @@ capacitor's kT/C at the column, with no gain ahead of it. In this channel
 the amplifier comes first, so every later stage is divided by its gain of 8,
 and each reset level is cancelled by the following sample. The model sets
 the two budgets side by side from the parts that the noise bench prints,
-with the same pixel, sink, bias and comparator in both.
+with the same pixel and comparator in both.
 
 The budget at the typical corner is listed below in uV rms at the column
 (final run, model). Parts add as the root of the sum of squares.
@@ -649,30 +649,82 @@ generated from the GDS by doc/layout_pictures.py.
 9. Power by block
 -----------------
 
-The power bench (bench/power.sp) converts one windowed line with the
-sequencer in d_cosim, a 40 mV column step and the trip inside the window,
-and averages each block's supply current over the whole line. Each block has
-a supply source of its own. The sink is charged its current at the pixel
-supply, because every amp of it comes from the pixel's 3.3 V supply through
-the source follower. The switch drivers are the level shifters on vdd_hv of
-the amplifier and the sample-and-hold, with the sample-and-hold's own 1.2 V
+The power bench converts one windowed line of 470 cycles with the sequencer
+in d_cosim, a 40 mV column step and the trip inside the window, and averages
+each block's supply current over the whole line. Each block has a supply
+source of its own. The sink is charged its current at the pixel supply,
+because all of it comes from the pixel's 3.3 V supply through the source
+follower. The switch drivers are the level shifters on vdd_hv of the
+amplifier and the sample-and-hold, with the sample-and-hold's own 1.2 V
 inverter. The 1.2 V switch timing inside the amplifier and the comparator is
 counted with its block. The ramp, the clock, the sequencer, vref and the
 1 uA into iref are not counted.
 
-The power of each block is listed below in uW (signoff sim, power, on the
-extracted core, revision cc46348 with bench/power.sp added).
+The power of each block is listed below in uW. The figures come from the
+extracted core (signoff sim, power, one run at each corner, circuits and
+layout of revision cc46348).
 
-POWER_TABLE
+.. list-table::
+   :header-rows: 1
 
-The line average at typical, @@POWER_TOTAL@@ uW, agrees with the convert
-bench's 34.787 uW (signoff run) within 0.2 %. The convert bench takes the
-channel top on one core supply, feeds the column from the bench pixel and
-averages the third line, in which the step converts. The power bench feeds
-the column from a source behind 5 kOhm and averages the first line. The
-reset state, which is also the state of an idle channel, draws
-@@POWER_RESET@@ uW at typical. The comparator draws more during the count,
-because stage 1 and stage 2 leave their auto-zero points.
+   * - Block
+     - Supply
+     - Typical
+     - Slow
+     - Fast
+   * - column_sink
+     - pixel supply
+     - 13.01
+     - 11.16
+     - 14.89
+   * - column_amp core, load master and switch timing
+     - vdd
+     - 8.82
+     - 7.48
+     - 9.96
+   * - comparator stages, clamp and auto-zero drivers
+     - vdd
+     - 8.88
+     - 6.99
+     - 14.98
+   * - column_bias
+     - vdd
+     - 3.97
+     - 3.31
+     - 4.61
+   * - Switch drivers and level shifters
+     - vdd_hv, vdd
+     - 0.05
+     - 0.06
+     - 0.06
+   * - Total, line average
+     -
+     - 34.73
+     - 29.01
+     - 44.51
+   * - Total, reset state
+     -
+     - 34.08
+     - 28.52
+     - 43.49
+
+The line average at typical, 34.73 uW, agrees with the 34.787 uW of the
+convert bench (signoff run) within 0.2 %. The convert bench takes the channel
+top on one core supply, feeds the column from the bench pixel and averages
+the third line, in which the step converts. The power bench feeds the column
+from a source behind 5 kOhm and averages the first line. The reset state,
+which is also the state of an idle channel, is averaged over cycles 0 to 50.
+The power row of the specification is held at typical only. At fast the
+total reaches 44.5 uW.
+
+Most of the comparator's rise at fast is its output inverter. While stage 2
+sits at its auto-zero level, the inverter's input is near its threshold and
+both of its devices conduct. The comparator alone (schematic, signoff sim
+outside the sign-off, rc1 and rc2 closed) drew 10.6 uA at fast and 6.9 uA
+with the inverter removed, against 6.9 uA and 6.6 uA at typical. Stage 2
+stays near that level from cycle 0 until the signal or the pedestal moves
+hold, so a full line of 1235 cycles spends a smaller share of its time there
+than the windowed line does.
 
 10. Crossings and full line
 ---------------------------

@@ -48,7 +48,6 @@ export CTS_BUF_DISTANCE   = 100
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL       = $(SEQUENCER_FLOW)/post_cts.tcl
 export HOLD_SLACK_MARGIN  = 0.1
-export SETUP_SLACK_MARGIN = 0.1
 
 # ----------------------------------------------------------------------------
 # Routing

@@ -36,12 +36,12 @@ module sequencer_tb;
     bit      watch           = 1'b0;
 
     // Result of the line before, shown until this line's transfer
-    string      held_name     = "reset value";
-    int         held_expected = 0;
-    int         held_other    = -1;
-    logic       held_flag     = 1'b0;
-    logic [9:0] held_code     = '0;
-    logic       held_valid    = 1'b0;
+    string      held_name        = "reset value";
+    int         held_expected    = 0;
+    int         held_alternative = -1;
+    logic       held_flag        = 1'b0;
+    logic [9:0] held_code        = '0;
+    logic       held_valid       = 1'b0;
 
     // ------------------------------------------------------------------------
     // Unknown watch
@@ -68,10 +68,8 @@ module sequencer_tb;
         realtime transfer;
         transfer = line_start + (COUNT_END + 1) * PERIOD;
         if (watch && rst_n === 1'b1 && (line_start == 0 || $realtime - transfer > 0.0005
-                                        || transfer - $realtime > 0.0005)) begin
-            failures++;
-            $display("FAIL %0t code %b valid %b changed outside the transfer", $realtime, code, valid);
-        end
+                                        || transfer - $realtime > 0.0005))
+            fail($sformatf("code %b valid %b changed outside the transfer", code, valid));
     end
 
     // ------------------------------------------------------------------------
@@ -136,7 +134,7 @@ module sequencer_tb;
                                name, c, code, valid, held_name, held_code, held_valid));
             if (c == LINE_LENGTH / 2)
                 expect_result($sformatf("%s, read in the middle of %s", held_name, name),
-                              held_expected, held_flag, held_other);
+                              held_expected, held_flag, held_alternative);
         end
     endtask
 
@@ -156,21 +154,21 @@ module sequencer_tb;
     task automatic end_line(input string name, input int expected, input logic expected_valid,
                             input int alternative = -1);
         expect_result(name, expected, expected_valid, alternative);
-        held_name     = name;
-        held_expected = expected;
-        held_other    = alternative;
-        held_flag     = expected_valid;
-        held_code     = code;
-        held_valid    = valid;
+        held_name        = name;
+        held_expected    = expected;
+        held_alternative = alternative;
+        held_flag        = expected_valid;
+        held_code        = code;
+        held_valid       = valid;
     endtask
 
     task automatic forget_line();
-        held_name     = "reset value";
-        held_expected = 0;
-        held_other    = -1;
-        held_flag     = 1'b0;
-        held_code     = '0;
-        held_valid    = 1'b0;
+        held_name        = "reset value";
+        held_expected    = 0;
+        held_alternative = -1;
+        held_flag        = 1'b0;
+        held_code        = '0;
+        held_valid       = 1'b0;
     endtask
 
     task automatic expect_not_armed(input string name);
