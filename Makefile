@@ -17,7 +17,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 CROSSING_BENCHES := settle hold_settle loop autozero noise ramp_gain switches mismatch_dark
 CROSSING_CORNERS := ss_hot,ff_hot_low,ff_cold,ss_passive_bcs,ff_passive_wcs
 
-.PHONY: all rtl layout pictures sizing test convert technique crossings full-line signoff pending check clean
+.PHONY: all rtl layout pictures plots sizing test convert technique crossings full-line signoff pending check clean
 
 all: rtl layout
 
@@ -44,6 +44,12 @@ $(BUILD)/gds/%.gds: layout/%.py layout/common.py
 
 pictures: layout
 	$(KLAYOUT) doc/layout_pictures.py
+
+# The datasheet's plots, from the model bench's folders of the last signoff run
+MODEL_RUNS := $(foreach corner,typical slow fast,$(BUILD)/signoff/column/spec/model/$(corner))
+
+plots:
+	$(PYTHON) doc/plots.py $(MODEL_RUNS)
 
 sizing:
 	$(PYTHON) sizing/generate.py
