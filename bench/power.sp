@@ -9,7 +9,7 @@ Power of the column channel by block over one windowed line
 
 .param ramp_lsb    = 0.5228m
 .param ramp_level  = 0.6
-.param window      = 520
+.param window      = 520   $ the 40 mV step trips inside the window, as in the convert bench
 .param t_first     = 60n
 
 * ----------------------------------------------------------------------------
@@ -40,8 +40,8 @@ xiref      iref 0 iref_source
 * Column line
 * ----------------------------------------------------------------------------
 * The pixel's follower stands as a 1.5 V source behind 5 kOhm, which falls
-* by 40 mV during tx. Every amp of the sink comes from the pixel supply, so
-* the sink is charged at vdd_pixel.
+* by 40 mV during tx. All of the sink's current comes from the pixel supply,
+* so the sink is charged at vdd_pixel.
 vcolumn    column_level 0 pwl(0 1.5 {t_first + 100 * 40n} 1.5 {t_first + 112 * 40n} 1.46)
 rcolumn    column_level col 5k
 xline      col 0 cap_cmim w=25.8u l=25.8u

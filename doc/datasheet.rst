@@ -252,7 +252,7 @@ the following line at one word a cycle. After reset the register reads code
 4.1 Ramp
 ~~~~~~~~
 
-The ramp must move hold by 0.5 mV per code. The ramp step at the RAMP pin is
+The ramp must move hold by 0.5 mV per code. The ramp step at the ramp pin is
 that step divided by the nominal ramp division
 
    Cs / (Cs + Cc CB / (Cc + CB) + Chold) = 1009.7 / 1055.8 = 0.9564
@@ -265,7 +265,7 @@ the rc1 junction (0.8 fF) with B's drawn wiring to everything but hold
 (10.0 fF). Chold = 35.5 fF is the wiring of hold inside the storage
 (10.0 fF) and the comparator (14.0 fF), 10 fF estimated between the strips,
 and the switch and dummy junctions (1.5 fF). The nominal ramp step is
-0.5228 mV per code at the RAMP pin. It is used unchanged at every corner and
+0.5228 mV per code at the ramp pin. It is used unchanged at every corner and
 sample, and no simulated code entered it. The ramp_gain bench measures the
 real division with stage 1 railed, and reads 0.9606 to 0.9673 at the
 crossings of section 10.
@@ -278,7 +278,8 @@ step moves it by about 6 codes.
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
 The benches feed the channel as listed below. An integrator must meet the
-same levels and must not present a higher source impedance.
+same levels, with a source impedance no higher than the bench's and a
+current reference of no lower output resistance.
 
 .. list-table::
    :header-rows: 1
@@ -287,7 +288,7 @@ same levels and must not present a higher source impedance.
      - Requirement
      - Bench source
    * - ramp
-     - 0.6 V from cycle 0 to cycle 202, a pedestal step of 8 codes less the
+     - 0.6 V in the benches from cycle 0 to cycle 202, a pedestal step of 8 codes less the
        window's first code when ramp_rst falls, then a fall of one code
        (0.5228 mV) a clock cycle from cycle 204
      - Behavioural ramp through 1 kOhm, 20 fF of line in the column
