@@ -17,7 +17,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 CROSSING_BENCHES := settle hold_settle loop autozero noise ramp_gain switches mismatch_dark
 CROSSING_CORNERS := ss_hot,ff_hot_low,ff_cold,ss_passive_bcs,ff_passive_wcs
 
-.PHONY: all rtl layout pictures plots sizing test convert technique crossings full-line signoff pending check clean
+.PHONY: all rtl layout pictures plots flow sizing test convert technique crossings full-line signoff pending check clean
 
 all: rtl layout
 
@@ -68,6 +68,10 @@ test: rtl
 
 convert: rtl
 	$(SIGNOFF) sim $(CONFIG) convert --corner $(CORNER)
+
+# The sequencer through the stock OpenROAD flow, results under build/flow
+flow:
+	bash flow/run.sh
 
 technique: rtl
 	$(PYTHON) -m bench.technique --corner $(CORNER)

@@ -187,8 +187,10 @@ figure worsens without failing a row.
    * - L4
      - The column code is live only until the next line starts.
      - degrades
-     - A transfer register, not built yet, stands in the pending list.
-     - none yet
+     - At the end of the count the sequencer copies code and valid into a
+       transfer register, which holds them through the whole next line.
+     - logic bench: each line's result read in the middle of the next line,
+       and no output change outside the copy
    * - L5
      - Bench copies differ from the blocks: the rst_a switch in switches,
        the sample switch in loop, the load of mismatch_gain.

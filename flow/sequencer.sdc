@@ -2,18 +2,18 @@
 # sequencer.sdc  Timing constraints of the sequencer
 # ============================================================================
 
-set period 40.0
-set io_delay [expr {0.2 * $period}]
+set clk_period 40.0
+set io_delay [expr {0.2 * $clk_period}]
 
 # ----------------------------------------------------------------------------
 # Clocks
 # ----------------------------------------------------------------------------
 
-create_clock -name clk -period $period [get_ports clk]
+create_clock -name clk -period $clk_period [get_ports clk]
 
 # comp clocks the column latch directly. It has no period of its own, so the
 # line clock's period stands in and every path to or from it is bounded below.
-create_clock -name comp -period $period [get_ports comp]
+create_clock -name comp -period $clk_period [get_ports comp]
 
 if {[info exists ::clock_tree_built] && $::clock_tree_built} {
     set_propagated_clock [all_clocks]
@@ -47,13 +47,13 @@ set_load 0.01 [all_outputs]
 # within one code. Bound that delay to one period, and drop the hold check,
 # which has no meaning between unrelated edges. The same bound holds the
 # release of the latch clear (recovery).
-set_max_delay -ignore_clock_latency $period -from [get_clocks clk] -to [get_clocks comp]
+set_max_delay -ignore_clock_latency $clk_period -from [get_clocks clk] -to [get_clocks comp]
 # Hold between unrelated edges, see above
 set_false_path -hold -from [get_clocks clk] -to [get_clocks comp]
 
 # The transfer register copies the latch one whole cycle after the latch is
 # disarmed, and comp_meta is the first stage of a synchroniser. Bound both to
 # one period, and drop the hold check for the same reason.
-set_max_delay -ignore_clock_latency $period -from [get_clocks comp] -to [get_clocks clk]
+set_max_delay -ignore_clock_latency $clk_period -from [get_clocks comp] -to [get_clocks clk]
 # Hold between unrelated edges, see above
 set_false_path -hold -from [get_clocks comp] -to [get_clocks clk]
