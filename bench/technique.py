@@ -50,8 +50,10 @@ def shift_threshold(folder):
     netlist.write_text(text)
 
 
+# The shifted threshold sits in the amplifier's schematic, so every variant
+# runs on schematics, the drawn core included.
 def dark_code(folder, corner):
-    done = subprocess.run(["signoff", "sim", "signoff/column.toml", "convert", "--corner", corner],
+    done = subprocess.run(["signoff", "sim", "signoff/column.toml", "convert", "--corner", corner, "--schematic"],
                           cwd=folder, capture_output=True, text=True)
     run = next(folder.glob("build/signoff/column.sim.convert/spec/convert/*/run.log"), None)
     if done.returncode != 0 or run is None:
