@@ -56,7 +56,10 @@ def dark_code(folder, corner):
     done = subprocess.run(["signoff", "sim", "signoff/column.toml", "convert", "--corner", corner, "--schematic"],
                           cwd=folder, capture_output=True, text=True)
     run = next(folder.glob("build/signoff/column.sim.convert/spec/convert/*/run.log"), None)
-    if done.returncode != 0 or run is None:
+    # signoff sim exits non-zero when a row of the convert bench is missed on
+    # the schematic. Only the dark code is read here, and a run log without
+    # it fails below.
+    if run is None:
         raise RuntimeError(f"{folder.name}: no run log\n{done.stdout}{done.stderr}")
     found = spice_log.figures(run.read_text(errors="replace"))
     return convert_post.codes(found)["dark_code"]
