@@ -90,14 +90,15 @@ amplifier input device's threshold moved up by 5 mV (a series source in a
 copy of the amplifier, never in the product). The cascaded double sampling
 cancels both, so the dark code must stay within 1 code.
 
-The last run of `make technique` (typical corner, revision a2c8cfa, before
-the drawn core and this revision's repairs; not run again since) gave:
+The shifted threshold sits in the amplifier's schematic, so every variant runs
+on schematics, the drawn core included. The last run of `make technique`
+(typical corner, revision 20d4d37) gave:
 
 | Variant | Dark code |
 |---|---|
-| as designed | 6 |
-| pixel reset level +5 mV | 6 |
-| amplifier input threshold +5 mV | 6 |
+| as designed | 8 |
+| pixel reset level +5 mV | 8 |
+| amplifier input threshold +5 mV | 8 |
 
 ## Layout of the project
 
@@ -105,10 +106,11 @@ the drawn core and this revision's repairs; not run again since) gave:
 |---|---|
 | circuit/ | one SPICE subcircuit a block, and the channel top column.sp |
 | layout/ | one KLayout drawing script per drawn block and their shared helpers |
-| bench/ | ngspice decks and bench-only parts (pixel, ramp, sources) |
+| bench/ | ngspice decks, bench-only parts (pixel, ramp, sources) and the bench measurements (Gray decoder, log and raw readers, noise integration) |
 | rtl/ | the sequencer |
 | sizing/ | gm/ID tables and their ngspice generator |
-| model/ | bench measurements (Gray decoder, log reader, noise integration) |
+| model/ | the Python model of errors and noise |
+| flow/ | the sequencer's run through the stock OpenROAD flow |
 | signoff/ | the sign-off configurations (the channel and each drawn block), the locked limits and the pending list |
 | tests/ | own tests, the logic testbench, design-review cases and planted faults |
 | doc/ | datasheet, design review and design failures |
