@@ -6,28 +6,27 @@ import contextlib
 import io
 import math
 import os
+import re
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-import numpy as np
-
-from bench import convert_post, noise_post, spice_log
+from bench import convert_post, noise_post, rawfile, spice_log
 from model import decks, linearity, noise, transfer
 
-ROOT = Path(__file__).resolve().parent.parent
-CELLS = ("column_bias", "column_sink", "column_amp", "sample_hold", "comparator", "sg13g2_inv_1", "sg13g2_levelup")
+ROOT         = Path(__file__).resolve().parent.parent
+CELLS        = ("column_bias", "column_sink", "column_amp", "sample_hold", "comparator", "sg13g2_inv_1", "sg13g2_levelup")
 FRONT_COPIES = 9
-DELAY_LINES = ("dark", "middle", "railed")
-STORAGE_F = 1e-12
-STEP_MV = 40.0
+RAMP_LINES   = ("dark", "middle", "railed")
+STORAGE_F    = 1e-12
+STEP_MV      = 40.0
 
 # Longest first, so that the conversion runs beside all the others
 DECKS = {
     "convert":   ROOT / "bench" / "convert.sp",
     "front":     ROOT / "bench" / "model_front.sp",
-    "delay":     ROOT / "bench" / "model_delay.sp",
+    "ramp":      ROOT / "bench" / "model_ramp.sp",
     "ramp_gain": ROOT / "bench" / "ramp_gain.sp",
     "noise":     ROOT / "bench" / "noise.sp",
 }
@@ -78,28 +77,46 @@ def front_rows(folder):
     return {row: tuple(values[index * FRONT_COPIES:(index + 1) * FRONT_COPIES]) for index, row in enumerate(rows)}
 
 
-def delay_rows(folder):
-    names = [f"{kind}_codes_{line}" for line in DELAY_LINES for kind in ("cross", "delay")]
-    values = dict(zip(names, spice_log.read(folder / "delay" / "run.log", names)))
-    signal = tuple(values[f"cross_codes_{line}"] - transfer.PEDESTAL_CODES for line in DELAY_LINES)
-    delay = tuple(values[f"delay_codes_{line}"] for line in DELAY_LINES)
-    return signal, delay
+def ramp_rows(folder):
+    rows = ("hold_signal_mv", "pedestal_mv", "delay_codes", "trip_us")
+    single = ["division", "delay_codes_late", "trip_us_late"]
+    names = [f"{row}_{line}" for row in rows for line in RAMP_LINES] + single
+    values = spice_log.read(folder / "ramp" / "run.log", names)
+    count = len(RAMP_LINES)
+    found = {row: tuple(values[index * count:(index + 1) * count]) for index, row in enumerate(rows)}
+    found.update(zip(single, values[len(rows) * count:]))
+    return found
 
 
 def channel_inputs(folder):
+    """The model's inputs. The division comes from the ramp bench, which carries the
+    channel's wiring on hold, and the droop from ramp_gain."""
     front = front_rows(folder)
-    signal, delay = delay_rows(folder)
-    division, droop = spice_log.read(folder / "ramp_gain" / "run.log", ["division", "droop_mv_per_us"])
+    ramp = ramp_rows(folder)
+    (droop,) = spice_log.read(folder / "ramp_gain" / "run.log", ["droop_mv_per_us"])
     return transfer.Channel(
         column_mv=front["column_step_mv"],
         out_step_mv=front["out_step_mv"],
         settle_error_mv=front["settle_error_mv"],
         inject_mv=front["inject_mv"],
-        division=division,
+        division=ramp["division"],
         droop_mv_per_us=droop,
-        delay_signal_codes=signal,
-        delay_codes=delay,
+        line_signal_mv=ramp["hold_signal_mv"],
+        pedestal_mv=ramp["pedestal_mv"],
+        delay_codes=ramp["delay_codes"],
+        line_trip_us=ramp["trip_us"],
+        late_delay_codes=ramp["delay_codes_late"],
+        late_trip_us=ramp["trip_us_late"],
     )
+
+
+def step_window():
+    """First code of the convert bench's step window, as its deck sets it."""
+    text = (ROOT / "bench" / "convert_channel.sp").read_text()
+    found = re.findall(r"(?im)^\s*\.param\s+step_window\s*=\s*(\d+)\s*$", text)
+    if len(found) != 1:
+        raise InputMissing("the convert bench sets no single step_window")
+    return int(found[0])
 
 
 def noise_inputs(folder):
@@ -151,41 +168,45 @@ def write_noise(path, channel_parts, storage_parts):
     path.write_text("\n".join(lines) + "\n")
 
 
-def figures(channel, codes, dnl, inl, transistor, channel_parts, storage_parts):
+def figures(channel, codes, dnl, inl, transistor, channel_parts, storage_parts, window):
     model_dark = int(transfer.code(channel, 0.0))
-    model_step = transfer.step_codes(channel, STEP_MV)
-    level = transfer.continuous_code(channel, np.array([0.0, STEP_MV]))
+    model_step = transfer.step_codes(channel, STEP_MV, window)
+    level = [float(transfer.continuous_code(channel, 0.0)), float(transfer.continuous_code(channel, STEP_MV, window))]
     size = transfer.code_size_mv(channel)
     gain = {column: float(transfer.amplified_mv(channel, column)) / column for column in (8.0, 40.0, 64.0)}
     return {
-        "code_error_lsb":          model_step - transistor["step_codes"],
-        "inl_lsb":                 abs(linearity.worst(inl)),
-        "dnl_lsb":                 abs(linearity.worst(dnl)),
-        "model_step_codes":        model_step,
-        "transistor_step_codes":   transistor["step_codes"],
-        "model_dark_code":         model_dark,
-        "transistor_dark_code":    transistor["dark_code"],
-        "model_step_level_codes":  float(level[1] - level[0]),
-        "model_dark_level_codes":  float(level[0]),
-        "span_first_code":         int(codes[0]),
-        "span_last_code":          int(codes[-1]),
-        "gain_8mv":                gain[8.0],
-        "gain_40mv":               gain[40.0],
-        "gain_64mv":               gain[64.0],
-        "offset_uv":               1e3 * transfer.offset_mv(channel),
-        "settle_error_40mv_uv":    1e3 * float(transfer.settling_mv(channel, 40.0)),
-        "inject_dark_uv":          1e3 * float(transfer.injection_mv(channel, 0.0)),
-        "inject_40mv_uv":          1e3 * float(transfer.injection_mv(channel, 40.0)),
-        "inject_64mv_uv":          1e3 * float(transfer.injection_mv(channel, 64.0)),
-        "division":                channel.division,
-        "code_size_uv":            1e3 * size,
-        "droop_uv_per_us":         1e3 * channel.droop_mv_per_us,
-        "delay_dark_codes":        channel.delay_codes[0],
-        "delay_middle_codes":      channel.delay_codes[1],
-        "delay_railed_codes":      channel.delay_codes[2],
-        "noise_total_uv":          noise.total(channel_parts),
-        "storage_first_ktc_uv":    storage_parts["sample_hold"],
-        "storage_first_total_uv":  noise.total(storage_parts),
+        "code_error_lsb":               model_step - transistor["step_codes"],
+        "inl_lsb":                      abs(linearity.worst(inl)),
+        "dnl_lsb":                      abs(linearity.worst(dnl)),
+        "model_step_codes":             model_step,
+        "transistor_step_codes":        transistor["step_codes"],
+        "model_dark_code":              model_dark,
+        "transistor_dark_code":         transistor["dark_code"],
+        "model_full_line_step_codes":   transfer.step_codes(channel, STEP_MV),
+        "model_step_level_codes":       float(level[1] - level[0]),
+        "model_dark_level_codes":       float(level[0]),
+        "span_first_code":              int(codes[0]),
+        "span_last_code":               int(codes[-1]),
+        "gain_8mv_column":              gain[8.0],
+        "gain_40mv_column":             gain[40.0],
+        "gain_64mv_column":             gain[64.0],
+        "offset_uv":                    1e3 * transfer.offset_mv(channel),
+        "settle_error_40mv_uv":         1e3 * float(transfer.settling_mv(channel, 40.0)),
+        "inject_dark_uv":               1e3 * float(transfer.injection_mv(channel, 0.0)),
+        "inject_40mv_uv":               1e3 * float(transfer.injection_mv(channel, 40.0)),
+        "inject_64mv_uv":               1e3 * float(transfer.injection_mv(channel, 64.0)),
+        "division":                     channel.division,
+        "pedestal_dark_mv":             channel.pedestal_mv[0],
+        "pedestal_railed_mv":           channel.pedestal_mv[-1],
+        "code_size_uv":                 1e3 * size,
+        "droop_uv_per_us":              1e3 * channel.droop_mv_per_us,
+        "reference_drift_codes_per_us": transfer.reference_drift_codes_per_us(channel),
+        "delay_dark_codes":             channel.delay_codes[0],
+        "delay_middle_codes":           channel.delay_codes[1],
+        "delay_railed_codes":           channel.delay_codes[2],
+        "noise_total_uv":               noise.total(channel_parts),
+        "storage_first_ktc_uv":         storage_parts["sample_hold"],
+        "storage_first_total_uv":       noise.total(storage_parts),
     }
 
 
@@ -204,17 +225,18 @@ def main():
     write_transfer(folder / "transfer.csv", codes, edges, dnl, inl)
     write_noise(folder / "noise_budget.csv", channel_parts, storage_parts)
 
-    for name, value in figures(channel, codes, dnl, inl, transistor, channel_parts, storage_parts).items():
+    window = step_window()
+    for name, value in figures(channel, codes, dnl, inl, transistor, channel_parts, storage_parts, window).items():
         if not math.isfinite(value):
             raise InputMissing(f"{name} is not a finite number")
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    print(f"INL is taken from the end-point line through the code edges at {edges[0]:.3f} mV and {edges[-1]:.3f} mV.")
     print(f"model run took {(time.monotonic() - start) / 60:.1f} minutes", file=sys.stderr)
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (InputMissing, decks.DeckError, transfer.InputError, linearity.EdgeError, noise.NoiseError,
-            spice_log.LogError, noise_post.rawfile.RawError, ValueError, OSError) as error:
+    except (InputMissing, decks.DeckError, spice_log.LogError, rawfile.RawError, ValueError, OSError) as error:
         print(f"Error: model run failed: {error}")
         sys.exit(1)

@@ -21,16 +21,16 @@ def write_front(folder, gain=7.9, inject=-0.1, skip=None):
     (folder / "front" / "run.log").write_text("\n".join(lines) + "\n")
 
 
-def write_delay(folder, skip=None):
-    rows = {"cross_codes_dark": 8.2, "delay_codes_dark": 1.1, "cross_codes_middle": 32.1, "delay_codes_middle": 1.3,
-            "cross_codes_railed": 208.0, "delay_codes_railed": 1.4}
-    (folder / "delay").mkdir(parents=True, exist_ok=True)
-    (folder / "delay" / "run.log").write_text("".join(f"{k} = {v}\n" for k, v in rows.items() if k != skip))
-
-
-def write_ramp(folder, division="0.96422"):
+def write_ramp(folder, division="0.95429", skip=None):
+    rows = {"hold_signal_mv_dark": -0.2, "pedestal_mv_dark": 3.98, "delay_codes_dark": 1.1,
+            "hold_signal_mv_middle": 11.8, "pedestal_mv_middle": 3.99, "delay_codes_middle": 1.3,
+            "hold_signal_mv_railed": 99.8, "pedestal_mv_railed": 3.995, "delay_codes_railed": 1.4,
+            "trip_us_dark": 4.1, "trip_us_middle": 5.0, "trip_us_railed": 12.1,
+            "delay_codes_late": 1.2, "trip_us_late": 32.1, "division": division}
+    (folder / "ramp").mkdir(parents=True, exist_ok=True)
+    (folder / "ramp" / "run.log").write_text("".join(f"{k} = {v}\n" for k, v in rows.items() if k != skip))
     (folder / "ramp_gain").mkdir(parents=True, exist_ok=True)
-    (folder / "ramp_gain" / "run.log").write_text(f"division = {division}\ndroop_mv_per_us = -0.00063\n")
+    (folder / "ramp_gain" / "run.log").write_text("division = 0.96422\ndroop_mv_per_us = -0.00063\n")
 
 
 def write_convert(folder, dark=8, step=639, step_valid=1):
@@ -41,37 +41,39 @@ def write_convert(folder, dark=8, step=639, step_valid=1):
 
 def test_inputs_are_read_in_order(tmp_path):
     write_front(tmp_path)
-    write_delay(tmp_path)
     write_ramp(tmp_path)
     channel = run.channel_inputs(tmp_path)
     assert channel.column_mv == tuple(STEPS)
     assert channel.out_step_mv[5] == pytest.approx(2.0 + 7.9 * 40)
-    assert channel.delay_signal_codes == pytest.approx((0.2, 24.1, 200.0))
+    assert channel.line_signal_mv == (-0.2, 11.8, 99.8)
+    assert channel.pedestal_mv == (3.98, 3.99, 3.995)
     assert channel.delay_codes == (1.1, 1.3, 1.4)
-    assert channel.division == pytest.approx(0.96422)
+    assert channel.division == pytest.approx(0.95429)
+    assert channel.droop_mv_per_us == pytest.approx(-0.00063)
+    assert channel.line_trip_us == (4.1, 5.0, 12.1)
+    assert transfer.drift_codes_per_us(channel) == pytest.approx(-0.01)
     assert float(transfer.amplified_mv(channel, 40.0)) == pytest.approx(7.9 * 40)
 
 
 @pytest.mark.parametrize("skip", ["inject_mv_8", "column_step_mv_0"])
 def test_missing_front_figure_fails(tmp_path, skip):
     write_front(tmp_path, skip=skip)
-    write_delay(tmp_path)
     write_ramp(tmp_path)
     with pytest.raises(spice_log.LogError):
         run.channel_inputs(tmp_path)
 
 
-def test_missing_delay_figure_fails(tmp_path):
+@pytest.mark.parametrize("skip", ["delay_codes_railed", "pedestal_mv_dark", "division", "trip_us_middle",
+                                  "delay_codes_late", "trip_us_late"])
+def test_missing_ramp_figure_fails(tmp_path, skip):
     write_front(tmp_path)
-    write_delay(tmp_path, skip="delay_codes_railed")
-    write_ramp(tmp_path)
+    write_ramp(tmp_path, skip=skip)
     with pytest.raises(spice_log.LogError):
         run.channel_inputs(tmp_path)
 
 
 def test_garbled_division_fails(tmp_path):
     write_front(tmp_path)
-    write_delay(tmp_path)
     write_ramp(tmp_path, division="nan")
     with pytest.raises(spice_log.LogError):
         run.channel_inputs(tmp_path)
@@ -79,7 +81,6 @@ def test_garbled_division_fails(tmp_path):
 
 def test_missing_log_fails(tmp_path):
     write_front(tmp_path)
-    write_delay(tmp_path)
     with pytest.raises(OSError):
         run.channel_inputs(tmp_path)
 
@@ -94,14 +95,13 @@ def test_transistor_codes_and_a_line_that_never_tripped(tmp_path):
 
 def test_error_is_model_minus_transistor_in_both_orders(tmp_path):
     write_front(tmp_path)
-    write_delay(tmp_path)
     write_ramp(tmp_path)
     channel = run.channel_inputs(tmp_path)
     model_step = transfer.step_codes(channel)
     codes, edges, dnl, inl = run.span_linearity(channel)
     parts = dict.fromkeys(run.noise.PARTS, 1.0)
-    above = run.figures(channel, codes, dnl, inl, {"step_codes": model_step - 3, "dark_code": 8}, parts, parts)
-    below = run.figures(channel, codes, dnl, inl, {"step_codes": model_step + 3, "dark_code": 8}, parts, parts)
+    above = run.figures(channel, codes, dnl, inl, {"step_codes": model_step - 3, "dark_code": 8}, parts, parts, 0)
+    below = run.figures(channel, codes, dnl, inl, {"step_codes": model_step + 3, "dark_code": 8}, parts, parts, 0)
     assert above["code_error_lsb"] == 3
     assert below["code_error_lsb"] == -3
     assert above["inl_lsb"] >= 0 and above["dnl_lsb"] >= 0
@@ -109,7 +109,6 @@ def test_error_is_model_minus_transistor_in_both_orders(tmp_path):
 
 def test_transfer_file(tmp_path):
     write_front(tmp_path)
-    write_delay(tmp_path)
     write_ramp(tmp_path)
     codes, edges, dnl, inl = run.span_linearity(run.channel_inputs(tmp_path))
     run.write_transfer(tmp_path / "transfer.csv", codes, edges, dnl, inl)

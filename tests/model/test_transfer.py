@@ -12,9 +12,17 @@ from model import linearity, transfer
 COLUMN = tuple(float(step) for step in range(0, 65, 8))
 
 
+# Times from the signal to the trip of the ramp bench's lines with a delay of 1.5 codes
+LINE_TRIP_US = ((204 + 9.5 - 112) * 0.04, (204 + 33.5 - 112) * 0.04, (204 + 209.5 - 112) * 0.04)
+
+
 def channel(gain=8.0, bow_mv=0.0, inject_mv=0.0, settle_mv=0.0, division=transfer.NOMINAL_DIVISION,
-            droop=0.0, delay=1.5, points=COLUMN):
-    """A channel whose delay of 1.5 codes leaves every edge half a code from the count's."""
+            droop=0.0, delay=1.5, points=COLUMN, drift=0.0):
+    """A channel whose delay of 1.5 codes leaves every edge half a code from the count's.
+
+    drift is the railed line's drift in codes per us, which the late line
+    20 us later shows.
+    """
     column = np.asarray(points)
     fraction = column / 64
     out = gain * column + 4 * bow_mv * fraction * (1 - fraction)
@@ -25,8 +33,12 @@ def channel(gain=8.0, bow_mv=0.0, inject_mv=0.0, settle_mv=0.0, division=transfe
         inject_mv=tuple(inject_mv * np.ones_like(column)),
         division=division,
         droop_mv_per_us=droop,
-        delay_signal_codes=(0.0, 24.0, 200.0),
+        line_signal_mv=(0.0, 12.0, 100.0),
+        pedestal_mv=(4.0 * division / transfer.NOMINAL_DIVISION,) * 3,
         delay_codes=(delay, delay, delay),
+        line_trip_us=LINE_TRIP_US,
+        late_delay_codes=delay + 20 * drift,
+        late_trip_us=LINE_TRIP_US[-1] + 20,
     )
 
 
@@ -94,20 +106,43 @@ def test_delay_adds_codes():
     assert int(transfer.code(channel(delay=0.5), 0.0)) == 7
 
 
-def test_droop_over_the_time_to_the_trip():
-    rate = -0.05
-    model = channel(droop=rate)
-    trip = float(transfer.trip_cycles(model, 40.0))
-    expected = rate * transfer.CYCLE_US * (transfer.RAMP_CYCLE + trip - transfer.SIGNAL_CYCLE) / 0.5
-    assert trip - 649.5 == pytest.approx(expected, rel=1e-9)
-    assert -3.2 < expected < -2.8
-    assert transfer.step_codes(model) < 640
+def test_drift_over_the_time_to_the_trip():
+    rate = -0.1
+    model = channel(drift=rate)
+    assert transfer.drift_codes_per_us(model) == pytest.approx(rate)
+    assert float(transfer.continuous_code(model, 0.0)) == pytest.approx(8.5)
+    assert float(transfer.continuous_code(model, 12.0 / 8)) == pytest.approx(32.5)
+    full = float(transfer.continuous_code(model, 40.0))
+    windowed = float(transfer.continuous_code(model, 40.0, window=520))
+    assert full - windowed == pytest.approx(rate * 520 * transfer.CYCLE_US, rel=0.01)
+    assert transfer.step_codes(model) < transfer.step_codes(model, window=520)
+    twice = channel(drift=2 * rate)
+    assert float(transfer.continuous_code(twice, 40.0)) - 648.5 == pytest.approx(2 * (full - 648.5), rel=0.01)
+
+
+def test_droop_of_b_is_part_of_the_drift():
+    model = channel(drift=-0.1, droop=-0.02)
+    assert transfer.droop_codes_per_us(model) == pytest.approx(-0.04)
+    assert transfer.reference_drift_codes_per_us(model) == pytest.approx(-0.06)
+    assert float(transfer.continuous_code(model, 40.0)) == pytest.approx(
+        float(transfer.continuous_code(channel(drift=-0.1), 40.0)))
+
+
+def test_no_drift_leaves_the_window_out():
+    model = channel()
+    assert float(transfer.continuous_code(model, 40.0, window=520)) == pytest.approx(648.5)
 
 
 def test_delay_between_its_points():
-    model = dataclasses.replace(channel(), delay_codes=(1.0, 2.0, 3.0))
-    assert float(transfer.delay_codes(model, 12.0)) == pytest.approx(1.5)
+    model = dataclasses.replace(channel(), delay_codes=(1.0, 2.0, 3.0), late_delay_codes=3.0)
+    assert float(transfer.delay_codes(model, 6.0)) == pytest.approx(1.5)
     assert float(transfer.delay_codes(model, 500.0)) == pytest.approx(3.0)
+
+
+def test_short_pedestal_of_the_dark_line():
+    model = dataclasses.replace(channel(), pedestal_mv=(3.5, 4.0, 4.0))
+    assert int(transfer.code(model, 0.0)) == 7
+    assert transfer.step_codes(model) == 641
 
 
 def test_codes_stay_in_ten_bits():
@@ -125,6 +160,12 @@ def test_codes_stay_in_ten_bits():
     {"division": 2 * transfer.NOMINAL_DIVISION},
     {"droop_mv_per_us": None},
     {"delay_codes": ()},
+    {"pedestal_mv": (4.0, 4.0)},
+    {"pedestal_mv": (8.0, 8.0, 8.0)},
+    {"line_signal_mv": (100.0, 12.0, 0.0)},
+    {"line_trip_us": (4.0, 5.0)},
+    {"late_trip_us": LINE_TRIP_US[-1]},
+    {"late_delay_codes": float("inf")},
 ])
 def test_garbled_inputs_fail(change):
     with pytest.raises(transfer.InputError):
