@@ -49,6 +49,16 @@ xsh     out hold ramp sample vdd vdd_hv vss sample_hold
 xcmp    hold comp vref rc1 rc2 nbias pbias vdd vss comparator
 xlatch  latch_n comp vdd vss sg13g2_inv_1
 
+* ----------------------------------------------------------------------------
+* Wire loads, as in the channel top
+* ----------------------------------------------------------------------------
+xwout   out    vss  cparasitic c=10f
+xwhold  hold   vss  cparasitic c=10f
+xwnb    nbias  vss  cparasitic c=20f
+xwpb    pbias  vss  cparasitic c=20f
+xwramp  ramp   vss  cparasitic c=20f
+xwvref  vref   vss  cparasitic c=20f
+
 .control
 set num_threads=1
 save v(hold) v(ramp) v(xcmp.b) v(xcmp.out1)

@@ -63,6 +63,20 @@ xshf      out holdf rampf sample vdd vdd_hv 0 sample_hold
 xcmpf     holdf compf vref rc1 rc2 nbiasf pbiasf vdd 0 comparator
 xlatchf   latchf_n compf vdd 0 sg13g2_inv_1
 
+* ----------------------------------------------------------------------------
+* Wire loads, as in the channel top
+* ----------------------------------------------------------------------------
+xwout     out    0  cparasitic c=20f
+xwholdw   holdw  0  cparasitic c=10f
+xwholdf   holdf  0  cparasitic c=10f
+xwnbw     nbiasw 0  cparasitic c=20f
+xwpbw     pbiasw 0  cparasitic c=20f
+xwnbf     nbiasf 0  cparasitic c=20f
+xwpbf     pbiasf 0  cparasitic c=20f
+xwrampw   rampw  0  cparasitic c=20f
+xwrampf   rampf  0  cparasitic c=20f
+xwvref    vref   0  cparasitic c=40f
+
 .csparam cs_window = {window}
 
 .control

@@ -267,7 +267,7 @@ the rc1 junction (0.8 fF) with B's drawn wiring to everything but hold
 and the switch and dummy junctions (1.5 fF). The nominal ramp step is
 0.5228 mV per code at the ramp pin. It is used unchanged at every corner and
 sample, and no simulated code entered it. The ramp_gain bench measures the
-real division with stage 1 railed, and reads 0.9606 to 0.9673 at the
+real division with stage 1 railed, and reads 0.9515 to 0.9581 at the
 crossings of section 10.
 
 A relative error of the ramp step appears as the same relative error of
@@ -795,7 +795,8 @@ block stopped working and no row was missed, so no new row was added.
      - 76.0 deg (ss_passive_bcs)
    * - ramp_gain
      - division with stage 1 railed
-     - 0.9606 to 0.9673
+     - 0.9515 to 0.9581 (run again after the channel's wire loads were
+       added to the bench)
    * - ramp_gain
      - droop of B referred to hold
      - -0.0032 mV/us (ff_hot_low)
@@ -828,7 +829,28 @@ trimmed on the channel's own column. The results are listed below.
      - 625 codes
 
 The full line reads two codes fewer, one code outside the 1-code agreement
-that it must show (section 11).
+that it must show (section 11). The trip_drift bench converts the 40 mV
+level against a windowed and a full ramp side by side (sample_hold and
+comparator) and reads the same miss in under a minute. Its figures (full
+minus windowed, signoff sim trip_drift) are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Full minus windowed
+   * - typical
+     - -0.30 codes
+   * - slow
+     - -0.09 codes
+   * - fast
+     - -1.80 codes
+
+While stage 1 is railed, out1 rests at its clamp near 36 mV and node C
+near 70 mV. At 85 C the inner rc2 device (28 pA) and gate tunnelling into
+the stage-2 pair (26 pA) charge C by about 0.5 mV/us, and stage 1's gain of
+about 8.5 at the trip refers that to B. The model carries this drift as a
+term of its own (section 6).
 
 11. Unmet items
 ---------------
@@ -844,13 +866,17 @@ every sign-off run. No limit was eased for them.
      - Reason
    * - Full line against the windowed line at fast
      - 625 codes against 627, limit 1 code
-     - The column steps are equal, so the difference is taken to be the
-       drift of the comparator's reference over the extra 20.6 us before the
-       full line's trip at 85 C. No attempt at it was made yet.
+     - Node C of the comparator charges by about 0.5 mV/us at 85 C while
+       stage 1 is railed (section 10). Three attempts on the schematic
+       (a longer inner rc2 device, a narrower stage-2 pair, Cp of 4 and 6
+       units) left -1.18 codes at best on trip_drift. A clamp that holds
+       out1 near its auto-zero level needs the comparator redrawn.
    * - Planted fault on the sink cascode's gate filter
      - noise at fast 115.8 uV with the fault against 106.7 uV without it
      - The fault still raises the noise, but the 160 uV row no longer
        catches it since the comparator was band-limited. It stays in as a
        listed miss.
 
-`make technique` was last run before the drawn core and was not run again.
+`make technique` was last run at revision 067d799 on schematics (dark code 8
+as designed, 8 with the pixel's reset level and 8 with the amplifier's
+threshold moved by 5 mV).

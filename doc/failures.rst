@@ -322,7 +322,7 @@ attempt at it.
 
    Cause: bench/trip_drift.sp converts the 40 mV level against a windowed
    and a full ramp side by side (sample_hold and comparator, extracted) and
-   reads -1.77, -0.30 and -0.09 codes (full minus windowed; fast, typical,
+   reads -1.80, -0.30 and -0.09 codes (full minus windowed; fast, typical,
    slow; signoff sim trip_drift), the same miss in 40 s instead of a full
    line. At the trip, C sits at 344.5 mV in both ramps, but out1 sits
    10.4 mV lower and B 1.22 mV higher in the full one (schematic, fast).
