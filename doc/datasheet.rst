@@ -877,6 +877,6 @@ every sign-off run. No limit was eased for them.
        catches it since the comparator was band-limited. It stays in as a
        listed miss.
 
-`make technique` was last run at revision 067d799 on schematics (dark code 8
+`make technique` was last run at revision 20d4d37 on schematics (dark code 8
 as designed, 8 with the pixel's reset level and 8 with the amplifier's
 threshold moved by 5 mV).
