@@ -63,8 +63,11 @@ figure worsens without failing a row.
      - The nominal ramp step is computed once from the capacitors and the
        railed stage-1 gate charge, and stated in the datasheet. ramp_gain
        measures the real division at every corner.
-     - ramp_gain prints division at every corner (the model that uses it is
-       not built yet)
+     - ramp_gain prints division at every corner. The model bench measures
+       the division with the channel's wire loads at every corner and takes
+       it in, and model_agreement compares its step code with the
+       transistors'. The planted fault cin_unit_missing moves the model's
+       gain and the transistors' step alike
    * - R4
      - In a dark line hold sits on the comparator threshold, so comp can be
        asserted when counting starts and the latch stores 0 or 1.
@@ -108,8 +111,11 @@ figure worsens without failing a row.
      - Stage 1 is clamped, node B carries 496 fF, and rc1 is a split switch
        whose middle node is held at vref while open.
      - ramp_gain prints droop_mv_per_us at fast; convert at fast. The full
-       1024-code line at fast is not built yet and stands in the pending
-       list
+       1024-code line at fast (make full-line) reads 2 codes under the
+       windowed one, because node C of the comparator charges while stage 1
+       is railed, and stands in the pending list after three attempts;
+       trip_drift shows the same miss at every corner, and the model carries
+       the drift
    * - R9
      - Delay, injection and a clocked latch add up to 11.5 to 13.5 codes
        against a dark window ending at 12.
