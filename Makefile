@@ -60,7 +60,7 @@ sizing:
 
 test: rtl
 	$(PYTHON) -m pytest -q tests
-	bash tests/logic/run.sh
+	bash tests/logic/run.sh --strict
 
 # ----------------------------------------------------------------------------
 # Benches

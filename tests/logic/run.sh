@@ -41,8 +41,13 @@ run line_1024 sequencer_tb
 run line_256  sequencer_tb -Psequencer_tb.COUNT_LENGTH=256 -Psequencer_tb.LINE_LENGTH=470
 run reset     reset_tb
 
-# A bench that cannot run counts as a failure.
+# A bench that cannot run counts as a failure and fails the command. Under
+# signoff a failed check of a bench that ran is a figure for its rows, so the
+# command fails on it only with --strict, as make test runs it.
 failures=$((failures + broken))
 echo "failures = $failures"
 echo "unknown_outputs = $unknown_outputs"
-[ "$failures" -eq 0 ] && [ "$unknown_outputs" -eq 0 ]
+[ "$broken" -eq 0 ] || exit 1
+if [ "${1:-}" = "--strict" ]; then
+    [ "$failures" -eq 0 ] && [ "$unknown_outputs" -eq 0 ]
+fi
