@@ -326,9 +326,10 @@ The figures below come from ngspice runs on the extracted core. The drawn
 column_amp, sample_hold and comparator are simulated from their extracted
 netlists, and the bias block, the sink and the bench pixel from their
 schematics with junction areas and estimated wire loads, with the kit's
-corner models. Run "signoff run" is the whole sign-off of revision cc46348
-(`make check`, all four configurations) from a clean clone. Run "final run"
-is the whole sign-off of revision @@FIGURE final_revision@@. The corners are
+corner models. Run "signoff run" is the whole sign-off of revision 3f363a0
+(`make check`, all four configurations, from a clean clone with an empty
+HOME, 27 min 27 s on 8 cores). Every figure of a row met before that
+revision equals the one of revision cc46348. The corners are
 typical (tt, 1.2 V, 3.3 V, 27 C), slow (ss, 1.08 V, 3.0 V, -20 C, wcs
 passives) and fast (ff, 1.32 V, 3.6 V, 85 C, bcs passives). Every convert
 run first checks that the column step is 40.00 +/- 0.05 mV, the column reset
@@ -444,50 +445,50 @@ with the worst figure over the corners that the row is held at.
      - signoff run, comparator
    * - Model code of the 40 mV step against transistors
      - +/- 4 LSB
-     - @@FIGURE model.code_error_lsb.typical@@ (typical),
-       @@FIGURE model.code_error_lsb.slow@@ (slow),
-       @@FIGURE model.code_error_lsb.fast@@ LSB (fast)
+     - 0 (typical),
+       0 (slow),
+       +1 LSB (fast)
      - all
      - model and extracted core
-     - final run, model
+     - signoff run, model
    * - Model INL, stretch
      - at most 1 LSB over the full span
-     - @@FIGURE model.inl_lsb.typical@@ (typical),
-       @@FIGURE model.inl_lsb.slow@@ (slow),
-       @@FIGURE model.inl_lsb.fast@@ LSB (fast)
+     - 0.34 (typical),
+       0.33 (slow),
+       0.72 LSB (fast)
      - all
      - model
-     - final run, model
+     - signoff run, model
    * - Model DNL
      - none, printed
-     - @@FIGURE model.dnl_lsb.typical@@ (typical),
-       @@FIGURE model.dnl_lsb.slow@@ (slow),
-       @@FIGURE model.dnl_lsb.fast@@ LSB (fast)
+     - 0.002 (typical),
+       0.003 (slow),
+       0.004 LSB (fast)
      - all
      - model
-     - final run, model
+     - signoff run, model
    * - Sequencer bench and reset test, with the transfer register read in
        the middle of the next line
      - no failure, no unknown output
-     - @@FIGURE logic.failures@@ failures,
-       @@FIGURE logic.unknown_outputs@@ unknown outputs
+     - 0 failures,
+       0 unknown outputs
      - RTL
      - Icarus
-     - final run, logic
+     - signoff run, logic
    * - Sequencer through the stock flow, setup and hold slack with a 5 %
        derate
      - no negative slack
-     - @@FIGURE flow.setup_slack_ns@@ ns setup,
-       @@FIGURE flow.hold_slack_ns@@ ns hold
+     - 29.16 ns setup,
+       0.121 ns hold
      - slow, fast
      - routed sequencer
-     - final run, flow
+     - signoff run, flow
    * - Sequencer through the stock flow, routing
      - no violation
-     - @@FIGURE flow.route_violations@@ violations
+     - 0 violations
      - slow, fast
      - routed sequencer
-     - final run, flow
+     - signoff run, flow
 
 The step line's charge is trimmed on the channel's own column. A first charge
 comes from the nominal sensitivity during tx, and two trims on fd at cycles
@@ -511,13 +512,20 @@ not from transistors, because a 1024-code line on transistors takes too long
 for every corner. At each corner the model takes the amplifier's gain
 against output level, its offset and settling error at the sample instant,
 the sample switch's injection, the measured ramp division, the droop of node
-B, the comparator's delay and the latch's quantization from block benches at
-that corner, and converts column inputs from 0 to 64 mV. Its code of the
-40 mV step is compared with the transistors' code at the same corner (row
-"Model code" of section 5). INL is taken against the end-point line.
+B, the drift of the comparator's reference (section 10), the comparator's
+delay and the latch's quantization from block benches at that corner, and
+converts column inputs from 0 to 64 mV. Its code of the 40 mV step is
+compared with the transistors' code at the same corner (row "Model code" of
+section 5), with the step line converted in the same 256-code window as the
+convert bench's. INL is taken against the end-point line.
+
+The model holds no mismatch and no noise, so its DNL stays under 0.01 LSB
+and gives no figure for the transistor converter's DNL. Its INL is the bow
+of the amplifier's gain against output level and of the injection against
+level.
 
 The pictures below show the code against the column input, and DNL and INL
-against code, at every corner (final run, model).
+against code, at every corner (signoff run, model).
 
 .. image:: transfer.png
 
@@ -533,21 +541,21 @@ The model's figures at each corner are listed below.
      - Slow
      - Fast
    * - Model code of the 40 mV step
-     - @@FIGURE model.step_code.typical@@
-     - @@FIGURE model.step_code.slow@@
-     - @@FIGURE model.step_code.fast@@
+     - 631
+     - 631
+     - 628
    * - Transistor code of the 40 mV step
-     - @@FIGURE model.transistor_step_code.typical@@
-     - @@FIGURE model.transistor_step_code.slow@@
-     - @@FIGURE model.transistor_step_code.fast@@
+     - 631
+     - 631
+     - 627
    * - Worst INL (LSB)
-     - @@FIGURE model.inl_lsb.typical@@
-     - @@FIGURE model.inl_lsb.slow@@
-     - @@FIGURE model.inl_lsb.fast@@
+     - 0.34
+     - 0.33
+     - 0.72
    * - Worst DNL (LSB)
-     - @@FIGURE model.dnl_lsb.typical@@
-     - @@FIGURE model.dnl_lsb.slow@@
-     - @@FIGURE model.dnl_lsb.fast@@
+     - 0.002
+     - 0.003
+     - 0.004
 
 7. Noise against a storage-first column
 ---------------------------------------
@@ -557,10 +565,14 @@ capacitor's kT/C at the column, with no gain ahead of it. In this channel
 the amplifier comes first, so every later stage is divided by its gain of 8,
 and each reset level is cancelled by the following sample. The model sets
 the two budgets side by side from the parts that the noise bench prints,
-with the same pixel and comparator in both.
+with the same pixel and comparator in both. In the storage-first column the
+pixel is sampled twice onto 1 pF, and the comparator and the rc1 and rc2
+kT/C reach the column undivided, so their parts grow by the chain gain from
+the column to hold (7.8 at typical). The pixel, bias, bench source and
+quantization parts are the same in both.
 
 The budget at the typical corner is listed below in uV rms at the column
-(final run, model). Parts add as the root of the sum of squares.
+(signoff run, model). Parts add as the root of the sum of squares.
 
 .. list-table::
    :header-rows: 1
@@ -569,31 +581,34 @@ The budget at the typical corner is listed below in uV rms at the column
      - This channel
      - Storage first
    * - Pixel and sink
-     - @@FIGURE noise_budget.typical.pixel.channel_uv@@
-     - @@FIGURE noise_budget.typical.pixel.storage_first_uv@@
+     - 69.3
+     - 69.3
    * - Bias
-     - @@FIGURE noise_budget.typical.bias.channel_uv@@
-     - @@FIGURE noise_budget.typical.bias.storage_first_uv@@
+     - 17.9
+     - 17.9
    * - Amplifier
-     - @@FIGURE noise_budget.typical.amplifier.channel_uv@@
-     - @@FIGURE noise_budget.typical.amplifier.storage_first_uv@@
+     - 45.1
+     - none
    * - Sample-and-hold and storage kT/C
-     - @@FIGURE noise_budget.typical.sample_hold.channel_uv@@
-     - @@FIGURE noise_budget.typical.sample_hold.storage_first_uv@@
+     - 9.0
+     - 91.0
    * - Comparator
-     - @@FIGURE noise_budget.typical.comparator.channel_uv@@
-     - @@FIGURE noise_budget.typical.comparator.storage_first_uv@@
+     - 24.8
+     - 194.1
    * - rc1 and rc2 kT/C
-     - @@FIGURE noise_budget.typical.autozero_ktc.channel_uv@@
-     - @@FIGURE noise_budget.typical.autozero_ktc.storage_first_uv@@
+     - 12.0
+     - 93.7
+   * - Bench sources (ramp, reference and current reference)
+     - 16.7
+     - 16.7
    * - Quantization
-     - @@FIGURE noise_budget.typical.quantization.channel_uv@@
-     - @@FIGURE noise_budget.typical.quantization.storage_first_uv@@
+     - 18.0
+     - 18.0
    * - Total
-     - @@FIGURE noise_budget.typical.total.channel_uv@@
-     - @@FIGURE noise_budget.typical.total.storage_first_uv@@
+     - 92.7
+     - 245.9
 
-The picture below shows both budgets at every corner (final run, model).
+The picture below shows both budgets at every corner (signoff run, model).
 
 .. image:: noise.png
 

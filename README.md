@@ -23,14 +23,21 @@ Icarus.
 The channel's rows run on the extracted core: column_amp, sample_hold and
 comparator are drawn (60 um wide strips, 220.7 um of column in all) and
 simulated from their extracted netlists, while the bias block, the sink and
-the bench pixel stay schematics with estimated wire loads. The Python model
-is not built yet. "signoff run" is `make check` of revision cc46348, which
-runs `signoff run` on every configuration in signoff/.
+the bench pixel stay schematics with estimated wire loads. A Python model of
+errors and noise takes its inputs from block benches at each corner and
+gives the full 10-bit transfer. "signoff run" is `make check` of revision
+3f363a0 from a clean clone (27 min 27 s on 8 cores), which runs
+`signoff run` on every configuration in signoff/: SIGNOFF OPEN for the
+channel, whose only failed item is the listed miss of a planted fault, and
+SIGNOFF PASS for each drawn block. The pending list also holds the full
+1024-code line at fast, two codes under the windowed one after three
+recorded attempts (datasheet, section 10).
 
 The table lists the specification's rows and the project's own, with the
-worst figure over the corners each is held at.
+worst figure over the corners each is held at. Figures come from the
+extracted core, except those of the model, the logic and the flow.
 
-| Row | Limit | Figure (extracted core) | Run |
+| Row | Limit | Figure | Run |
 |---|---|---|---|
 | 40 mV step, typical | 620 to 660 codes | 631 | signoff run, convert |
 | Dark code, typical | 4 to 12 codes | 8 | signoff run, convert |
@@ -43,7 +50,7 @@ worst figure over the corners each is held at.
 | Phase margin, amplify / reset / auto-zero | at least 60 deg | 95.2 / 87.1 / 77.8 deg | signoff run, loop |
 | Dark spread, 30 samples, slow | at most 2 LSB rms | 0.40 LSB | signoff run, mismatch_dark |
 | Gain spread, 30 samples, slow | at most 1 % | 0.16 % | signoff run, mismatch_gain |
-| Sequencer bench and reset test | 0 failures, 0 unknown outputs | 0 and 0 | signoff run, logic |
+| Sequencer bench (transfer register read mid next line) and reset test | 0 failures, 0 unknown outputs | 0 and 0 | signoff run, logic |
 | Dark line 160 uV below black (own row) | 1 to 12 codes, valid | 5, valid | signoff run, convert_below_black |
 | 24 mV step at slow (own row) | 364 to 404 codes | 379 | signoff run, convert_24mv |
 | Full scale at 1.08 V, 85 C, slow / ss 3.6 V / ff 3.6 V (own rows) | within +/- 2 LSB | +0.44 / +0.37 / +0.33 LSB | signoff run, settle |
@@ -51,8 +58,9 @@ worst figure over the corners each is held at.
 | Drawn amplifier settling (column_amp) | at most 0.25 mV | 0.01 mV | signoff run, column_amp |
 | Drawn storage settling (sample_hold) | at most 0.25 mV | 0.0007 mV | signoff run, sample_hold |
 | Drawn comparator auto-zero margin | at least 60 deg | 77.9 deg | signoff run, comparator |
-| Model against transistors | +/- 4 LSB | not built | none |
-| Sequencer through the stock flow | no negative slack or violation | not built | none |
+| Model code of the 40 mV step against transistors | +/- 4 LSB | 0 / 0 / +1 LSB (typical / slow / fast) | signoff run, model |
+| Model INL over the full span, stretch | at most 1 LSB | 0.72 LSB (fast, end-point line) | signoff run, model |
+| Sequencer through the stock flow, slow and fast, 5 % derate | no negative slack, no violation | setup 29.16 ns, hold 0.121 ns, 0 violations | signoff run, flow |
 
 Each drawn block shows zero DRC errors and an LVS match in its own
 configuration. What is not met or not built stands in signoff/pending,
@@ -75,7 +83,10 @@ Run the project's tests and the whole sign-off, as CI does:
     make check
 
 Other targets: `make rtl` (the sequencer images), `make layout` (the drawn
-strips into build/gds), `make pictures` (the layout pictures in doc/),
+strips into build/gds), `make flow` (the sequencer through the stock
+OpenROAD flow), `make pictures` (the layout pictures in doc/), `make plots`
+(the datasheet's transfer, linearity and noise plots from the model's
+folders of the last `make check`; needs matplotlib),
 `make sizing` (the gm/ID tables), `make technique` (the double-sampling
 demonstration below), and two runs kept outside CI whose results are
 recorded in the datasheet: `make crossings` (each block's shortest bench at
