@@ -520,9 +520,9 @@ section 5), with the step line converted in the same 256-code window as the
 convert bench's. INL is taken against the end-point line.
 
 The model holds no mismatch and no noise, so its DNL stays under 0.01 LSB
-and gives no figure for the transistor converter's DNL. Its INL is the bow
-of the amplifier's gain against output level and of the injection against
-level.
+and gives no figure for the transistor converter's DNL. Its INL comes from
+the amplifier's gain against output level and the other terms that move
+with level.
 
 The pictures below show the code against the column input, and DNL and INL
 against code, at every corner (signoff run, model).

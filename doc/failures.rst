@@ -179,6 +179,19 @@ attempt at it.
    relative tolerance of 1e-4, which is 150 uV on a 1.5 V column. The
    convert bench runs at a relative tolerance of 1e-5.
 
+5.6 Planted faults that gave no value
+   In the clean-clone run of revision 2061ab9 two planted faults were not
+   caught, because their runs gave no figure. The logic bench's command
+   exited with 1 whenever a check failed, so signoff read the early
+   transfer copy as a bench that could not run. The missing Cin unit was
+   first drawn as a unit whose top-plate bridges were left out, and its
+   floating plate stopped ngspice's operating point ("timestep too small").
+   Fix: the logic bench's command fails only when a bench cannot compile
+   or prints no result, and `make test` runs it with --strict. The Cin
+   unit is now left out of the drawing altogether, and the convert bench
+   reads 553 codes with it at typical (signoff sim convert), outside
+   620 to 660. The run of revision 3f363a0 caught both.
+
 6. Sequencer and bench pixel
 ----------------------------
 
