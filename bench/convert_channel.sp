@@ -78,29 +78,29 @@ gphoto     fd 0 tx_pixel 0 0
 .param trim1_cycle  = 150       $ column settled 38 cycles after tx
 .param trim2_cycle  = 185       $ leaves 15 cycles before sample opens
 .param trim_width   = 80n
+.param tx_time      = 480n      $ tx, cycles 100 to 112
+.param guess_charge = {step_mv / sense_guess * 1f}
+.param trim1_start  = {t_first + (2 * line_cycles + trim1_cycle) * 40n}
+.param trim2_start  = {t_first + (2 * line_cycles + trim2_cycle) * 40n}
 
-vtrim1     trim1 0 pwl(0 0 {t_first + (2 * line_cycles + trim1_cycle) * 40n} 0
-+          {t_first + (2 * line_cycles + trim1_cycle) * 40n + 1n} 1
-+          {t_first + (2 * line_cycles + trim1_cycle) * 40n + 1n + trim_width} 1
-+          {t_first + (2 * line_cycles + trim1_cycle) * 40n + 2n + trim_width} 0)
-vtrim2     trim2 0 pwl(0 0 {t_first + (2 * line_cycles + trim2_cycle) * 40n} 0
-+          {t_first + (2 * line_cycles + trim2_cycle) * 40n + 1n} 1
-+          {t_first + (2 * line_cycles + trim2_cycle) * 40n + 1n + trim_width} 1
-+          {t_first + (2 * line_cycles + trim2_cycle) * 40n + 2n + trim_width} 0)
+vtrim1     trim1 0 pwl(0 0 {trim1_start} 0 {trim1_start + 1n} 1
++          {trim1_start + 1n + trim_width} 1 {trim1_start + 2n + trim_width} 0)
+vtrim2     trim2 0 pwl(0 0 {trim2_start} 0 {trim2_start + 1n} 1
++          {trim2_start + 1n + trim_width} 1 {trim2_start + 2n + trim_width} 0)
 gtrim1     fd 0 trim1 0 0
 gtrim2     fd 0 trim2 0 0
 
 .csparam cs_vdd       = {vdd}
 .csparam cs_vdd_pixel = {vdd_pixel}
 .csparam cs_step_mv   = {step_mv}
-.csparam cs_guess     = {step_mv / sense_guess * 1f / (vdd_pixel * 480n)}
-.csparam cs_charge    = {step_mv / sense_guess * 1f}
+.csparam cs_guess     = {guess_charge / (vdd_pixel * tx_time)}
+.csparam cs_charge    = {guess_charge}
 .csparam cs_trim_s    = {trim_width}
 .csparam cs_guess_at  = {t_first + (line_cycles + 300) * 40n}
-.csparam cs_trim1_at  = {t_first + (2 * line_cycles + trim1_cycle) * 40n - 2n}
-.csparam cs_trim2_at  = {t_first + (2 * line_cycles + trim2_cycle) * 40n - 2n}
-.csparam cs_stop1     = {t_first + (2 * line_cycles + trim1_cycle) * 40n - 1n}
-.csparam cs_stop2     = {t_first + (2 * line_cycles + trim2_cycle) * 40n - 1n}
+.csparam cs_trim1_at  = {trim1_start - 2n}
+.csparam cs_trim2_at  = {trim2_start - 2n}
+.csparam cs_stop1     = {trim1_start - 1n}
+.csparam cs_stop2     = {trim2_start - 1n}
 .csparam cs_dark_read = {t_first + (2 * line_cycles - 4) * 40n}
 .csparam cs_step_from = {t_first + 2 * line_cycles * 40n}
 .csparam cs_step_read = {t_first + (3 * line_cycles - 4) * 40n}
