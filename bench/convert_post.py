@@ -28,11 +28,15 @@ def codes(found):
     return result
 
 
-def main(folder):
-    log = Path(folder) / "run.log"
+def read(log):
+    """Codes of a convert run's log, after its measures are checked."""
     names = [f"{line}_{suffix}" for line in LINES for suffix in ("gray", "valid")]
     spice_log.read(log, names)
-    for name, value in codes(spice_log.figures(log.read_text(errors="replace"))).items():
+    return codes(spice_log.figures(Path(log).read_text(errors="replace")))
+
+
+def main(folder):
+    for name, value in read(Path(folder) / "run.log").items():
         print(f"{name} = {value}")
 
 

@@ -104,19 +104,27 @@ def autozero_power(kelvin, node, coupling):
     return BOLTZMANN * kelvin / node * (node / coupling) ** 2
 
 
-def report(parts):
+def input_uv(parts):
+    """Each part and the total in uV rms, quantization included."""
     parts = dict(parts) | {"quantization": QUANTIZATION_V**2}
-    total = math.sqrt(sum(parts.values()))
-    for name, power in sorted(parts.items()):
-        print(f"{name}_uv = {math.sqrt(power) * 1e6:.4g}")
-    print(f"input_uv = {total * 1e6:.4g}")
-    return total
+    rms = {name: math.sqrt(power) * 1e6 for name, power in parts.items()}
+    return rms, math.sqrt(sum(parts.values())) * 1e6
+
+
+def report(parts):
+    rms, total = input_uv(parts)
+    for name in sorted(rms):
+        print(f"{name}_uv = {rms[name]:.4g}")
+    print(f"input_uv = {total:.4g}")
+    return total * 1e-6
 
 
 GROUPS = {"xpixel": "pixel", "xsink": "pixel", "xbias": "bias", "xamp": "amplifier", "xsh": "sample_hold", "xcmp": "comparator"}
 
 
-def main(folder):
+def estimate(folder):
+    """Noise powers at the column of each part for a dark decision, and the
+    total power at full scale, from a noise bench's folder."""
     folder = Path(folder)
     names = ["chain_gain", "compare_gain", "stage1_gain", "cds_delta_t", "dark_delta_t", "full_scale_delta_t",
              "temp_k", "node_b_ff", "node_c_ff", "cc_ff"]
@@ -132,8 +140,14 @@ def main(folder):
 
     compare = rawfile.read(folder / "compare.raw")
     full = comparator_parts(compare, compare_gain * chain_gain, full_delta_t)["comparator"]
-    print(f"input_full_scale_uv = {math.sqrt(sum(parts.values()) + full + QUANTIZATION_V**2) * 1e6:.4g}")
+    full_scale = sum(parts.values()) + full + QUANTIZATION_V**2
     parts["comparator"] = parts.get("comparator", 0.0) + comparator_parts(compare, compare_gain * chain_gain, dark_delta_t)["comparator"]
+    return parts, full_scale
+
+
+def main(folder):
+    parts, full_scale = estimate(folder)
+    print(f"input_full_scale_uv = {math.sqrt(full_scale) * 1e6:.4g}")
     report(parts)
 
 

@@ -10,7 +10,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from bench import convert_post, spice_log
+from bench import convert_post
 
 ROOT = Path(__file__).resolve().parent.parent
 WORK = ROOT / "build" / "technique"
@@ -61,8 +61,7 @@ def dark_code(folder, corner):
     # it fails below.
     if run is None:
         raise RuntimeError(f"{folder.name}: no run log\n{done.stdout}{done.stderr}")
-    found = spice_log.figures(run.read_text(errors="replace"))
-    return convert_post.codes(found)["dark_code"]
+    return convert_post.read(run)["dark_code"]
 
 
 def main():

@@ -2,8 +2,6 @@
 # run.py  Model of the channel at one corner against its conversion
 # ============================================================================
 
-import contextlib
-import io
 import math
 import os
 import re
@@ -122,21 +120,14 @@ def step_window():
 def noise_inputs(folder):
     """Parts of the noise bench through its own estimate."""
     bench = folder / "noise"
-    report = io.StringIO()
-    with contextlib.redirect_stdout(report):
-        noise_post.main(bench)
-    found = spice_log.figures(report.getvalue())
-    names = [f"{part}_uv" for part in noise.PARTS] + ["input_uv"]
-    parts = dict(zip(noise.PARTS, spice_log.need(found, names)))
+    powers, _ = noise_post.estimate(bench)
+    parts, input_uv = noise_post.input_uv(powers)
     chain_gain, kelvin = spice_log.read(bench / "run.log", ["chain_gain", "temp_k"])
-    return parts, found["input_uv"], chain_gain, kelvin
+    return parts, input_uv, chain_gain, kelvin
 
 
 def transistor_codes(folder):
-    log = folder / "convert" / "run.log"
-    names = ["dark_gray", "dark_valid", "step_gray", "step_valid"]
-    spice_log.read(log, names)
-    codes = convert_post.codes(spice_log.figures(log.read_text(errors="replace")))
+    codes = convert_post.read(folder / "convert" / "run.log")
     if codes["dark_flag"] != 1 or codes["step_flag"] != 1:
         raise InputMissing("a transistor line never tripped its comparator")
     return codes
