@@ -810,8 +810,8 @@ block stopped working and no row was missed, so no new row was added.
      - 76.0 deg (ss_passive_bcs)
    * - ramp_gain
      - division with stage 1 railed
-     - 0.9515 to 0.9581 (run again after the channel's wire loads were
-       added to the bench)
+     - 0.9515 to 0.9581 (run again at revision a140225, after the
+       channel's wire loads were added to the bench)
    * - ramp_gain
      - droop of B referred to hold
      - -0.0032 mV/us (ff_hot_low)
@@ -847,7 +847,8 @@ The full line reads two codes fewer, one code outside the 1-code agreement
 that it must show (section 11). The trip_drift bench converts the 40 mV
 level against a windowed and a full ramp side by side (sample_hold and
 comparator) and reads the same miss in under a minute. Its figures (full
-minus windowed, signoff sim trip_drift) are listed below.
+minus windowed, extracted core, signoff sim trip_drift at revision a140225)
+are listed below.
 
 .. list-table::
    :header-rows: 1
