@@ -17,7 +17,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 CROSSING_BENCHES := settle hold_settle loop autozero noise ramp_gain switches mismatch_dark
 CROSSING_CORNERS := ss_hot,ff_hot_low,ff_cold,ss_passive_bcs,ff_passive_wcs
 
-.PHONY: all rtl layout pictures plots flow sizing test convert technique crossings full-line signoff pending check clean
+.PHONY: all rtl layout pictures plots flow sizing area test convert technique crossings full-line signoff pending check clean
 
 all: rtl layout
 
@@ -54,6 +54,11 @@ plots:
 sizing:
 	$(PYTHON) sizing/generate.py
 
+# Estimated area of the blocks not drawn yet
+area:
+	$(PYTHON) doc/area.py circuit/column_bias.sp column_bias
+	$(PYTHON) doc/area.py circuit/column_sink.sp column_sink
+
 # ----------------------------------------------------------------------------
 # Own tests
 # ----------------------------------------------------------------------------
@@ -66,7 +71,8 @@ test: rtl
 # Benches
 # ----------------------------------------------------------------------------
 
-convert: rtl
+# The channel's benches simulate the drawn core from build/gds.
+convert: rtl layout
 	$(SIGNOFF) sim $(CONFIG) convert --corner $(CORNER)
 
 # The sequencer through the stock OpenROAD flow, results under build/flow

@@ -78,9 +78,9 @@ xl2c2     ret2      0       cap_cmim w=5.7u l=5.7u
 et2       tail2     0       xcmp.t2 0 1
 eo2       drain2    0       xcmp.out2 0 1
 xl2m      drain2 ret2 tail2 tail2 sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xl2wo     ret2      drain2  cparasitic c=0.44f
-xl2wt     ret2      tail2   cparasitic c=1.09f
-xl2w      ret2      0       cparasitic c=10.6f
+xl2wo     ret2      drain2  cparasitic c=0.49f
+xl2wt     ret2      tail2   cparasitic c=1.30f
+xl2w      ret2      0       cparasitic c=10.8f
 
 .control
 set num_threads=1

@@ -33,12 +33,20 @@ xn1a    m1    m1    vss   vss  sg13_lv_nmos w=1u   l=1u   as=0.34p ad=0.34p ps=2
 xn1b    out1  m1    vss   vss  sg13_lv_nmos w=1u   l=1u   as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ mirror
 
 * Output clamp
-* The follower is 1/107 of the replica that sits on vref, so it carries under
-* 10 nA at the auto-zero point and takes little of the stage's gain. It holds
-* out1 about 0.25 V below vref while B is railed.
-xcb     vc1   pbias vdd   vdd  sg13_lv_pmos w=4u   l=1u   as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ unit, 1 uA into vref
-xcr     vc1   vc1   vref  vss  sg13_lv_nmos w=8u   l=1u   as=2.72p ad=2.72p ps=16.68u pd=16.68u $ replica, 0.12 uA/um, gm/ID 28
-xcl     vdd   vc1   out1  vss  sg13_lv_nmos w=0.3u l=4u   as=0.102p ad=0.102p ps=1.28u pd=1.28u $ follower, 1/107 of the replica
+* A bright line rails stage 1 for up to 1024 codes. The common-gate device is
+* 1/107 of the replica on vref, so it passes under 10 nA at the auto-zero
+* point. Once out1 falls about 0.1 V below that point it takes more than its
+* 0.1 uA source and pulls d1 down, and the pull-up then carries the mirror's
+* current. out1 and C so stay near their auto-zero levels, where the inner
+* rc2 device and the stage-2 gate leak little onto C. The unit from d1 to
+* out1 damps the clamp loop, which otherwise broke into a relaxation
+* oscillation.
+xcb     vc1   pbias vdd   vdd  sg13_lv_pmos w=4u   l=1u   as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u  $ unit, 1 uA into vref
+xcr     vc1   vc1   vref  vss  sg13_lv_nmos w=8u   l=1u   as=2.72p  ad=2.72p  ps=16.68u pd=16.68u $ replica, 0.12 uA/um, gm/ID 28
+xcg     d1    vc1   out1  vss  sg13_lv_nmos w=0.3u l=4u   as=0.102p ad=0.102p ps=1.28u  pd=1.28u  $ common gate, 1/107 of the replica
+xcs     d1    pbias vdd   vdd  sg13_lv_pmos w=0.4u l=1u   as=0.136p ad=0.136p ps=1.48u  pd=1.48u  $ tenth unit, 0.1 uA
+xcp     out1  d1    vdd   vdd  sg13_lv_pmos w=1u   l=0.5u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u  $ pull-up, 4 uA at 0.5 V of drive
+xcc     d1    out1  cap_cmim w=5.7u l=5.7u                                                         $ 50 fF damping
 
 * Auto-zero switch rc1
 * The middle node goes to vref while rc1 is low, so the device on B sees a
@@ -48,11 +56,12 @@ xs1b    mid1  rc1_s b     vss  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p p
 xs1r    mid1  rc1_z vref  vss  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * Noise bandwidth limit, 2 units
-* Without it stage 1's pole sits near 100 MHz, and its thermal noise over that
-* band was most of the channel's noise. 100 fF puts the pole near 3 MHz, a
-* delay of about one code that the ramp's lead on the count takes up. A
-* larger load slowed stage 1 so much that it still moved after rc2 opened,
-* and a dark line then failed to release the comparator at the pedestal.
+* Without it stage 1's bandwidth reaches 100 MHz, and its thermal noise over
+* that band was most of the channel's noise. 100 fF holds its unity-gain
+* frequency near 5 MHz, a delay of about one code that the ramp's lead on
+* the count takes up. A larger load slowed stage 1 so much that it still
+* moved after rc2 opened, and a dark line then failed to release the
+* comparator at the pedestal.
 xlim1   out1  vss   cap_cmim w=5.7u l=5.7u
 xlim2   out1  vss   cap_cmim w=5.7u l=5.7u
 
@@ -78,10 +87,19 @@ xs2b    mid2  rc2_s c     vss  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p p
 xs2r    mid2  rc2_z vref  vss  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * ----------------------------------------------------------------------------
-* Output inverter
+* Output stage
 * ----------------------------------------------------------------------------
-xon     comp  out2  vss   vss  sg13_lv_nmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ strong, trips low toward the auto-zero level
-xop     comp  out2  vdd   vdd  sg13_lv_pmos w=0.5u l=0.5u  as=0.17p ad=0.17p ps=1.68u pd=1.68u $ weak, so the trip point sits near 0.4 V
+* Stage 2 rests at its auto-zero level near 0.35 V, so a plain inverter there
+* conducts both ways. The input device here is weak and its load is a 0.25 uA
+* source, so the stage draws at most 0.25 uA at any level and trips between
+* 0.41 V (fast) and 0.54 V (slow), above the auto-zero level and below the
+* 0.64 V that stage 2 reaches released. The buffers see a full swing.
+xon     o3    out2  vss   vss  sg13_lv_nmos w=0.15u l=8u  as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ weak input
+xos     o3    pbias vdd   vdd  sg13_lv_pmos w=1u   l=1u   as=0.34p  ad=0.34p  ps=2.68u pd=2.68u  $ quarter unit, 0.25 uA
+xb1n    o4    o3    vss   vss  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xb1p    o4    o3    vdd   vdd  sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xb2n    comp  o4    vss   vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
+xb2p    comp  o4    vdd   vdd  sg13_lv_pmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
 
 * ----------------------------------------------------------------------------
 * Auto-zero switch drivers

@@ -221,3 +221,33 @@ figure worsens without failing a row.
        column, and the datasheet gives each strip's height.
      - the datasheet's layout section
 
+3. Review of the signed-off channel
+-----------------------------------
+
+The signed-off channel was reviewed again, and its findings are numbered from
+N1. The table uses the columns and severities of section 2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - On a fresh clone, make convert compiles the sequencer only, and
+       signoff sim stops at once because the layout of column_amp
+       (build/gds/column_amp.gds) does not exist. The channel's benches
+       simulate column_amp, sample_hold and comparator from their layouts.
+     - blocks
+     - The convert target builds the drawn strips before it simulates them,
+       as crossings, full-line and signoff already did. make technique
+       simulates every variant on schematics, so it needs the sequencer
+       alone and is unchanged.
+     - fresh-clone convert run: make convert with an empty HOME on a clone
+       of revision 6ea4c31 carrying the fixed Makefile (dark_code 8,
+       step_code 639, step_codes 631 in 8 min 27 s); fresh-clone technique
+       run: make technique the same way (dark code 8 in all three variants,
+       three ngspice processes, 5 min 54 s)

@@ -16,15 +16,15 @@ WIDTH = 60.0
 # ----------------------------------------------------------------------------
 # Floor plan, um
 # ----------------------------------------------------------------------------
-# nmos sit below a channel of Metal2 tracks, pmos and the clamp above it, and
-# the capacitor array covers both bands.
+# The core tier holds both stages and the clamp, with nmos below a channel
+# of Metal2 tracks and pmos and the clamp's replica above it. The output
+# stage is a second tier mirrored on the vdd rail (pmos, channel, nmos and a
+# vss rail of its own) and lies under the dummy row. The capacitor array
+# covers both tiers.
 VSS_RAIL    = (0.0, 0.8)
 NMOS_TOP    = 3.3
 TRACK_Y0    = 4.3
 TRACK_PITCH = 0.5
-TRACK_COUNT = 11
-PMOS_BOTTOM = TRACK_Y0 + (TRACK_COUNT - 1) * TRACK_PITCH + 1.0
-VDD_RAIL    = (PMOS_BOTTOM + 4.4, PMOS_BOTTOM + 5.2)
 STRAP       = 1.2
 
 DEVICE_GAP = 0.3
@@ -35,29 +35,49 @@ PLAIN_GAP  = 0.8
 # below every stub from the pmos band that it passes within 0.4 um. B takes
 # the top track, so that its stub from the pair runs beside out1's for under
 # 1 um.
-TRACKS = {
+CORE_TRACKS = {
     "mid1":  0, "rc1":   0, "g1x":   0, "rc2":   0, "g2x":   0, "mid2":  0,
     "rc1_n": 1, "nbias": 1,
-    "rc1_z": 2, "comp":  2, "rc2_n": 2, "rc2_z": 2,
+    "rc1_z": 2, "rc2_n": 2, "rc2_z": 2,
     "rc1_s": 3, "rc2_s": 3,
     "out1":  4,
     "out2":  5,
     "m1":    6, "m2":    6,
     "vref":  7,
-    "t1":    8, "c":     8,
+    "t1":    8, "vc1":   8, "c":     8,
     "t2":    9,
-    "vc1":   10, "pbias": 10, "b":     10,
+    "b":     10, "pbias": 10, "d1":    10,
 }
+
+PMOS_BOTTOM = TRACK_Y0 + max(CORE_TRACKS.values()) * TRACK_PITCH + 1.0
+VDD_RAIL    = (PMOS_BOTTOM + 4.4, PMOS_BOTTOM + 5.2)
+
+# Output tier, counted up from its pmos side
+OUTPUT_TRACKS = {
+    "pbias": 0,
+    "o3":    1,
+    "o4":    2, "out2": 2,
+    "comp":  3,
+}
+
+OUTPUT_PMOS_TOP    = VDD_RAIL[1] + 1.8
+OUTPUT_TRACK_Y0    = OUTPUT_PMOS_TOP + 1.0
+OUTPUT_NMOS_BOTTOM = OUTPUT_TRACK_Y0 + max(OUTPUT_TRACKS.values()) * TRACK_PITCH + 1.0
+OUTPUT_VSS_RAIL    = (OUTPUT_NMOS_BOTTOM + 1.0, OUTPUT_NMOS_BOTTOM + 1.8)
+
+# Metal3 risers from the core channel to the output one
+RISERS = {"pbias": 21.0, "out2": 43.6}
 
 # ----------------------------------------------------------------------------
 # Devices
 # ----------------------------------------------------------------------------
-# Each group starts at an x, or at the x of a pmos so that both halves of a
-# driver line up. A device is: name, cell, w, l, fingers, the net of each
-# strip from the left, its gate groups and the gap after it. A gate group
-# joins fingers in poly and is contacted over one of them, or past the last
-# strip ("jog") where the gate is too short to hold a contact.
-LOWER = [
+# Each group starts at an x, or at the x of a device in the band across the
+# channel so that both halves of a driver line up. A device is: name, cell,
+# w, l, fingers, the net of each strip from the left, its gate groups and the
+# gap after it. A gate group joins fingers in poly and is contacted over one
+# of them, or past the last strip ("jog") where the gate is too short to hold
+# a contact.
+CORE_LOWER = [
     (1.6, [
         ("xs1b",  "nmos", 0.3,  0.13, 1, ["b", "mid1"],                      [((0,), "rc1_s", "jog")],       DEVICE_GAP),
         ("xs1a",  "nmos", 0.3,  0.13, 1, ["mid1", "out1"],                   [((0,), "rc1_s", "jog")],       DEVICE_GAP),
@@ -69,9 +89,7 @@ LOWER = [
         ("xg1n",  "nmos", 0.5,  0.13, 1, ["rc1_s", "g1x"],                   [((0,), "rc1_n", "jog")],       DEVICE_GAP),
         ("xz1n",  "nmos", 1.0,  0.13, 1, ["vss", "rc1_z"],                   [((0,), "rc1_s", "jog")],       DEVICE_GAP),
         ("xg1b",  "nmos", 2.0,  1.0,  1, ["g1x", "vss"],                     [((0,), "nbias", 0)],           DEVICE_GAP),
-    ]),
-    (31.7, [
-        ("xon",   "nmos", 1.0,  0.13, 1, ["vss", "comp"],                    [((0,), "out2", "jog")],        DEVICE_GAP),
+        ("xcg",   "nmos", 0.3,  4.0,  1, ["out1", "d1"],                     [((0,), "vc1", 0)],             DEVICE_GAP),
     ]),
     ("xr2p", [
         ("xr2n",  "nmos", 0.5,  0.13, 1, ["vss", "rc2_n"],                   [((0,), "rc2", "jog")],         DEVICE_GAP),
@@ -85,18 +103,22 @@ LOWER = [
     ]),
 ]
 
-UPPER = [
+CORE_UPPER = [
     (2.1, [
         ("xm1",   "pmos", 1.2,  0.5,  4, ["m1", "t1", "out1", "t1", "m1"],   [((0,), "vref", 0), ((1, 2), "b", 1), ((3,), "vref", 3)], WELL_GAP),
     ]),
-    (8.5, [
+    (10.75, [
         ("xt",    "pmos", 28.0, 1.0,  7, ["vdd", "t1", "vdd", "t1", "vdd", "t2", "vdd", "vc1"], [(tuple(range(7)), "pbias", 0)], DEVICE_GAP),
+        ("xcs",   "pmos", 0.4,  1.0,  1, ["vdd", "d1"],                      [((0,), "pbias", 0)],           DEVICE_GAP),
+        ("xcp",   "pmos", 1.0,  0.5,  1, ["out1", "vdd"],                    [((0,), "d1", 0)],              DEVICE_GAP),
+    ]),
+    (24.5, [
         ("xr1p",  "pmos", 1.0,  0.13, 1, ["vdd", "rc1_n"],                   [((0,), "rc1", "jog")],         DEVICE_GAP),
         ("xg1p",  "pmos", 1.0,  0.13, 1, ["vdd", "rc1_s"],                   [((0,), "rc1_n", "jog")],       DEVICE_GAP),
         ("xz1p",  "pmos", 0.3,  1.0,  1, ["vdd", "rc1_z"],                   [((0,), "rc1_s", 0)],           PLAIN_GAP),
-        ("xcr",   "nmos", 8.0,  1.0,  2, ["vc1", "vref", "vc1"],             [((0, 1), "vc1", 0)],           DEVICE_GAP),
-        ("xcl",   "nmos", 0.3,  4.0,  1, ["out1", "vdd"],                    [((0,), "vc1", 0)],             PLAIN_GAP),
-        ("xop",   "pmos", 0.5,  0.5,  1, ["vdd", "comp"],                    [((0,), "out2", 0)],            DEVICE_GAP),
+        ("xcr",   "nmos", 8.0,  1.0,  2, ["vc1", "vref", "vc1"],             [((0, 1), "vc1", 0)],           PLAIN_GAP),
+    ]),
+    (36.0, [
         ("xr2p",  "pmos", 1.0,  0.13, 1, ["vdd", "rc2_n"],                   [((0,), "rc2", "jog")],         DEVICE_GAP),
         ("xg2p",  "pmos", 1.0,  0.13, 1, ["vdd", "rc2_s"],                   [((0,), "rc2_n", "jog")],       DEVICE_GAP),
         ("xz2p",  "pmos", 0.3,  1.0,  1, ["vdd", "rc2_z"],                   [((0,), "rc2_s", 0)],           WELL_GAP),
@@ -104,12 +126,31 @@ UPPER = [
     ]),
 ]
 
+OUTPUT_LOWER = [
+    (36.0, [
+        ("xos",   "pmos", 1.0,  1.0,  1, ["o3", "vdd"],                      [((0,), "pbias", 0)],           DEVICE_GAP),
+    ]),
+    ("xb1n", [
+        ("xb1p",  "pmos", 0.6,  0.13, 1, ["vdd", "o4"],                      [((0,), "o3", "jog")],          DEVICE_GAP),
+        ("xb2p",  "pmos", 1.0,  0.13, 1, ["vdd", "comp"],                    [((0,), "o4", "jog")],          DEVICE_GAP),
+    ]),
+]
+
+OUTPUT_UPPER = [
+    (36.0, [
+        ("xon",   "nmos", 0.15, 8.0,  1, ["vss", "o3"],                      [((0,), "out2", 0)],            DEVICE_GAP),
+        ("xb1n",  "nmos", 0.3,  0.13, 1, ["vss", "o4"],                      [((0,), "o3", "jog")],          DEVICE_GAP),
+        ("xb2n",  "nmos", 0.5,  0.13, 1, ["vss", "comp"],                    [((0,), "o4", "jog")],          DEVICE_GAP),
+    ]),
+]
+
 # NWells by the devices they cover and their net
 WELLS = [
-    (("xm1",),                        "t1"),
-    (("xt", "xr1p", "xg1p", "xz1p"),  "vdd"),
-    (("xop", "xr2p", "xg2p", "xz2p"), "vdd"),
-    (("xm2",),                        "t2"),
+    (("xm1",),                                      "t1"),
+    (("xt", "xcs", "xcp", "xr1p", "xg1p", "xz1p"),  "vdd"),
+    (("xr2p", "xg2p", "xz2p"),                      "vdd"),
+    (("xm2",),                                      "t2"),
+    (("xos", "xb1p", "xb2p"),                       "vdd"),
 ]
 
 # ----------------------------------------------------------------------------
@@ -127,9 +168,10 @@ ARRAY_Y = 1.15
 BRIDGE  = 1.64
 
 # Roles as (top plate, bottom plate). An exit unit has both plates on one net
-# and brings it down on Metal4. The delay capacitors stand in the ring, away
-# from B and C. A row of dummies parts Cc from the limit and Cp rows, so that
-# no top plate of B faces one of out1 or C. The open slot holds no unit.
+# and brings it down on Metal4. The delay capacitors and the clamp unit stand
+# in the ring, away from B and C, and the clamp unit shares the out1 exit's
+# Metal5. A row of dummies parts Cc from the limit and Cp rows, so that no
+# top plate of B faces one of out1 or C. The open slot holds no unit.
 ROLES = {
     "cc":        ("b",     "hold"),
     "limit":     ("out1",  "vss"),
@@ -139,6 +181,7 @@ ROLES = {
     "exit_c":    ("c",     "c"),
     "delay1":    ("rc1_s", "vss"),
     "delay2":    ("rc2_s", "vss"),
+    "clamp":     ("d1",    "out1"),
     "open":      (None,    None),
 }
 
@@ -148,7 +191,7 @@ PLAN = [
     "open    cc      cc      cc      cc         cc      dummy   dummy",
     "dummy   dummy   dummy   dummy   dummy      dummy   dummy   dummy",
     "dummy   dummy   dummy   limit   limit      cp      cp      dummy",
-    "delay1  dummy   dummy   dummy   exit_out1  exit_c  dummy   delay2",
+    "delay1  dummy   dummy   clamp   exit_out1  exit_c  dummy   delay2",
 ]
 
 CC_SPINE    = 1
@@ -159,10 +202,6 @@ B_EXIT_X    = 2.2
 # ----------------------------------------------------------------------------
 # Helpers
 # ----------------------------------------------------------------------------
-def activ_width(length, fingers):
-    return fingers * (length + 0.38) + 0.30
-
-
 def via(drawing, cut, bottom, top, x, y, bottom_pad, top_pad):
     """One cut with a pad on each layer, pads given as (width, height)."""
     drawing.box(cut, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
@@ -177,8 +216,25 @@ def drop(drawing, x, start, track):
     via(drawing, "Via2", "Metal2", "Metal3", x, track, (0.29, 0.2), (0.4, 0.4))
 
 
-def track_y(net):
-    return TRACK_Y0 + TRACKS[net] * TRACK_PITCH
+def riser(drawing, x, low, high):
+    """Metal3 between two tracks, with Via2 onto the Metal2 of each."""
+    drawing.box("Metal3", x - 0.15, low, x + 0.15, high)
+    for y in (low, high):
+        via(drawing, "Via2", "Metal2", "Metal3", x, y, (0.29, 0.2), (0.4, 0.4))
+
+
+class Channel:
+    """Metal2 tracks at a fixed pitch, counted up from the lower band."""
+
+    def __init__(self, bottom, tracks):
+        self.bottom, self.tracks = bottom, tracks
+
+    def y(self, net):
+        return self.bottom + self.tracks[net] * TRACK_PITCH
+
+
+CORE_CHANNEL   = Channel(TRACK_Y0, CORE_TRACKS)
+OUTPUT_CHANNEL = Channel(OUTPUT_TRACK_Y0, OUTPUT_TRACKS)
 
 
 def unit_origin(column, row):
@@ -208,15 +264,20 @@ def inside(column, row):
 # Devices
 # ----------------------------------------------------------------------------
 class Device:
-    """An unrotated MOS PCell whose strips and gates face the channel."""
+    """An unrotated MOS PCell whose strips and gates face a channel.
 
-    def __init__(self, drawing, spec, x, band):
+    toward is 1 for a device below its channel and -1 for one above it."""
+
+    def __init__(self, drawing, spec, x, edge, toward):
         name, cell, width, length, fingers, nets, gates, gap = spec
-        self.name, self.nets, self.gate_groups, self.band = name, nets, gates, band
-        height = width / fingers
-        bottom = NMOS_TOP - height if band == "lower" else PMOS_BOTTOM
-        self.box = (x, bottom, x + activ_width(length, fingers), bottom + height)
+        self.name, self.nets, self.gate_groups = name, nets, gates
+        self.edge, self.toward = edge, toward
+        # Fingers under 0.3 um get dog-bone ends 0.3 um wide.
+        height = max(width / fingers, 0.3)
+        bottom = edge - height if toward > 0 else edge
         placed = drawing.place(cell, {"w": f"{width}u", "l": f"{length}u", "ng": str(fingers)}, x, bottom)
+        active = placed.bbox("Activ")
+        self.box = (active.left, active.bottom, active.right, active.top)
         self.strips = sorted((box.left, box.right) for box in placed.shapes("Metal1"))
         self.gates = sorted((box.left, box.right) for box in placed.shapes("GatPoly"))
         if len(self.strips) != len(nets) or len(self.gates) != fingers:
@@ -225,12 +286,9 @@ class Device:
         self.next_x = self.box[2] + (0.40 if jogged else 0.0) + gap
 
     @property
-    def edge(self):
-        return self.box[3] if self.band == "lower" else self.box[1]
-
-    @property
-    def toward(self):
-        return 1 if self.band == "lower" else -1
+    def far(self):
+        """y of the Activ edge on the rail side."""
+        return self.box[1] if self.toward > 0 else self.box[3]
 
     def span(self, near, far):
         """y range between two distances from the Activ edge that faces the channel."""
@@ -238,13 +296,13 @@ class Device:
         return min(first, second), max(first, second)
 
 
-def place_band(drawing, groups, band, others=None):
+def place_band(drawing, groups, edge, toward, others=None):
     devices = {}
     for x, specs in groups:
         if isinstance(x, str):
             x = others[x].box[0]
         for spec in specs:
-            device = Device(drawing, spec, x, band)
+            device = Device(drawing, spec, x, edge, toward)
             devices[device.name] = device
             x = device.next_x
     return devices
@@ -286,7 +344,7 @@ def connect_band(drawing, devices, rail_net, rail_edge, pins):
     for device in devices.values():
         for (left, right), net in zip(device.strips, device.nets):
             if net == rail_net:
-                y = device.box[1] if device.band == "lower" else device.box[3]
+                y = device.far
                 drawing.box("Metal1", left, min(y, rail_edge) - 0.05, right, max(y, rail_edge) + 0.05)
             else:
                 pins.append((net, (left + right) / 2, device.edge - device.toward * 0.05))
@@ -295,37 +353,59 @@ def connect_band(drawing, devices, rail_net, rail_edge, pins):
             pins.append((net, x, y))
 
 
-def draw_wells(drawing, upper):
+def draw_wells(drawing, devices):
+    rail_taps = []
     for names, net in WELLS:
-        boxes = [upper[name].box for name in names]
+        boxes = [devices[name].box for name in names]
         left, right = min(box[0] for box in boxes), max(box[2] for box in boxes)
-        top = max(box[3] for box in boxes)
+        bottom, top = min(box[1] for box in boxes), max(box[3] for box in boxes)
         if net == "vdd":
             tap = (left + 0.1, VDD_RAIL[0] + 0.2, right - 0.1, VDD_RAIL[1] - 0.2)
+            rail_taps.append([tap[0], tap[2]])
         else:
             # The pair's source strips rise to a tap bar above it.
-            pair = upper[names[0]]
+            pair = devices[names[0]]
             sources = [strip for strip, strip_net in zip(pair.strips, pair.nets) if strip_net == net]
             tap = (sources[0][0] - 0.1, top + 0.5, sources[-1][1] + 0.1, top + 0.9)
             for strip_left, strip_right in sources:
                 drawing.box("Metal1", strip_left, top - 0.05, strip_right, tap[1] + 0.1)
             drawing.box("Metal1", *tap)
-        drawing.box("Activ", *tap)
-        drawing.contacts(tap[0] + 0.07, tap[1] + 0.07, tap[2] - 0.07, tap[3] - 0.07)
-        drawing.box("NWell", left - 0.31, PMOS_BOTTOM - 0.31, right + 0.31, tap[3] + 0.24)
+            drawing.box("Activ", *tap)
+            drawing.contacts(tap[0] + 0.07, tap[1] + 0.07, tap[2] - 0.07, tap[3] - 0.07)
+        low, high = min(bottom - 0.31, tap[1] - 0.24), max(top + 0.31, tap[3] + 0.24)
+        drawing.box("NWell", left - 0.31, low, right + 0.31, high)
+
+    # Wells of both tiers that share a stretch of the vdd rail share its tap,
+    # because two contact grids laid over each other merge into bars.
+    rail_taps.sort()
+    merged = [rail_taps[0]]
+    for left, right in rail_taps[1:]:
+        if left <= merged[-1][1]:
+            merged[-1][1] = max(merged[-1][1], right)
+        else:
+            merged.append([left, right])
+    for left, right in merged:
+        drawing.box("Activ", left, VDD_RAIL[0] + 0.2, right, VDD_RAIL[1] - 0.2)
+        drawing.contacts(left + 0.07, VDD_RAIL[0] + 0.27, right - 0.07, VDD_RAIL[1] - 0.27)
 
 
-def draw_channel(drawing, pins, drops):
+def substrate_tie(drawing, left, right, rail):
+    drawing.box("Activ", left, rail[0] + 0.2, right, rail[1] - 0.2)
+    drawing.box("pSD", left - 0.03, rail[0] + 0.17, right + 0.03, rail[1] - 0.17)
+    drawing.contacts(left + 0.07, rail[0] + 0.27, right - 0.07, rail[1] - 0.27)
+
+
+def draw_channel(drawing, channel, pins, drops):
     """Metal1 stubs up or down to their tracks, and the Metal2 tracks."""
     spans = {}
     for net, x, y in pins:
-        track = track_y(net)
+        track = channel.y(net)
         drawing.box("Metal1", x - 0.08, min(y, track), x + 0.08, max(y, track))
         spans.setdefault(net, []).append(x)
 
     # Stubs of one net closer than a via pitch share one via.
     for net, xs in spans.items():
-        y = track_y(net)
+        y = channel.y(net)
         xs = sorted(xs)
         clusters = [[xs[0]]]
         for x in xs[1:]:
@@ -340,7 +420,7 @@ def draw_channel(drawing, pins, drops):
     for net, x in drops:
         spans.setdefault(net, []).append(x)
     for net, xs in spans.items():
-        y, middle = track_y(net), (min(xs) + max(xs)) / 2
+        y, middle = channel.y(net), (min(xs) + max(xs)) / 2
         left, right = min(min(xs) - 0.145, middle - 0.5), max(max(xs) + 0.145, middle + 0.5)
         drawing.box("Metal2", left, y - 0.1, right, y + 0.1)
     return spans
@@ -358,11 +438,8 @@ def top_net(column, row):
 
 
 def sheet(column, row):
-    """The Metal5 sheet a unit belongs to; exit units stay islands."""
-    if not inside(column, row):
-        return None
-    role = unit_role(column, row)
-    return role if role.startswith("exit") else bottom_net(column, row)
+    """The net of the Metal5 sheet a unit belongs to."""
+    return bottom_net(column, row) if inside(column, row) else None
 
 
 def draw_array(drawing, drops):
@@ -377,7 +454,7 @@ def draw_array(drawing, drops):
         for row in range(ROWS):
             x1, y1, x2, y2 = square_box(column, row)
             net = sheet(column, row)
-            if net is None or net.startswith("exit"):
+            if net is None:
                 continue
             if sheet(column + 1, row) == net:
                 drawing.box("Metal5", x2, y1, x2 + gap, y2)
@@ -419,7 +496,7 @@ def draw_array(drawing, drops):
         for row in range(ROWS):
             role = unit_role(column, row)
             inner = 0 < column < COLUMNS - 1 and 0 < row < ROWS - 1
-            if role in ("delay1", "delay2", "open") or (inner and role != "dummy"):
+            if role in ("delay1", "delay2", "clamp", "open") or (inner and role != "dummy"):
                 continue
             if inner:
                 gap_tie(column, row, 1 if unit_role(column + 1, row) == "dummy" else -1)
@@ -439,12 +516,12 @@ def draw_array(drawing, drops):
             if role.startswith("exit"):
                 exits[top_net(column, row)] = (via_x, via_y)
 
-    # Delay capacitors
+    # Delay capacitors and the clamp unit
     # The top plate reaches past the array onto a Metal5 island of its own,
-    # which the driver line leaves from.
+    # which its line leaves from.
     for column in range(COLUMNS):
         role = unit_role(column, 0)
-        if not role.startswith("delay"):
+        if not (role.startswith("delay") or role == "clamp"):
             continue
         x1, y1, x2, y2 = plate_box(column, 0)
         via_x, via_y = (x1 + x2) / 2, unit_origin(column, 0)[1] - 0.21 - 0.31
@@ -476,9 +553,9 @@ def draw_array(drawing, drops):
             # Metal4 square for its 0.144 um2 minimum area
             via(drawing, "Via3", "Metal3", "Metal4", x, y, (0.4, 0.4), (0.4, 0.4))
             via(drawing, "Via2", "Metal2", "Metal3", x, y, (0.29, 0.2), (0.4, 0.4))
-            drawing.box("Metal2", x - 0.1, track_y(net), x + 0.1, y)
+            drawing.box("Metal2", x - 0.1, CORE_CHANNEL.y(net), x + 0.1, y)
         else:
-            drop(drawing, x, y, track_y(net))
+            drop(drawing, x, y, CORE_CHANNEL.y(net))
         drops.append((net, x))
 
     # Cp's bottom plate to the out1 exit
@@ -522,30 +599,58 @@ def draw_array(drawing, drops):
 # ----------------------------------------------------------------------------
 def main():
     drawing = Drawing("comparator")
-    pins = []
-    drops = []
+    core_pins, output_pins = [], []
+    core_drops, output_drops = [], []
 
-    # Rails and substrate tie
+    # Core rails and substrate tie
     for bottom, top in (VSS_RAIL, VDD_RAIL):
         drawing.box("Metal1", 0, bottom, WIDTH, top)
-    drawing.box("Activ", 1.6, 0.2, WIDTH - 1.6, 0.6)
-    drawing.box("pSD", 1.57, 0.17, WIDTH - 1.57, 0.63)
-    drawing.contacts(1.67, 0.27, WIDTH - 1.67, 0.53)
+    substrate_tie(drawing, 1.6, WIDTH - 1.6, VSS_RAIL)
 
     # Devices
-    upper = place_band(drawing, UPPER, "upper")
-    lower = place_band(drawing, LOWER, "lower", upper)
-    connect_band(drawing, lower, "vss", VSS_RAIL[1], pins)
-    connect_band(drawing, upper, "vdd", VDD_RAIL[0], pins)
-    draw_wells(drawing, upper)
+    upper = place_band(drawing, CORE_UPPER, PMOS_BOTTOM, -1)
+    lower = place_band(drawing, CORE_LOWER, NMOS_TOP, 1, upper)
+    output_upper = place_band(drawing, OUTPUT_UPPER, OUTPUT_NMOS_BOTTOM, -1)
+    output_lower = place_band(drawing, OUTPUT_LOWER, OUTPUT_PMOS_TOP, 1, output_upper)
+    connect_band(drawing, lower, "vss", VSS_RAIL[1], core_pins)
+    connect_band(drawing, upper, "vdd", VDD_RAIL[0], core_pins)
+    connect_band(drawing, output_lower, "vdd", VDD_RAIL[1], output_pins)
+    connect_band(drawing, output_upper, "vss", OUTPUT_VSS_RAIL[0], output_pins)
+    draw_wells(drawing, {**upper, **output_lower})
 
-    # Array and channel
-    draw_array(drawing, drops)
-    spans = draw_channel(drawing, pins, drops)
+    # Output vss rail
+    # It is tied down to the dummy row's Metal5 in the gap between two
+    # columns, where the sheet is bridged and no MIM lies.
+    output = {**output_lower, **output_upper}.values()
+    left = min(device.box[0] for device in output) - 1.0
+    right = max(device.box[2] for device in output) + 1.0
+    drawing.box("Metal1", left, OUTPUT_VSS_RAIL[0], right, OUTPUT_VSS_RAIL[1])
+    substrate_tie(drawing, left + 0.3, right - 0.3, OUTPUT_VSS_RAIL)
+    tie_y = sum(OUTPUT_VSS_RAIL) / 2
+    row = int((tie_y - ARRAY_Y) // PITCH)
+    gap = PITCH - UNIT - 2 * MARGIN
+    column = min(range(COLUMNS - 1), key=lambda column: abs(square_box(column, row)[2] - (left + right) / 2))
+    tie_x = square_box(column, row)[2] + gap / 2
+    if unit_role(column, row) != "dummy" or unit_role(column + 1, row) != "dummy" or tie_y > square_box(column, row)[3] - 0.3:
+        raise RuntimeError(f"the output vss tie at ({tie_x:.2f}, {tie_y:.2f}) is not under a dummy sheet")
+    via(drawing, "Via1", "Metal1", "Metal2", tie_x, tie_y, (0.29, 0.29), (0.4, 0.4))
+    via(drawing, "Via2", "Metal2", "Metal3", tie_x, tie_y, (0.4, 0.4), (0.4, 0.4))
+    via(drawing, "Via3", "Metal3", "Metal4", tie_x, tie_y, (0.4, 0.4), (0.4, 0.4))
+    via(drawing, "Via4", "Metal4", "Metal5", tie_x, tie_y, (0.4, 0.4), (0.29, 0.29))
+
+    # Array, risers and channels
+    draw_array(drawing, core_drops)
+    for net, x in RISERS.items():
+        riser(drawing, x, CORE_CHANNEL.y(net), OUTPUT_CHANNEL.y(net))
+        core_drops.append((net, x))
+        output_drops.append((net, x))
+    spans = draw_channel(drawing, CORE_CHANNEL, core_pins, core_drops)
+    output_spans = draw_channel(drawing, OUTPUT_CHANNEL, output_pins, output_drops)
 
     # Ports
-    for net in ("vref", "comp", "rc1", "rc2", "nbias", "pbias"):
-        drawing.label("Metal2", net, (min(spans[net]) + max(spans[net])) / 2, track_y(net))
+    for net in ("vref", "rc1", "rc2", "nbias", "pbias"):
+        drawing.label("Metal2", net, (min(spans[net]) + max(spans[net])) / 2, CORE_CHANNEL.y(net))
+    drawing.label("Metal2", "comp", (min(output_spans["comp"]) + max(output_spans["comp"])) / 2, OUTPUT_CHANNEL.y("comp"))
     drawing.label("Metal1", "vdd", WIDTH / 2, sum(VDD_RAIL) / 2)
     drawing.label("Metal1", "vss", WIDTH / 2, sum(VSS_RAIL) / 2)
 

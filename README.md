@@ -71,10 +71,13 @@ which CI prints.
 The sign-off tool `signoff` is needed (installed at /usr/local/bin on the
 project's machines, with ngspice 45, Icarus Verilog and the IHP kit under
 $PDK_ROOT). Its last line is the verdict, and only SIGNOFF PASS is signed off.
-SIGNOFF OPEN means that every miss stands in signoff/pending.
+SIGNOFF OPEN means that every miss stands in signoff/pending. The project's
+tests need pytest and numpy (`python3 -m pip install pytest numpy`, as CI
+installs them).
 
-On a fresh machine, convert a dark line and a 40 mV line at the typical corner
-and print the codes (dark_code, step_code, step_codes):
+On a fresh machine, build the sequencer and the drawn strips, convert a dark
+line and a 40 mV line at the typical corner on the extracted core, and print
+the codes (dark_code, step_code, step_codes):
 
     make convert
 
@@ -87,8 +90,10 @@ strips into build/gds), `make flow` (the sequencer through the stock
 OpenROAD flow), `make pictures` (the layout pictures in doc/), `make plots`
 (the datasheet's transfer, linearity and noise plots from the model's
 folders of the last `make check`; needs matplotlib),
-`make sizing` (the gm/ID tables), `make technique` (the double-sampling
-demonstration below), and two runs kept outside CI whose results are
+`make sizing` (the gm/ID tables), `make area` (the device area and MIM
+capacitance of the undrawn bias block and sink, from their netlists),
+`make technique` (the double-sampling demonstration below, on schematics, so
+it builds only the sequencer), and two runs kept outside CI whose results are
 recorded in the datasheet: `make crossings` (each block's shortest bench at
 the range crossings) and `make full-line` (one full 1024-code line at fast
 beside the windowed one).
