@@ -23,9 +23,14 @@ def device_totals(vectors):
 
 
 def group_of(name, groups):
+    """Group of the longest instance path that groups lists."""
     path = name.removeprefix("onoise_").split(".")
-    instances = [part for part in path if part[:1].lower() == "x"] or path[:1]
-    return groups.get(instances[0].lower(), "other")
+    instances = [part.lower() for part in path if part[:1].lower() == "x"] or [path[0].lower()]
+    for depth in range(len(instances), 0, -1):
+        group = groups.get(".".join(instances[:depth]))
+        if group:
+            return group
+    return "other"
 
 
 def check_spectrum(frequency, density):
@@ -119,7 +124,25 @@ def report(parts):
     return total * 1e-6
 
 
-GROUPS = {"xpixel": "pixel", "xsink": "pixel", "xbias": "bias", "xamp": "amplifier", "xsh": "sample_hold", "xcmp": "comparator"}
+JOINED = {"autozero_ktc": ("rc1_ktc", "rc2_ktc")}
+
+
+def joined_uv(rms):
+    """Figures that join parts by root sum of squares."""
+    joined = {}
+    for name, members in JOINED.items():
+        values = [rms.get(member) for member in members]
+        if any(value is None or not math.isfinite(value) or value < 0 for value in values):
+            raise ValueError(f"{name} needs the parts {', '.join(members)} as finite, non-negative figures")
+        joined[name] = math.sqrt(sum(value**2 for value in values))
+    return joined
+
+
+# The sink takes the bias devices that serve only its gates, because their
+# filters go with the sink when the bias is shared by an array.
+SINK_BIAS = ("xps", "xsbias", "xsbiasc", "xrsf", "xcsf", "xpsc", "xscasc", "xrsc", "xrscf", "xcscf")
+GROUPS = {"xpixel": "pixel", "xsink": "sink", "xbias": "bias", "xamp": "amplifier", "xsh": "sample_hold", "xcmp": "comparator"}
+GROUPS |= {f"xbias.{device}": "sink" for device in SINK_BIAS}
 
 
 def estimate(folder):
@@ -148,7 +171,10 @@ def estimate(folder):
 def main(folder):
     parts, full_scale = estimate(folder)
     print(f"input_full_scale_uv = {math.sqrt(full_scale) * 1e6:.4g}")
+    rms, _ = input_uv(parts)
     report(parts)
+    for name, value in joined_uv(rms).items():
+        print(f"{name}_uv = {value:.4g}")
 
 
 if __name__ == "__main__":

@@ -23,7 +23,7 @@ xpbias  pbias pbias vdd   vdd  sg13_lv_pmos w=4u   l=1u  as=1.36p ad=1.36p ps=8.
 * The master runs about 12 times denser than the amplifier's P cascode, so
 * pcasc leaves the load near 0.1 V of drain swing, growing with temperature
 * as the load's own saturation voltage does.
-xnpc    npc   nbias vss   vss  sg13_lv_nmos w=1u   l=1u  as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ half unit slave, 0.5 uA
+xnpc    npc   nbias vss   vss  sg13_lv_nmos w=1u   l=1u  as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ half unit slave, 0.5 uA where it saturates
 xnpcc   pcasc iref  npc   vss  sg13_lv_nmos w=0.5u l=2u  as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ copy of xntop
 xpcasc  pcasc pcasc vdd   vdd  sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 1 uA/um, lv_pmos_0p5 gm/ID 13
 
@@ -39,7 +39,7 @@ xcpc    pcasc vdd   cap_cmim w=12.9u l=12.9u                                    
 * ----------------------------------------------------------------------------
 * Replica of the amplifier's hv cascode at its current density, lifted by
 * 0.17 V across rhigh, which is the drain voltage the input device gets.
-xpnc    ncasc pbias vdd   vdd  sg13_lv_pmos w=2u   l=1u  as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ half unit slave, 0.5 uA
+xpnc    ncasc pbias vdd   vdd  sg13_lv_pmos w=2u   l=1u  as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ half unit slave, 0.5 uA where it saturates
 xncasc  ncasc ncasc nclift vss sg13_hv_nmos w=5u   l=2u  as=1.7p  ad=1.7p  ps=10.68u pd=10.68u $ replica, 0.1 uA/um as the cascode, hv_nmos_2 gm/ID 23
 xrnc    nclift vss  vss   rhigh w=0.5u l=115u                                               $ 340 kOhm, 0.17 V at 0.5 uA
 xcnc    ncasc vss   cap_cmim w=25.8u l=25.8u                                                  $ 1 pF bypass
@@ -47,20 +47,25 @@ xcnc    ncasc vss   cap_cmim w=25.8u l=25.8u                                    
 * ----------------------------------------------------------------------------
 * Sink gate, 1 uA, filtered
 * ----------------------------------------------------------------------------
+* The master is a unit of the sink with a copy of its cascode, so it runs at
+* the sink's own tail voltage.
 xps     smaster pbias vdd vdd  sg13_lv_pmos w=4u   l=1u  as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ unit slave, 1 uA
-xsbias  smid  smaster vss  vss sg13_hv_nmos w=2.2u l=2u as=0.748p ad=0.748p ps=5.08u pd=5.08u  $ sink unit master, 0.45 uA/um, hv_nmos_2 gm/ID 11.5, low gm so its gate noise reaches the column weakly
-xsbiasc smaster scasc smid vss sg13_hv_nmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u $ copy of the sink cascode at 0.05 uA/um, so the master's drain sits at the sink units' 0.2 V
-xrsf    smaster sbias vss     rhigh w=0.5u l=676u                                            $ 2 MOhm filter
-xcsf    sbias   vss           cap_cmim w=81.6u l=81.6u                                       $ 10 pF, pole at 8 kHz
+xsbias  smid  smaster vss  vss sg13_lv_nmos w=0.2u l=15.3u as=0.068p ad=0.068p ps=1.08u pd=1.08u $ sink unit master, 9 % longer than a unit
+xsbiasc smaster scasc smid vss sg13_hv_nmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u $ copy of the sink cascode at 0.05 uA/um
+xrsf    smaster sbias vss     rhigh w=0.5u l=2030u                                           $ 6 MOhm filter, xps noise reaches the column 4 times over
+xcsf    sbias   vss           cap_cmim w=81.6u l=81.6u                                       $ 10 pF, pole at 2.7 kHz
 
 * ----------------------------------------------------------------------------
 * Sink cascode gate, 0.5 uA
 * ----------------------------------------------------------------------------
-* The replica runs in weak inversion so that scasc stays 0.15 V under vdd
-* at the slow corner.
-xpsc    scmaster pbias vdd vdd  sg13_lv_pmos w=2u   l=1u  as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ half unit slave, 0.5 uA
+* The lift asks for more than vdd leaves at typical and slow, so xpsc goes
+* into triode and the cascode gate rides about 20 mV under vdd, which gives
+* the sink units the largest tail voltage the supply allows. At fast the
+* replica takes over and holds the tail near 0.6 V, which bounds the
+* compliance.
+xpsc    scmaster pbias vdd vdd  sg13_lv_pmos w=2u   l=1u  as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ half unit slave, 0.5 uA where it saturates
 xscasc  scmaster scmaster sclift vss sg13_hv_nmos w=10u  l=1u  as=3.4p  ad=3.4p  ps=20.68u pd=20.68u $ replica, 0.05 uA/um as the sink cascode, hv_nmos_1 gm/ID 24
-xrsc    sclift vss  vss   rhigh w=0.5u l=122u                                               $ 360 kOhm, 0.18 V on the sink device
+xrsc    sclift vss  vss   rhigh w=0.5u l=700u                                               $ 2.1 MOhm, 0.6 V lift at fast
 
 * The sink cascode's Cgd couples its gate straight onto the column, so its
 * gate is filtered as the sink gate is.

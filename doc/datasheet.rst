@@ -60,9 +60,10 @@ circuit/. The channel top (column.sp) joins them.
        from hold to ramp
    * - comparator
      - hold comp vref rc1 rc2 nbias pbias vdd vss
-     - Cc of 10 units, PMOS-input stage 1 (4 uA) with rc1, an output clamp
-       and a 100 fF noise limit on its output, Cp of 2 units, stage 2
-       (2 uA) with rc2, skewed inverter
+     - Cc of 10 units, PMOS-input stage 1 (4 uA) with rc1, a common-gate
+       clamp that holds its output about 0.1 V below the auto-zero level
+       and a 100 fF noise limit on it, Cp of 2 units, stage 2 (2 uA) with
+       rc2, an output stage limited to 0.25 uA and two inverters
    * - sequencer (rtl/)
      - clk rst_n start window comp, rst_a sample rc1 rc2 ramp_rst ramp_en
        pix_rst tx code valid
@@ -568,11 +569,45 @@ the two budgets side by side from the parts that the noise bench prints,
 with the same pixel and comparator in both. In the storage-first column the
 pixel is sampled twice onto 1 pF, and the comparator and the rc1 and rc2
 kT/C reach the column undivided, so their parts grow by the chain gain from
-the column to hold (7.8 at typical). The pixel, bias, bench source and
-quantization parts are the same in both.
+the column to hold (7.8 at typical). The pixel, sink, bias, bench source
+and quantization parts are the same in both.
 
-The budget at the typical corner is listed below in uV rms at the column
-(signoff run, model). Parts add as the root of the sum of squares.
+The sink is counted apart from the bench pixel. Its part holds the sink
+units and cascode and the bias devices that serve only the sink's gate and
+cascode gate, with their filters. The bias part holds the shared masters.
+The rc1 and rc2 kT/C terms are joined as the root of their sum of squares.
+Each part of the channel has a row of its own in the sign-off
+configuration, and the limits are listed below in uV rms.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Row
+     - Limit
+   * - Amplifier
+     - noise_amplifier
+     - 54
+   * - Sink
+     - noise_sink
+     - 18
+   * - Bias
+     - noise_bias
+     - 30
+   * - Comparator
+     - noise_comparator
+     - 30
+   * - Sample-and-hold
+     - noise_sample_hold
+     - 11
+   * - rc1 and rc2 kT/C
+     - noise_autozero_ktc
+     - 14
+
+The budget at the typical corner is listed below in uV rms at the column,
+from the noise bench at typical on the extracted core (signoff sim noise,
+typical, extracted core, working tree of 2026-12-22), set side by side by
+the model's budget functions. Parts add as the root of the sum of squares.
 
 .. list-table::
    :header-rows: 1
@@ -580,12 +615,15 @@ The budget at the typical corner is listed below in uV rms at the column
    * - Part
      - This channel
      - Storage first
-   * - Pixel and sink
-     - 69.3
-     - 69.3
+   * - Bench pixel
+     - 63.2
+     - 63.2
+   * - Sink
+     - 13.8
+     - 13.8
    * - Bias
-     - 17.9
-     - 17.9
+     - 10.8
+     - 10.8
    * - Amplifier
      - 45.1
      - none
@@ -593,10 +631,10 @@ The budget at the typical corner is listed below in uV rms at the column
      - 9.0
      - 91.0
    * - Comparator
-     - 24.8
-     - 194.1
+     - 23.5
+     - 184.8
    * - rc1 and rc2 kT/C
-     - 12.0
+     - 11.9
      - 93.7
    * - Bench sources (ramp, reference and current reference)
      - 16.7
@@ -605,10 +643,12 @@ The budget at the typical corner is listed below in uV rms at the column
      - 18.0
      - 18.0
    * - Total
-     - 92.7
-     - 245.9
+     - 87.9
+     - 236.9
 
 The picture below shows both budgets at every corner (signoff run, model).
+It has not been rerun since the sink was redesigned, so it still counts the
+sink with the pixel, and its totals are those of the earlier sink.
 
 .. image:: noise.png
 
@@ -644,19 +684,55 @@ are listed below with the figures of their own sign-off runs.
    * - comparator
      - 60.0 um x 45.6 um
      - 2733 um2
-     - about 150 fF
-     - Cc, the noise limit and Cp in one array with dummies, a dummy row
-       between Cc and out1. Both input pairs and both mirrors ABBA
+     - 167 fF
+     - Cc, the noise limit, the clamp's damping unit and Cp in one array
+       with dummies, a dummy row between Cc and out1. Both input pairs and
+       both mirrors ABBA. The output stage sits in a second row of devices
+       under the array
    * - column (three strips)
      - 60.0 um x 220.7 um
      - 13239 um2
      -
      -
 
-The bias block, the sink and the wiring between the strips are not drawn.
-The channel's benches carry 10 fF estimates for out and hold between the
-strips and 20 fF for each bias and reference line. The pictures below are
-generated from the GDS by doc/layout_pictures.py.
+The bias block and the sink are not drawn yet. Their area a column is
+estimated below from their netlists by `make area` (doc/area.py, revision
+of this datasheet's sign-off run). It counts the cap_cmim plates, the rhigh
+resistors and the active area of each transistor, with no wiring, spacing
+or wells, so a drawing will take more. The bias block holds 15.26 pF of
+cap_cmim a column (10 pF and 4 pF for the sink's two gate filters, 1 pF for
+ncasc and 0.25 pF for pcasc).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block (not drawn)
+     - Capacitors
+     - Resistors
+     - Transistors (active)
+     - Total
+   * - column_bias
+     - 10153 um2
+     - 1761 um2
+     - 111 um2
+     - 12025 um2
+   * - column_sink
+     - 0
+     - 0
+     - 135 um2
+     - 135 um2
+   * - column, three strips and the two blocks
+     -
+     -
+     -
+     - 25399 um2
+
+The bias block nearly doubles the column's area, and its capacitors are
+most of it. Sharing the bias across the array moves the masters and the
+filters out of the column. The wiring between the strips is not drawn
+either. The channel's benches carry 10 fF estimates for out and hold
+between the strips and 20 fF for each bias and reference line. The pictures
+below are generated from the GDS by doc/layout_pictures.py.
 
 .. image:: column_amp.png
 .. image:: sample_hold.png
@@ -747,8 +823,10 @@ than the windowed line does.
 
 Each block's shortest bench was run once outside the locked corners by
 `make crossings` (signoff sim on bench/crossings.toml, extracted core,
-revision aefb198). The corners are listed below, each at pixel supplies of
-3.0 V and 3.6 V.
+revision aefb198). After the comparator's clamp and output stage changed,
+its benches (autozero, ramp_gain, mismatch_dark and trip_drift) were run
+again at the same crossings on revision 0311041. The corners are listed
+below, each at pixel supplies of 3.0 V and 3.6 V.
 
 .. list-table::
    :header-rows: 1
@@ -807,25 +885,26 @@ block stopped working and no row was missed, so no new row was added.
      - 24.4 dB (ff_hot_low)
    * - autozero
      - comparator auto-zero phase margin
-     - 76.0 deg (ss_passive_bcs)
+     - 75.3 deg (ss_passive_bcs)
    * - ramp_gain
      - division with stage 1 railed
-     - 0.9515 to 0.9581 (run again at revision a140225, after the
-       channel's wire loads were added to the bench)
+     - 0.9514 to 0.9580
    * - ramp_gain
      - droop of B referred to hold
-     - -0.0032 mV/us (ff_hot_low)
+     - -0.0022 mV/us (ff_hot_low)
    * - mismatch_dark
      - dark trip, nominal sample
-     - 6.6 to 9.3 codes
+     - 6.4 to 11.2 codes
+   * - trip_drift
+     - full minus windowed ramp
+     - -0.24 codes (ff_hot_low, 3.6 V)
    * - switches
      - worst on-resistance (rst_a, Cfb to out, Cfb to vref, sample, rc1)
      - 7.0 / 3.1 / 20.3 / 5.3 / 74.1 kOhm
 
 One full 1024-code line at fast was converted by the full_line bench of
-`make full-line` and compared with the convert bench at the same corner.
-Both were run on their own with signoff sim, on the deck whose step line is
-trimmed on the channel's own column. The results are listed below.
+`make full-line` and compared with the convert bench at the same corner, both
+on the extracted core of revision 0311041. The results are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -835,20 +914,20 @@ trimmed on the channel's own column. The results are listed below.
      - Dark code
      - 40 mV step
    * - windowed (256 codes)
-     - 40.001 mV
-     - 8
-     - 627 codes
+     - 40.000 mV
+     - 10
+     - 628 codes
    * - full line (1024 codes)
-     - 40.001 mV
-     - 8
-     - 625 codes
+     - 40.000 mV
+     - 10
+     - 628 codes
 
-The full line reads two codes fewer, one code outside the 1-code agreement
-that it must show (section 11). The trip_drift bench converts the 40 mV
-level against a windowed and a full ramp side by side (sample_hold and
-comparator) and reads the same miss in under a minute. Its figures (full
-minus windowed, extracted core, signoff sim trip_drift at revision a140225)
-are listed below.
+The full line agrees with the windowed one exactly. The trip_drift bench
+converts the 40 mV level against a windowed and a full ramp side by side
+(sample_hold and comparator) in under a minute, and the project's row
+trip_drift holds it within 1 code at every corner. Its figures (full minus
+windowed, extracted core, signoff sim trip_drift at revision 0311041) are
+listed below.
 
 .. list-table::
    :header-rows: 1
@@ -856,17 +935,17 @@ are listed below.
    * - Corner
      - Full minus windowed
    * - typical
-     - -0.30 codes
+     - -0.07 codes
    * - slow
-     - -0.09 codes
+     - -0.02 codes
    * - fast
-     - -1.80 codes
+     - -0.23 codes
 
-While stage 1 is railed, out1 rests at its clamp near 36 mV and node C
-near 70 mV. At 85 C the inner rc2 device (28 pA) and gate tunnelling into
-the stage-2 pair (26 pA) charge C by about 0.5 mV/us, and stage 1's gain of
-about 8.5 at the trip refers that to B. The model carries this drift as a
-term of its own (section 6).
+While stage 1 is railed, its clamp holds out1 about 0.1 V below the
+auto-zero level, so node C stays near vref. There the inner rc2 device and
+gate tunnelling into the stage-2 pair charge C by about 0.08 mV/us at 85 C,
+against 0.5 mV/us when out1 rested near 36 mV with the earlier clamp. The
+model carries what is left as a drift term of its own (section 6).
 
 11. Unmet items
 ---------------
@@ -880,19 +959,12 @@ every sign-off run. No limit was eased for them.
    * - Item
      - Figure
      - Reason
-   * - Full line against the windowed line at fast
-     - 625 codes against 627, limit 1 code
-     - Node C of the comparator charges by about 0.5 mV/us at 85 C while
-       stage 1 is railed (section 10). Three attempts on the schematic
-       (a longer inner rc2 device, a narrower stage-2 pair, Cp of 4 and 6
-       units) left -1.18 codes at best on trip_drift. A clamp that holds
-       out1 near its auto-zero level needs the comparator redrawn.
    * - Planted fault on the sink cascode's gate filter
      - noise at fast 115.8 uV with the fault against 106.7 uV without it
      - The fault still raises the noise, but the 160 uV row no longer
        catches it since the comparator was band-limited. It stays in as a
        listed miss.
 
-`make technique` was last run at revision 20d4d37 on schematics (dark code 8
-as designed, 8 with the pixel's reset level and 8 with the amplifier's
-threshold moved by 5 mV).
+`make technique` was last run on a fresh clone of revision 6ea4c31 on
+schematics (dark code 8 as designed, 8 with the pixel's reset level and 8
+with the amplifier's threshold moved by 5 mV).

@@ -386,3 +386,92 @@ attempt at it.
    The first run of this deck read 40.003, 40.002 and 40.001 mV (typical,
    slow, fast; signoff sim convert), and each convert run takes about
    9 minutes.
+
+8. Repairs after the review of the signed-off channel
+-----------------------------------------------------
+
+8.1 Crowbar current in the comparator's output stage
+   The output inverter took stage 2's output, which rests at its auto-zero
+   level near 0.35 V from cycle 0 until the pedestal or the signal moves
+   hold, and its trip point sat near 0.4 V. Both devices conducted there,
+   and again in the released state, where stage 2 reaches only about 0.66 V
+   at fast because its output cannot rise above its tail. The comparator
+   drew 10.6 uA at fast against 6.9 uA with the inverter removed, and the
+   line average at fast was 44.5 uW against the 45 uW of the power row
+   (convert, extracted core, revision 6ea4c31).
+   Fix: a weak input device (0.15/8 um) with a 0.25 uA source from pbias as
+   its load, then two small inverters. The stage draws at most 0.25 uA at
+   any input and trips at 0.41, 0.47 and 0.54 V (fast, typical, slow; a DC
+   sweep of the stage alone, not kept), above the auto-zero level and below
+   the released level at every corner, so the inverters behind it see a
+   full swing. The convert bench reads 40.2 uW at fast (make full-line, revision 0311041).
+
+8.2 Full line against the windowed line, fourth attempt
+   Two comparators side by side, one held railed for 20 us (schematic, fast,
+   exploratory decks not kept), showed that the drift is C's leakage alone.
+   With the inner rc2 device made 1000 times smaller trip_drift read
+   -1.25 codes instead of -2.38, and with a thick-oxide stage-2 pair as well
+   it read +0.02 codes, so the inner rc2 device and gate tunnelling into the
+   stage-2 pair each took about half.
+   Attempt 4: a clamp that holds out1 near its auto-zero level. A follower
+   20 times wider than before held out1 at 0.23 V and cut C's drift from
+   0.57 to 0.10 mV/us, but its current at the auto-zero point took most of
+   stage 1's gain, and trip_drift stayed at -1.84 codes. The clamp became a
+   common-gate device from the same replica, which passes under 10 nA at
+   the auto-zero point and pulls a PMOS pull-up on once out1 falls about
+   0.1 V below it. Without damping the clamp and its pull-up broke into a
+   relaxation oscillation, and a 50 fF unit from the pull-up's gate to out1
+   damps it. out1 then rests near 0.26 V while stage 1 is railed, against
+   36 mV before, and C drifts by 0.08 mV/us at fast.
+   A longer stage 1 (pair 2.4/1 um, mirror 1/4 um) raised its gain from
+   about 9 to 25 and took trip_drift to -0.04 codes at fast, with the full
+   line at fast reading 635 codes against 635 windowed (make full-line on
+   an uncommitted tree). It was not kept, because stage 1 then settled too
+   slowly between rc1 and rc2. hold still moved by 2.7 mV there in some
+   samples, stage 1 carried the move past the opening of rc2, and 7 of 30
+   mismatch_dark samples at slow never released at the pedestal (extracted
+   comparator). With one noise-limit unit instead of two, 2 of 30 still did
+   not release. Stage 1 keeps its earlier sizes.
+   Result: trip_drift reads -0.23, -0.07 and -0.02 codes (fast, typical,
+   slow; signoff sim trip_drift, extracted core, revision 0311041), and
+   mismatch_dark keeps every sample (0.71 LSB rms at slow, extracted core).
+   make full-line at fast on revision 0311041 reads a dark code of 10 and a
+   40 mV step of 628 codes on the full line, equal to its windowed convert
+   run, so the item leaves the pending list.
+
+8.3 Sink noise over its budget
+   The noise estimate counted the sink with the bench pixel. Counted apart,
+   with the bias devices that serve only its gate and cascode gate, the sink
+   gave 30.5, 25.4 and 36.5 uV (typical, slow, fast; signoff sim noise,
+   extracted core, working tree of 2026-12-22 with the earlier sink)
+   against its 18 uV row. The four hv
+   units at gm/ID 11.5 gave 16.1 uV each at fast, almost all channel
+   thermal noise, and the 2 MOhm gate filter and the master's P slave added
+   12.1 and 9.2 uV.
+   Cause: the units had only 0.14 V to 0.24 V of tail, because the cascode
+   gate is made from the core supply and the hv cascode needs 0.73 V of
+   gate-source voltage at slow. A plain resistor in place of the units, at
+   the same tail voltage, still gave 13.1 and 22.9 uV (slow, fast;
+   schematic, exploratory deck not kept), so source degeneration inside
+   that voltage could not meet the row, and hv units with a lower gm/ID
+   would have needed a gate above the supply at slow.
+   Fix: the replica of the cascode gate got a 2.1 MOhm lift, which asks for
+   more than the supply leaves at typical and slow, so its P slave goes into
+   triode and the cascode gate rides about 20 mV under vdd. At fast the
+   replica takes over and bounds the tail. The units are long lv devices
+   (0.2/14 um) at gm/ID near 2.5 that take the whole tail, 0.32, 0.47 and
+   0.61 V (slow, typical, fast), at the edge of triode. The master is the
+   same device 9 % longer under its copy of the cascode. Their thin gate
+   leaks about 2 nA into the sink gate filter at fast, so the units are
+   kept narrow. The filter resistor grew from 2 to 6 MOhm, because the P
+   slave's noise reaches the column four times over.
+   Result: the sink gives 12.6, 13.8 and 15.9 uV (slow, typical, fast;
+   signoff sim noise, extracted core, working tree of 2026-12-22) and
+   carries 3.77, 4.01 and 4.11 uA (operating point of bias and sink alone,
+   column at 1.5 V). It holds its current down to a column of about 0.4 V
+   at slow, 0.5 V at typical and 0.6 V at fast, against 0.2 V before. At
+   fast it stays 12 % inside the row, short of the 20 % margin aimed at
+   (14.4 uV). With the
+   schematic core at fast the noise bench no longer finds its operating
+   point, while the extracted core does. The unfiltered cascode gate of
+   the planted fault now adds only 4.5 uV to the sink at fast.

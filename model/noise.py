@@ -7,8 +7,8 @@ import math
 BOLTZMANN = 1.380649e-23
 
 # Parts of the noise bench, input-referred in uV rms
-PARTS = ("pixel", "bias", "amplifier", "sample_hold", "comparator", "rc1_ktc", "rc2_ktc", "other", "quantization")
-AFTER_GAIN = ("comparator", "rc1_ktc", "rc2_ktc")
+PARTS = ("pixel", "sink", "bias", "amplifier", "sample_hold", "comparator", "autozero_ktc", "other", "quantization")
+AFTER_GAIN = ("comparator", "autozero_ktc")
 
 
 class NoiseError(ValueError):
@@ -43,7 +43,8 @@ def storage_first_budget(parts, chain_gain, kelvin, storage_f):
     The reset and signal levels each leave kT/C of the storage capacitor at
     the column. With no gain before it, the comparator and its auto-zero
     terms are referred to the column at unit gain instead of through the
-    chain's gain. Pixel, bias, references and quantization stay as they are.
+    chain's gain. Pixel, sink, bias, references and quantization stay as
+    they are.
     """
     check_parts(parts)
     if not (chain_gain > 0 and kelvin > 0 and storage_f > 0):

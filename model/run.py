@@ -122,6 +122,7 @@ def noise_inputs(folder):
     bench = folder / "noise"
     powers, _ = noise_post.estimate(bench)
     parts, input_uv = noise_post.input_uv(powers)
+    parts |= noise_post.joined_uv(parts)
     chain_gain, kelvin = spice_log.read(bench / "run.log", ["chain_gain", "temp_k"])
     return parts, input_uv, chain_gain, kelvin
 

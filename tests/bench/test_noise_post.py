@@ -164,3 +164,50 @@ def test_comparator_flicker_is_cut_by_the_auto_zero():
     assert short < long
     slow = {"frequency": frequency, "onoise_x": one_pole(frequency, 1e-5, 100.0), "onoise_spectrum": one_pole(frequency, 1e-5, 100.0)}
     assert noise_post.comparator_parts(slow, 1.0, 5e-6)["comparator"] < 1e-2 * noise_post.once_power(frequency, slow["onoise_x"])
+
+
+def sink_vectors(density):
+    frequency = np.logspace(0, 10, 401)
+    parts = {
+        "onoise_n.xsink.xs1.nsg13_hv_nmos": one_pole(frequency, density, 1e6),
+        "onoise_n.xbias.xps.nsg13_lv_pmos": one_pole(frequency, density, 1e6),
+        "onoise_n.xbias.xrscf.nr1": one_pole(frequency, density, 1e6),
+        "onoise_n.xbias.xpbias.nsg13_lv_pmos": one_pole(frequency, density, 1e6),
+        "onoise_n.xpixel.xfollow.nsg13_hv_nmos": one_pole(frequency, density, 1e6),
+    }
+    total = np.sqrt(sum(value**2 for value in parts.values()))
+    return {"frequency": frequency, **parts, "onoise_spectrum": total}
+
+
+def test_sink_takes_its_own_gate_bias_from_the_bias_block():
+    floor, corner, delta_t = 1e-7, 1e6, 4.4e-6
+    parts = noise_post.chain_parts(sink_vectors(floor), 8.0, delta_t, noise_post.GROUPS)
+    one = 2 * floor**2 * (math.pi * corner / 2) * (1 - math.exp(-2 * math.pi * corner * delta_t)) / 64
+    assert set(parts) == {"sink", "bias", "pixel"}
+    assert parts["sink"] == pytest.approx(3 * one, rel=0.02)
+    assert parts["sink"] == pytest.approx(3 * parts["bias"], rel=1e-6)
+    assert parts["pixel"] == pytest.approx(parts["bias"], rel=1e-6)
+
+
+@pytest.mark.parametrize("name, group", [
+    ("onoise_n.xbias.xsbias.nsg13_hv_nmos", "sink"),
+    ("onoise_r.xbias.xcscf.r1", "sink"),
+    ("onoise_n.xbias.xnbias.nsg13_lv_nmos", "bias"),
+    ("onoise_n.xsink.xcasc.nsg13_hv_nmos", "sink"),
+    ("onoise_n.xamp.x7.nsg13_hv_nmos", "amplifier"),
+    ("onoise_n.xbiasx.xps.nsg13_lv_pmos", "other"),
+    ("onoise_rramp", "other"),
+])
+def test_group_of_takes_the_longest_listed_path(name, group):
+    assert noise_post.group_of(name, noise_post.GROUPS) == group
+
+
+def test_autozero_ktc_joins_rc1_and_rc2():
+    joined = noise_post.joined_uv({"rc1_ktc": 12.0, "rc2_ktc": 5.0, "amplifier": 40.0})
+    assert joined == {"autozero_ktc": pytest.approx(13.0)}
+
+
+@pytest.mark.parametrize("rms", [{"rc1_ktc": 12.0}, {"rc1_ktc": 12.0, "rc2_ktc": float("nan")}, {"rc1_ktc": -1.0, "rc2_ktc": 5.0}])
+def test_autozero_ktc_with_a_missing_or_garbled_part_fails(rms):
+    with pytest.raises(ValueError):
+        noise_post.joined_uv(rms)

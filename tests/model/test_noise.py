@@ -8,8 +8,8 @@ import pytest
 
 from model import noise
 
-PARTS = {"pixel": 69.3, "bias": 17.9, "amplifier": 45.1, "sample_hold": 9.0, "comparator": 24.8,
-         "rc1_ktc": 11.7, "rc2_ktc": 2.5, "other": 16.7, "quantization": 18.0}
+PARTS = {"pixel": 63.2, "sink": 13.8, "bias": 14.1, "amplifier": 45.1, "sample_hold": 9.0, "comparator": 24.8,
+         "autozero_ktc": 12.0, "other": 16.7, "quantization": 18.0}
 
 
 def test_total_is_the_root_sum_of_squares():
@@ -28,8 +28,9 @@ def test_storage_first_column():
     assert budget["amplifier"] == 0
     assert budget["sample_hold"] == pytest.approx(91.0, abs=0.1)
     assert budget["comparator"] == pytest.approx(24.8 * 7.84)
-    assert budget["rc1_ktc"] == pytest.approx(11.7 * 7.84)
+    assert budget["autozero_ktc"] == pytest.approx(12.0 * 7.84)
     assert budget["pixel"] == PARTS["pixel"] and budget["quantization"] == PARTS["quantization"]
+    assert budget["sink"] == PARTS["sink"]
     assert noise.total(budget) > noise.total(PARTS)
 
 
@@ -41,7 +42,7 @@ def test_storage_kt_over_c_follows_temperature_and_capacitance():
     assert large == pytest.approx(cold / 2)
 
 
-@pytest.mark.parametrize("change", [{"pixel": None}, {"comparator": float("nan")}, {"bias": -1.0}])
+@pytest.mark.parametrize("change", [{"pixel": None}, {"sink": None}, {"autozero_ktc": None}, {"comparator": float("nan")}, {"bias": -1.0}])
 def test_missing_or_garbled_part_fails(change):
     parts = dict(PARTS)
     for name, value in change.items():
@@ -59,3 +60,18 @@ def test_missing_or_garbled_part_fails(change):
 def test_bad_constants_fail(gain, kelvin, farad):
     with pytest.raises(noise.NoiseError):
         noise.storage_first_budget(PARTS, gain, kelvin, farad)
+
+
+def test_sink_apart_from_the_pixel_keeps_the_total():
+    joined = dict(PARTS)
+    joined["pixel"] = math.hypot(PARTS["pixel"], PARTS["sink"])
+    joined["sink"] = 0.0
+    assert noise.total(joined) == pytest.approx(noise.total(PARTS))
+    assert noise.channel_budget(PARTS, noise.total(PARTS))["sink"] == 13.8
+
+
+def test_rc1_and_rc2_alone_do_not_stand_for_the_joined_kt_over_c():
+    parts = {name: value for name, value in PARTS.items() if name != "autozero_ktc"}
+    parts |= {"rc1_ktc": 11.7, "rc2_ktc": 2.5}
+    with pytest.raises(noise.NoiseError):
+        noise.channel_budget(parts, 100.0)

@@ -108,7 +108,7 @@ cancels both, so the dark code must stay within 1 code.
 
 The shifted threshold sits in the amplifier's schematic, so every variant runs
 on schematics, the drawn core included. The last run of `make technique`
-(typical corner, revision 20d4d37) gave:
+(typical corner, a fresh clone of revision 6ea4c31) gave:
 
 | Variant | Dark code |
 |---|---|
