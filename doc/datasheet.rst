@@ -26,7 +26,7 @@ model and not part of the channel.
 ::
 
    pixel (bench)   | column channel (1.2 V core, 3.3 V switch drive)                           | sequencer
-   FD -> SF --col--+--Cin--+--[amp]--+--out--[S]--hold--Cc--B--[stage1]--Cp--[stage2]--[inv]--+--> comp
+   FD -> SF --col--+--Cin--+--[amp]--+--out--[S]--hold--Cc--B--[stage1]--Cp--[stage2]--[out]--+--> comp
           |        |       +--Cfb----+   rst_a: in=out, Cfb plate on vref  |                  |   Gray latch
         [sink]     |                                  Cs (bottom plate = ramp)                |   rst_a sample
                    |                                   ramp <- ramp source through 1 kOhm     |   rc1 rc2 ramp
@@ -42,11 +42,12 @@ circuit/. The channel top (column.sp) joins them.
      - Content
    * - column_bias
      - iref nbias ncasc pbias pcasc sbias scasc vdd vss
-     - Gate bias masters from one 1 uA reference. Sink gate and sink
-       cascode gate filtered (2 MOhm with 10 pF and 4 pF)
+     - Gate bias masters from one 1 uA reference. Sink gate filtered by
+       6 MOhm and 10 pF, sink cascode gate by 2 MOhm and 4 pF
    * - column_sink
      - col sbias scasc vss
-     - Cascoded sg13_hv sink, 4 uA, gm/ID 11.5
+     - 4 uA sink of four long lv units (gm/ID near 2.5) under an sg13_hv
+       cascode whose gate rides near vdd
    * - column_amp
      - col out vref rst_a nbias ncasc pbias pcasc vdd vdd_hv vss
      - Cascoded common-source amplifier at 8 uA, sg13_hv input and N
@@ -327,10 +328,9 @@ The figures below come from ngspice runs on the extracted core. The drawn
 column_amp, sample_hold and comparator are simulated from their extracted
 netlists, and the bias block, the sink and the bench pixel from their
 schematics with junction areas and estimated wire loads, with the kit's
-corner models. Run "signoff run" is the whole sign-off of revision 3f363a0
-(`make check`, all four configurations, from a clean clone with an empty
-HOME, 27 min 27 s on 8 cores). Every figure of a row met before that
-revision equals the one of revision cc46348. The corners are
+corner models. Run "signoff run" is the whole sign-off of revision 9fdd4cf
+(`.ci/run`, which calls `make check` on all four configurations, from a
+clean clone with an empty HOME, 21 min 37 s on 8 cores). The corners are
 typical (tt, 1.2 V, 3.3 V, 27 C), slow (ss, 1.08 V, 3.0 V, -20 C, wcs
 passives) and fast (ff, 1.32 V, 3.6 V, 85 C, bcs passives). Every convert
 run first checks that the column step is 40.00 +/- 0.05 mV, the column reset
@@ -350,13 +350,13 @@ with the worst figure over the corners that the row is held at.
      - Run
    * - 40 mV step
      - 640 +/- 20 codes at typical, +/- 32 at every corner
-     - 631 (typical), 631 (slow), 627 (fast)
+     - 631 (typical), 631 (slow), 628 (fast)
      - all
      - extracted core
      - signoff run, convert
    * - Dark code
      - 4 to 12 at typical, 1 to 16 at every corner
-     - 8 (typical), 7 (slow), 8 (fast)
+     - 10 (typical), 8 (slow), 10 (fast)
      - all
      - extracted core
      - signoff run, convert
@@ -366,9 +366,15 @@ with the worst figure over the corners that the row is held at.
      - typical
      - extracted core
      - signoff run, convert
+   * - Power per column at every corner (own row)
+     - at most 45 uW
+     - 34.8 / 29.3 / 39.9 uW (typical / slow / fast)
+     - all
+     - extracted core
+     - signoff run, convert
    * - Dark line 160 uV below black (own row)
      - a code from 1 to 12 with valid
-     - 5, valid
+     - 6, valid
      - typical
      - extracted core
      - signoff run, convert_below_black
@@ -380,13 +386,13 @@ with the worst figure over the corners that the row is held at.
      - signoff run, convert_24mv
    * - Input-referred noise
      - at most 160 uV rms
-     - 92.7 / 83.2 / 106.7 uV (typical / slow / fast)
+     - 87.9 / 79.8 / 99.5 uV (typical / slow / fast)
      - all
      - extracted core, .noise estimate
      - signoff run, noise
    * - Noise, stretch
      - at most 110 uV rms
-     - 106.7 uV at fast (met)
+     - 99.5 uV at fast (met)
      - all
      - extracted core, .noise estimate
      - signoff run, noise
@@ -398,19 +404,19 @@ with the worst figure over the corners that the row is held at.
      - signoff run, settle
    * - Phase margin, amplify / reset / auto-zero
      - at least 60 deg
-     - 95.2 / 87.1 / 77.8 deg (worst corners)
+     - 95.2 / 87.1 / 77.1 deg (worst corners)
      - all
      - extracted core
      - signoff run, loop
    * - Dark spread, 30 samples
      - at most 2 LSB rms
-     - 0.40 LSB (mean 7.78 codes)
+     - 0.52 LSB (mean 8.50 codes)
      - slow, 1.08 V, -20 C
      - extracted core
      - signoff run, mismatch_dark
    * - Gain spread, 30 samples
      - at most 1 % rms
-     - 0.16 % (mean 7.859 V/V)
+     - 0.16 % (mean 7.858 V/V)
      - slow, 1.08 V, -20 C
      - extracted core
      - signoff run, mismatch_gain
@@ -440,30 +446,44 @@ with the worst figure over the corners that the row is held at.
      - signoff run, sample_hold
    * - Drawn comparator alone, auto-zero margin
      - at least 60 deg
-     - 77.9 deg (slow)
+     - 77.3 deg (slow)
      - all
      - extracted comparator
      - signoff run, comparator
+   * - Full ramp against windowed ramp at the 40 mV level (own row)
+     - within +/- 1 code
+     - -0.07 / -0.02 / -0.23 codes (typical / slow / fast)
+     - all
+     - extracted core
+     - signoff run, trip_drift
+   * - Noise parts: amplifier, sink, bias, comparator, sample-and-hold,
+       rc1 and rc2 kT/C (own rows)
+     - at most 54, 18, 30, 30, 11 and 14 uV rms
+     - 52.7, 15.9, 14.9, 26.5, 9.9 and 13.2 uV (fast, the worst corner of
+       each)
+     - all
+     - extracted core, .noise estimate
+     - signoff run, noise
    * - Model code of the 40 mV step against transistors
      - +/- 4 LSB
      - 0 (typical),
-       0 (slow),
-       +1 LSB (fast)
+       -1 (slow),
+       0 LSB (fast)
      - all
      - model and extracted core
      - signoff run, model
    * - Model INL, stretch
      - at most 1 LSB over the full span
-     - 0.34 (typical),
-       0.33 (slow),
-       0.72 LSB (fast)
+     - 0.29 (typical),
+       0.38 (slow),
+       0.70 LSB (fast)
      - all
      - model
      - signoff run, model
    * - Model DNL
      - none, printed
      - 0.002 (typical),
-       0.003 (slow),
+       0.005 (slow),
        0.004 LSB (fast)
      - all
      - model
@@ -543,19 +563,19 @@ The model's figures at each corner are listed below.
      - Fast
    * - Model code of the 40 mV step
      - 631
-     - 631
+     - 630
      - 628
    * - Transistor code of the 40 mV step
      - 631
      - 631
-     - 627
+     - 628
    * - Worst INL (LSB)
-     - 0.34
-     - 0.33
-     - 0.72
+     - 0.29
+     - 0.38
+     - 0.70
    * - Worst DNL (LSB)
      - 0.002
-     - 0.003
+     - 0.005
      - 0.004
 
 7. Noise against a storage-first column
@@ -604,10 +624,9 @@ configuration, and the limits are listed below in uV rms.
      - noise_autozero_ktc
      - 14
 
-The budget at the typical corner is listed below in uV rms at the column,
-from the noise bench at typical on the extracted core (signoff sim noise,
-typical, extracted core, working tree of 2026-12-22), set side by side by
-the model's budget functions. Parts add as the root of the sum of squares.
+The budget at the typical corner is listed below in uV rms at the column
+(signoff run, model, from the noise bench on the extracted core). Parts add
+as the root of the sum of squares.
 
 .. list-table::
    :header-rows: 1
@@ -647,8 +666,6 @@ the model's budget functions. Parts add as the root of the sum of squares.
      - 236.9
 
 The picture below shows both budgets at every corner (signoff run, model).
-It has not been rerun since the sink was redesigned, so it still counts the
-sink with the pixel, and its totals are those of the earlier sink.
 
 .. image:: noise.png
 
@@ -697,7 +714,7 @@ are listed below with the figures of their own sign-off runs.
 
 The bias block and the sink are not drawn yet. Their area a column is
 estimated below from their netlists by `make area` (doc/area.py, revision
-of this datasheet's sign-off run). It counts the cap_cmim plates, the rhigh
+9fdd4cf). It counts the cap_cmim plates, the rhigh
 resistors and the active area of each transistor, with no wiring, spacing
 or wells, so a drawing will take more. The bias block holds 15.26 pF of
 cap_cmim a column (10 pF and 4 pF for the sink's two gate filters, 1 pF for
@@ -753,8 +770,8 @@ counted with its block. The ramp, the clock, the sequencer, vref and the
 1 uA into iref are not counted.
 
 The power of each block is listed below in uW. The figures come from the
-extracted core (signoff sim, power, one run at each corner, circuits and
-layout of revision cc46348).
+extracted core (signoff sim, power, one run at each corner, revision
+9fdd4cf).
 
 .. list-table::
    :header-rows: 1
@@ -766,24 +783,24 @@ layout of revision cc46348).
      - Fast
    * - column_sink
      - pixel supply
-     - 13.01
-     - 11.16
-     - 14.89
+     - 13.21
+     - 11.31
+     - 14.78
    * - column_amp core, load master and switch timing
      - vdd
      - 8.82
      - 7.48
      - 9.96
-   * - comparator stages, clamp and auto-zero drivers
+   * - comparator stages, clamp, output stage and auto-zero drivers
      - vdd
-     - 8.88
-     - 6.99
-     - 14.98
+     - 9.00
+     - 7.41
+     - 10.64
    * - column_bias
      - vdd
-     - 3.97
-     - 3.31
-     - 4.61
+     - 3.62
+     - 2.93
+     - 4.45
    * - Switch drivers and level shifters
      - vdd_hv, vdd
      - 0.05
@@ -791,32 +808,31 @@ layout of revision cc46348).
      - 0.06
    * - Total, line average
      -
-     - 34.73
-     - 29.01
-     - 44.51
+     - 34.71
+     - 29.19
+     - 39.89
    * - Total, reset state
      -
-     - 34.08
-     - 28.52
-     - 43.49
+     - 33.61
+     - 28.31
+     - 38.52
 
-The line average at typical, 34.73 uW, agrees with the 34.787 uW of the
-convert bench (signoff run) within 0.2 %. The convert bench takes the channel
-top on one core supply, feeds the column from the bench pixel and averages
-the third line, in which the step converts. The power bench feeds the column
-from a source behind 5 kOhm and averages the first line. The reset state,
-which is also the state of an idle channel, is averaged over cycles 0 to 50.
-The power row of the specification is held at typical only. At fast the
-total reaches 44.5 uW.
+The line average at typical agrees with the convert bench within 0.2 %. The
+convert bench takes the channel top on one core supply, feeds the column
+from the bench pixel and averages the third line, in which the step
+converts. The power bench feeds the column from a source behind 5 kOhm and
+averages the first line. The reset state, which is also the state of an
+idle channel, is averaged over cycles 0 to 50. The power row of the
+specification is held at typical, and the project's row power_all_corners
+holds the same 45 uW at every corner.
 
-Most of the comparator's rise at fast is its output inverter. While stage 2
-sits at its auto-zero level, the inverter's input is near its threshold and
-both of its devices conduct. The comparator alone (schematic, signoff sim
-outside the sign-off, rc1 and rc2 closed) drew 10.6 uA at fast and 6.9 uA
-with the inverter removed, against 6.9 uA and 6.6 uA at typical. Stage 2
-stays near that level from cycle 0 until the signal or the pedestal moves
-hold, so a full line of 1235 cycles spends a smaller share of its time there
-than the windowed line does.
+The comparator's output stage draws at most its 0.25 uA source at any
+input level, so stage 2 resting at its auto-zero level costs no crowbar
+current. The comparator's share at fast fell from 14.98 uW (revision
+cc46348, with an inverter on stage 2) to 10.64 uW, and the line average at
+fast from 44.51 to 39.89 uW. While a bright line holds stage 1 railed, the
+clamp's pull-up carries the mirror's current of up to 4 uA, as the earlier
+follower clamp did.
 
 10. Crossings and full line
 ---------------------------
@@ -960,10 +976,12 @@ every sign-off run. No limit was eased for them.
      - Figure
      - Reason
    * - Planted fault on the sink cascode's gate filter
-     - noise at fast 115.8 uV with the fault against 106.7 uV without it
-     - The fault still raises the noise, but the 160 uV row no longer
-       catches it since the comparator was band-limited. It stays in as a
-       listed miss.
+     - sink's part at fast 16.5 uV with the fault against 15.9 uV without
+       it, row noise_sink at most 18 uV
+     - With the cascode gate near vdd, that gate's noise reaches the column
+       weakly, so the fault no longer fails a row. It stays in as a listed
+       miss. The fault on the sink gate's own filter is caught by the same
+       row (111.6 uV at fast).
 
 `make technique` was last run on a fresh clone of revision 6ea4c31 on
 schematics (dark code 8 as designed, 8 with the pixel's reset level and 8

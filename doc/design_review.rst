@@ -251,3 +251,57 @@ N1. The table uses the columns and severities of section 2.
        step_code 639, step_codes 631 in 8 min 27 s); fresh-clone technique
        run: make technique the same way (dark code 8 in all three variants,
        three ngspice processes, 5 min 54 s)
+   * - N2
+     - The noise estimate grouped the sink with the bench pixel, so the
+       channel's own noise was understated and the planted fault on the
+       sink cascode's gate filter moved the total at fast from 106.7 to
+       115.8 uV without failing a row.
+     - degrades
+     - The noise bench prints the sink as its own part, with the bias
+       devices that serve only its gates, and the rc1 and rc2 kT/C as one
+       figure. Each part of the channel has a row of the project's own at
+       every corner. Counted apart, the sink gave 36.5 uV at fast against
+       its 18 uV row, so its units became long lv devices under a cascode
+       gate near vdd, with a 6 MOhm gate filter. The cascode-filter fault no
+       longer moves the sink's part past its row and stays a listed miss. A
+       fault on the sink gate's filter is caught by noise_sink.
+     - the project's rows noise_amplifier, noise_sink, noise_bias,
+       noise_comparator, noise_sample_hold and noise_autozero_ktc at every
+       corner, worst at fast: 52.7, 15.9, 14.9, 26.5, 9.9 and 13.2 uV
+       (signoff run of revision 9fdd4cf); the faults sink_gate_filter
+       (caught) and sink_cascode_filter (listed miss)
+   * - N3
+     - While stage 2 rests at its auto-zero level, the output inverter's
+       input sits near its threshold and both devices conduct. The
+       comparator drew 10.6 uA at fast against 6.9 uA without the inverter,
+       and the line average at fast was 44.5 uW against 45 uW.
+     - risk
+     - A weak input device with a 0.25 uA source from pbias as its load,
+       then two small inverters. The stage draws at most 0.25 uA at any
+       input and trips between 0.41 V and 0.54 V, above the auto-zero level
+       and below the released level at every corner.
+     - the project's row power_all_corners (convert.power_uw within 45 uW at
+       every corner): 34.8, 29.3 and 39.9 uW (typical, slow, fast; signoff run of revision 9fdd4cf)
+   * - N4
+     - The full 1024-code line at fast read 625 codes for the 40 mV step
+       against 627 windowed, because node C drifted by about 0.5 mV/us
+       while stage 1 rested on its clamp near 36 mV.
+     - degrades
+     - A common-gate clamp from the stage-1 replica with a PMOS pull-up
+       holds out1 about 0.1 V below its auto-zero level while stage 1 is
+       railed, so C stays near vref and drifts by 0.08 mV/us at fast. The
+       drawn comparator carries the clamp, its damping unit and the new
+       output stage, and signs off on its own.
+     - the project's row trip_drift (within 1 code at every corner):
+       -0.07, -0.02 and -0.23 codes (typical, slow, fast; signoff run of
+       revision 9fdd4cf); make full-line at fast on revision 0311041: 628 codes
+       on the full line against 628 windowed, dark code 10 in both
+   * - N5
+     - The datasheet's area counted the three drawn strips only and left
+       out the bias block's 15 pF of filters and the sink.
+     - degrades
+     - The datasheet's layout table lists the bias block and the sink as
+       not drawn, with their capacitor, resistor and transistor area a
+       column from make area, and the column's total with them.
+     - the datasheet's layout section: 12025 um2 for the bias block,
+       135 um2 for the sink, 25399 um2 a column with the three strips

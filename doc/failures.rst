@@ -404,7 +404,8 @@ attempt at it.
    any input and trips at 0.41, 0.47 and 0.54 V (fast, typical, slow; a DC
    sweep of the stage alone, not kept), above the auto-zero level and below
    the released level at every corner, so the inverters behind it see a
-   full swing. The convert bench reads 40.2 uW at fast (make full-line, revision 0311041).
+   full swing. The convert bench reads 40.2 uW at fast (make full-line,
+   revision 0311041).
 
 8.2 Full line against the windowed line, fourth attempt
    Two comparators side by side, one held railed for 20 us (schematic, fast,
@@ -434,7 +435,8 @@ attempt at it.
    not release. Stage 1 keeps its earlier sizes.
    Result: trip_drift reads -0.23, -0.07 and -0.02 codes (fast, typical,
    slow; signoff sim trip_drift, extracted core, revision 0311041), and
-   mismatch_dark keeps every sample (0.71 LSB rms at slow, extracted core).
+   mismatch_dark keeps every sample (0.52 LSB rms at slow, signoff run of
+   revision 9fdd4cf).
    make full-line at fast on revision 0311041 reads a dark code of 10 and a
    40 mV step of 628 codes on the full line, equal to its windowed convert
    run, so the item leaves the pending list.
@@ -443,11 +445,10 @@ attempt at it.
    The noise estimate counted the sink with the bench pixel. Counted apart,
    with the bias devices that serve only its gate and cascode gate, the sink
    gave 30.5, 25.4 and 36.5 uV (typical, slow, fast; signoff sim noise,
-   extracted core, working tree of 2026-12-22 with the earlier sink)
-   against its 18 uV row. The four hv
-   units at gm/ID 11.5 gave 16.1 uV each at fast, almost all channel
-   thermal noise, and the 2 MOhm gate filter and the master's P slave added
-   12.1 and 9.2 uV.
+   extracted core, earlier sink) against its 18 uV row. The four hv units at
+   gm/ID 11.5 gave 16.1 uV each at fast, almost all channel thermal noise,
+   and the 2 MOhm gate filter and the master's P slave added 12.1 and
+   9.2 uV.
    Cause: the units had only 0.14 V to 0.24 V of tail, because the cascode
    gate is made from the core supply and the hv cascode needs 0.73 V of
    gate-source voltage at slow. A plain resistor in place of the units, at
@@ -466,12 +467,18 @@ attempt at it.
    kept narrow. The filter resistor grew from 2 to 6 MOhm, because the P
    slave's noise reaches the column four times over.
    Result: the sink gives 12.6, 13.8 and 15.9 uV (slow, typical, fast;
-   signoff sim noise, extracted core, working tree of 2026-12-22) and
-   carries 3.77, 4.01 and 4.11 uA (operating point of bias and sink alone,
-   column at 1.5 V). It holds its current down to a column of about 0.4 V
-   at slow, 0.5 V at typical and 0.6 V at fast, against 0.2 V before. At
-   fast it stays 12 % inside the row, short of the 20 % margin aimed at
-   (14.4 uV). With the
-   schematic core at fast the noise bench no longer finds its operating
-   point, while the extracted core does. The unfiltered cascode gate of
-   the planted fault now adds only 4.5 uV to the sink at fast.
+   signoff sim noise, extracted core, revision 9fdd4cf) and carries 3.77,
+   4.01 and 4.11 uA (operating point of bias and sink alone, column at
+   1.5 V). It holds its current down to a column of about 0.4 V at slow,
+   0.5 V at typical and 0.6 V at fast, against 0.2 V before. At fast it
+   stays 12 % inside the row, short of the 20 % margin aimed at (14.4 uV).
+   With the schematic core at fast the noise bench no longer finds its
+   operating point, while the extracted core does. With the cascode gate
+   near vdd the sink's current follows vdd above the gate filter's 20 kHz
+   pole more than before, and no bench checks that yet.
+   The planted fault on the cascode gate's filter now adds only 0.6 to
+   2.0 uV to the sink's part, under its row, so it stays a listed miss. The
+   sink gate's filter holds the row instead: wired across its resistor
+   (tests/faults/sink_gate_filter.patch) it takes the sink's part to 86.5,
+   62.8 and 111.6 uV (typical, slow, fast; signoff sim noise, extracted
+   core), and noise_sink catches it.

@@ -12,7 +12,7 @@ Icarus.
 
 ```
  pixel (bench)   | column channel (1.2 V core, 3.3 V switch drive)                           | sequencer
- FD -> SF --col--+--Cin--+--[amp]--+--out--[S]--hold--Cc--B--[stage1]--Cp--[stage2]--[inv]--+--> comp
+ FD -> SF --col--+--Cin--+--[amp]--+--out--[S]--hold--Cc--B--[stage1]--Cp--[stage2]--[out]--+--> comp
         |        |       +--Cfb----+   rst_a: in=out, Cfb plate on vref  |                  |   Gray latch
       [sink]     |                                  Cs (bottom plate = ramp)                |   rst_a sample
                  |                                   ramp <- bench ramp through 1 kOhm      |   rc1 rc2 ramp
@@ -25,13 +25,14 @@ comparator are drawn (60 um wide strips, 220.7 um of column in all) and
 simulated from their extracted netlists, while the bias block, the sink and
 the bench pixel stay schematics with estimated wire loads. A Python model of
 errors and noise takes its inputs from block benches at each corner and
-gives the full 10-bit transfer. "signoff run" is `make check` of revision
-3f363a0 from a clean clone (27 min 27 s on 8 cores), which runs
-`signoff run` on every configuration in signoff/: SIGNOFF OPEN for the
-channel, whose only failed item is the listed miss of a planted fault, and
-SIGNOFF PASS for each drawn block. The pending list also holds the full
-1024-code line at fast, two codes under the windowed one after three
-recorded attempts (datasheet, section 10).
+gives the full 10-bit transfer. "signoff run" is `.ci/run` (which calls
+`make check`) on revision 9fdd4cf from a clean clone with an empty HOME
+(21 min 37 s on 8 cores). It runs `signoff run` on every configuration in
+signoff/: SIGNOFF OPEN for the channel, whose only failed item is the
+listed miss of the planted fault on the sink cascode's gate filter, and
+SIGNOFF PASS for each drawn block. The full 1024-code line at fast agrees
+with the windowed one (628 codes in both, `make full-line` at revision
+0311041).
 
 The table lists the specification's rows and the project's own, with the
 worst figure over the corners each is held at. Figures come from the
@@ -40,26 +41,29 @@ extracted core, except those of the model, the logic and the flow.
 | Row | Limit | Figure | Run |
 |---|---|---|---|
 | 40 mV step, typical | 620 to 660 codes | 631 | signoff run, convert |
-| Dark code, typical | 4 to 12 codes | 8 | signoff run, convert |
-| 40 mV step, every corner | 608 to 672 codes | 631 / 631 / 627 (typical / slow / fast) | signoff run, convert |
-| Dark code, every corner | 1 to 16 codes | 8 / 7 / 8 (typical / slow / fast) | signoff run, convert |
+| Dark code, typical | 4 to 12 codes | 10 | signoff run, convert |
+| 40 mV step, every corner | 608 to 672 codes | 631 / 631 / 628 (typical / slow / fast) | signoff run, convert |
+| Dark code, every corner | 1 to 16 codes | 10 / 8 / 10 (typical / slow / fast) | signoff run, convert |
 | Power, typical | at most 45 uW | 34.8 uW | signoff run, convert |
-| Input-referred noise, every corner | at most 160 uV rms | 92.7 / 83.2 / 106.7 uV (typical / slow / fast) | signoff run, noise |
-| Noise, stretch | at most 110 uV rms | 106.7 uV (met) | signoff run, noise |
+| Power, every corner (own row) | at most 45 uW | 34.8 / 29.3 / 39.9 uW (typical / slow / fast) | signoff run, convert |
+| Input-referred noise, every corner | at most 160 uV rms | 87.9 / 79.8 / 99.5 uV (typical / slow / fast) | signoff run, noise |
+| Noise, stretch | at most 110 uV rms | 99.5 uV (met) | signoff run, noise |
+| Noise parts at fast: amplifier, sink, bias, comparator, sample-and-hold, rc1 and rc2 kT/C (own rows, every corner) | at most 54, 18, 30, 30, 11, 14 uV | 52.7, 15.9, 14.9, 26.5, 9.9, 13.2 uV | signoff run, noise |
 | Settling after a 320 mV output step | at most 0.25 mV at 2.5 us | 0.01 mV | signoff run, settle |
-| Phase margin, amplify / reset / auto-zero | at least 60 deg | 95.2 / 87.1 / 77.8 deg | signoff run, loop |
-| Dark spread, 30 samples, slow | at most 2 LSB rms | 0.40 LSB | signoff run, mismatch_dark |
+| Phase margin, amplify / reset / auto-zero | at least 60 deg | 95.2 / 87.1 / 77.1 deg | signoff run, loop |
+| Dark spread, 30 samples, slow | at most 2 LSB rms | 0.52 LSB | signoff run, mismatch_dark |
 | Gain spread, 30 samples, slow | at most 1 % | 0.16 % | signoff run, mismatch_gain |
 | Sequencer bench (transfer register read mid next line) and reset test | 0 failures, 0 unknown outputs | 0 and 0 | signoff run, logic |
-| Dark line 160 uV below black (own row) | 1 to 12 codes, valid | 5, valid | signoff run, convert_below_black |
+| Dark line 160 uV below black (own row) | 1 to 12 codes, valid | 6, valid | signoff run, convert_below_black |
 | 24 mV step at slow (own row) | 364 to 404 codes | 379 | signoff run, convert_24mv |
 | Full scale at 1.08 V, 85 C, slow / ss 3.6 V / ff 3.6 V (own rows) | within +/- 2 LSB | +0.44 / +0.37 / +0.33 LSB | signoff run, settle |
 | Output start after reset, every pixel supply (own row) | within +/- 5 mV of vref | +3.18 mV | signoff run, settle |
+| Full ramp against windowed ramp at 40 mV (own row) | within +/- 1 code | -0.07 / -0.02 / -0.23 codes (typical / slow / fast) | signoff run, trip_drift |
 | Drawn amplifier settling (column_amp) | at most 0.25 mV | 0.01 mV | signoff run, column_amp |
 | Drawn storage settling (sample_hold) | at most 0.25 mV | 0.0007 mV | signoff run, sample_hold |
-| Drawn comparator auto-zero margin | at least 60 deg | 77.9 deg | signoff run, comparator |
-| Model code of the 40 mV step against transistors | +/- 4 LSB | 0 / 0 / +1 LSB (typical / slow / fast) | signoff run, model |
-| Model INL over the full span, stretch | at most 1 LSB | 0.72 LSB (fast, end-point line) | signoff run, model |
+| Drawn comparator auto-zero margin | at least 60 deg | 77.3 deg | signoff run, comparator |
+| Model code of the 40 mV step against transistors | +/- 4 LSB | 0 / -1 / 0 LSB (typical / slow / fast) | signoff run, model |
+| Model INL over the full span, stretch | at most 1 LSB | 0.70 LSB (fast, end-point line) | signoff run, model |
 | Sequencer through the stock flow, slow and fast, 5 % derate | no negative slack, no violation | setup 29.16 ns, hold 0.121 ns, 0 violations | signoff run, flow |
 
 Each drawn block shows zero DRC errors and an LVS match in its own
