@@ -250,7 +250,9 @@ N1. The table uses the columns and severities of section 2.
        of revision 6ea4c31 carrying the fixed Makefile (dark_code 8,
        step_code 639, step_codes 631 in 8 min 27 s); fresh-clone technique
        run: make technique the same way (dark code 8 in all three variants,
-       three ngspice processes, 5 min 54 s)
+       three ngspice processes, 5 min 54 s); make convert with an empty HOME
+       on a fresh clone of revision 87fdcaf (dark_code 10, step_codes 631,
+       10 min 26 s)
    * - N2
      - The noise estimate grouped the sink with the bench pixel, so the
        channel's own noise was understated and the planted fault on the
