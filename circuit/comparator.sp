@@ -93,7 +93,8 @@ xs2r    mid2  rc2_z vref  vss  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p p
 * conducts both ways. The input device here is weak and its load is a 0.25 uA
 * source, so the stage draws at most 0.25 uA at any level and trips between
 * 0.41 V (fast) and 0.54 V (slow), above the auto-zero level and below the
-* 0.64 V that stage 2 reaches released. The buffers see a full swing.
+* released level of stage 2 (0.64 V at fast, 0.80 V at slow). The buffers
+* see a full swing.
 xon     o3    out2  vss   vss  sg13_lv_nmos w=0.15u l=8u  as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ weak input
 xos     o3    pbias vdd   vdd  sg13_lv_pmos w=1u   l=1u   as=0.34p  ad=0.34p  ps=2.68u pd=2.68u  $ quarter unit, 0.25 uA
 xb1n    o4    o3    vss   vss  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
