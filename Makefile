@@ -17,7 +17,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 CROSSING_BENCHES := settle hold_settle loop autozero noise ramp_gain switches mismatch_dark
 CROSSING_CORNERS := ss_hot,ff_hot_low,ff_cold,ss_passive_bcs,ff_passive_wcs
 
-.PHONY: all rtl layout pictures plots flow sizing area test convert technique crossings full-line signoff pending check clean
+.PHONY: all rtl layout pictures plots flow sizing area test convert gains technique crossings full-line signoff pending check clean
 
 all: rtl layout
 
@@ -74,6 +74,11 @@ test: rtl
 # The channel's benches simulate the drawn core from build/gds.
 convert: rtl layout
 	$(SIGNOFF) sim $(CONFIG) convert --corner $(CORNER)
+
+# Outside CI: gains 1, 2 and 4 at every corner, results under build/gains for
+# the datasheet. CI holds gain 1 at every corner and gains 2 and 4 at typical.
+gains: rtl layout
+	$(SIGNOFF) sim $(CONFIG) convert_gain1 convert_gain2 convert_gain4 --corner typical,slow,fast -j 8 --out $(BUILD)/gains
 
 # The sequencer through the stock OpenROAD flow, results under build/flow
 flow:

@@ -3,6 +3,7 @@
 * ============================================================================
 
 .include ../circuit/column.sp
+.include ../circuit/gain_lines.sp
 .include sources.sp
 .include pixel.sp
 .include ramp.sp
@@ -12,7 +13,8 @@
 * ----------------------------------------------------------------------------
 .param ramp_lsb     = 0.5228m
 .param ramp_level   = 0.6
-.param step_mv      = 40
+.param gain         = 8
+.param step_mv      = {320 / gain}
 .param dark_shift   = 0
 .param reset_shift  = 0
 .param step_window  = 520
@@ -29,6 +31,7 @@ vcore      vdd_core   0  {vdd}
 vcore_hv   vdd_hv     0  {vdd_pixel}
 vlogic     vdd_logic  0  {vdd}
 vpixel     vdd_pixel  0  {vdd_pixel}
+vlines_hv  vdd_lines  0  {vdd_pixel}
 
 * Three lines: a first line that settles the filtered bias gates from the
 * operating point, the dark line, and the step line in its own window. The
@@ -37,12 +40,17 @@ vpixel     vdd_pixel  0  {vdd_pixel}
 * less in the second line than in the first.
 vwindow    window_code 0 pwl(0 0 {t_first + (2 * line_cycles - 3) * 40n} 0 {t_first + (2 * line_cycles - 3) * 40n + 1n} {step_window})
 
+* The first line runs at gain 8 and the dark and step lines at the bench's
+* gain, so the dark line is the first after a change of gain.
+.param gain_volts = {gain == 1 ? 0 : gain == 2 ? 1 : gain == 4 ? 2 : 3}
+vgain      gain_code 0 pwl(0 3 {t_first + (line_cycles - 3) * 40n} 3 {t_first + (line_cycles - 3) * 40n + 1n} {gain_volts})
+
 * ----------------------------------------------------------------------------
 * Sequencer, clock and references
 * ----------------------------------------------------------------------------
 xclock     clk 0 clock_source
-xsequencer clk comp window_code rst_a sample rc1 rc2 pix_rst tx ramp_rst ramp_en
-+          gray_code valid vdd_logic 0 line_sequencer
+xsequencer clk comp window_code gain_code rst_a sample rc1 rc2 pix_rst tx ramp_rst ramp_en
++          on2 on4 on8 off2 off4 off8 gray_code code_gain valid vdd_logic 0 line_sequencer
 xramp      ramp ramp_rst ramp_en window_code 0 ramp_source level={ramp_level} lsb={ramp_lsb}
 xvref      vref 0 vref_source
 xiref      iref 0 iref_source
@@ -56,7 +64,13 @@ xpixel     column fd pix_rst tx vdd_logic tx_pixel vdd_logic vdd_pixel 0 pixel r
 * the true dark level.
 vcolumn    column_in column pwl(0 0 {t_first + (line_cycles + 100) * 40n} 0 {t_first + (line_cycles + 112) * 40n} {dark_shift})
 vsense     column_in col 0
-xcolumn    col comp ramp vref iref rst_a sample rc1 rc2 vdd_core vdd_hv 0 column
+xcolumn    col comp ramp vref iref rst_a sample rc1 rc2
++          sel2 sel2_b sel4 sel4_b sel8 sel8_b gnd2 gnd4 gnd8 vdd_core vdd_hv 0 column
+
+* The array's gain-line shifters, on supplies of their own, so the column's
+* power leaves them out.
+xlines     on2 on4 on8 off2 off4 off8 sel2 sel2_b sel4 sel4_b sel8 sel8_b gnd2 gnd4 gnd8
++          vdd_logic vdd_lines 0 gain_lines
 
 * photo charge, set after the dark line's tx (below)
 gphoto     fd 0 tx_pixel 0 0
@@ -93,6 +107,7 @@ gtrim2     fd 0 trim2 0 0
 .csparam cs_vdd       = {vdd}
 .csparam cs_vdd_pixel = {vdd_pixel}
 .csparam cs_step_mv   = {step_mv}
+.csparam cs_gain_code = {gain_volts}
 .csparam cs_guess     = {guess_charge / (vdd_pixel * tx_time)}
 .csparam cs_charge    = {guess_charge}
 .csparam cs_trim_s    = {trim_width}
@@ -109,7 +124,7 @@ gtrim2     fd 0 trim2 0 0
 
 .control
 set num_threads=1
-save v(column) v(rc2) v(sample) v(gray_code) v(valid) i(vsense)
+save v(column) v(rc2) v(sample) v(gray_code) v(code_gain) v(valid) i(vsense)
 +    i(vcore) i(vcore_hv) v(comp) v(xcolumn.out) v(xcolumn.hold) v(ramp)
 stop when time = $&cs_guess_at
 stop when time = $&cs_stop1
@@ -141,11 +156,13 @@ resume
 * dark line
 meas tran dark_gray  find v(gray_code) at=$&cs_dark_read
 meas tran dark_valid find v(valid)     at=$&cs_dark_read
+meas tran dark_code_gain find v(code_gain) at=$&cs_dark_read
 
 * step line
 meas tran column_signal find v(column) when v(sample)=0.6 fall=3
 meas tran step_gray     find v(gray_code) at=$&cs_step_read
 meas tran step_valid    find v(valid)     at=$&cs_step_read
+meas tran step_code_gain find v(code_gain) at=$&cs_step_read
 meas tran sink_a        avg i(vsense)   from=$&cs_step_from to=$&cs_step_to
 meas tran core_a        avg i(vcore)    from=$&cs_step_from to=$&cs_step_to
 meas tran core_hv_a     avg i(vcore_hv) from=$&cs_step_from to=$&cs_step_to
@@ -159,8 +176,13 @@ echo column_reset_v = $&column_reset_v
 echo sink_ua = $&sink_ua
 echo power_uw = $&power_uw
 
-if abs(column_step_mv - cs_step_mv) > 0.05
-  echo Error: the column step is $&column_step_mv mV, not $&cs_step_mv +/- 0.05 mV
+* The trims must set the step to 0.8 codes, 0.05 mV at gain 8.
+let step_tolerance_mv = cs_step_mv / 800
+if abs(column_step_mv - cs_step_mv) > step_tolerance_mv
+  echo Error: the column step is $&column_step_mv mV, not $&cs_step_mv +/- $&step_tolerance_mv mV
+end
+if (abs(dark_code_gain - cs_gain_code) > 0.1) | (abs(step_code_gain - cs_gain_code) > 0.1)
+  echo Error: the codes carry gain codes $&dark_code_gain and $&step_code_gain, not $&cs_gain_code
 end
 if (column_reset_v < 1.2) | (column_reset_v > 2.0)
   echo Error: the column resets to $&column_reset_v V, outside 1.2 V to 2.0 V

@@ -4,6 +4,8 @@ hold_settle: storage settling behind the drawn sample switch
 * ============================================================================
 .include ../circuit/column_bias.sp
 .include ../circuit/column_amp.sp
+.include ../circuit/gain_lines.sp
+.include gain_select.sp
 .include ../circuit/sample_hold.sp
 .include ../circuit/comparator.sp
 
@@ -12,6 +14,10 @@ hold_settle: storage settling behind the drawn sample switch
 * ----------------------------------------------------------------------------
 vdd       vdd       0       {vdd}
 vhv       vdd_hv    0       {vdd_pixel}
+
+* Gain lines from the shared block, at gain 8 unless a row sets another
+.param gain = 8
+xgain     sel2 sel2_b sel4 sel4_b sel8 sel8_b gnd2 gnd4 gnd8 vdd vdd_hv 0 static_gain gain={gain}
 iref      vdd       iref    1u
 rirefpar  vdd       iref    10meg
 xbias     iref nbias ncasc pbias pcasc sbias scasc vdd 0 column_bias
@@ -45,7 +51,8 @@ xccol     col       0       cap_cmim w=25.8u l=25.8u
 * ----------------------------------------------------------------------------
 * Channel
 * ----------------------------------------------------------------------------
-xamp      col out vref rst_a nbias ncasc pbias pcasc vdd vdd_hv 0 column_amp
+xamp      col out vref rst_a nbias ncasc pbias pcasc
++         sel2 sel2_b sel4 sel4_b sel8 sel8_b gnd2 gnd4 gnd8 vdd vdd_hv 0 column_amp
 xsh       out hold ramp sample vdd vdd_hv 0 sample_hold
 xcmp      hold comp vref rc1 rc2 nbias pbias vdd 0 comparator
 

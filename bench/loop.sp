@@ -4,6 +4,8 @@ loop: column amplifier loop gain and phase margin
 * ============================================================================
 .include ../circuit/column_bias.sp
 .include ../circuit/column_amp.sp
+.include ../circuit/gain_lines.sp
+.include gain_select.sp
 .include ../circuit/sample_hold.sp
 .include ../circuit/comparator.sp
 
@@ -12,6 +14,10 @@ loop: column amplifier loop gain and phase margin
 * ----------------------------------------------------------------------------
 vdd       vdd       0       {vdd}
 vhv       vdd_hv    0       {vdd_pixel}
+
+* Gain lines from the shared block, at gain 8 unless a row sets another
+.param gain = 8
+xgain     sel2 sel2_b sel4 sel4_b sel8 sel8_b gnd2 gnd4 gnd8 vdd vdd_hv 0 static_gain gain={gain}
 iref      vdd       iref    1u
 rirefpar  vdd       iref    10meg
 xbias     iref nbias ncasc pbias pcasc sbias scasc vdd 0 column_bias
@@ -29,7 +35,8 @@ xinva     rsta ctla vdd 0 sg13g2_inv_1
 vcola     colasrc   0       1.5
 rcola     colasrc   cola    5k
 xccola    cola      0       cap_cmim w=25.8u l=25.8u
-xampa     cola outa vref rsta nbias ncasc pbias pcasc vdd vdd_hv 0 column_amp
+xampa     cola outa vref rsta nbias ncasc pbias pcasc
++         sel2 sel2_b sel4 sel4_b sel8 sel8_b gnd2 gnd4 gnd8 vdd vdd_hv 0 column_amp
 xsha      outa holda ramp vdd vdd vdd_hv 0 sample_hold
 xcmpa     holda compa vref vdd vdd nbias pbias vdd 0 comparator
 
@@ -66,7 +73,8 @@ xinvr     rstr ctlr vdd 0 sg13g2_inv_1
 vcolr     colrsrc   0       1.5
 rcolr     colrsrc   colr    5k
 xccolr    colr      0       cap_cmim w=25.8u l=25.8u
-xampr     colr outr vref rstr nbias ncasc pbias pcasc vdd vdd_hv 0 column_amp
+xampr     colr outr vref rstr nbias ncasc pbias pcasc
++         sel2 sel2_b sel4 sel4_b sel8 sel8_b gnd2 gnd4 gnd8 vdd vdd_hv 0 column_amp
 xshr      outr holdr ramp vdd vdd vdd_hv 0 sample_hold
 xcmpr     holdr compr vref vdd vdd nbias pbias vdd 0 comparator
 

@@ -4,6 +4,8 @@
 
 .include ../circuit/column_bias.sp
 .include ../circuit/column_amp.sp
+.include ../circuit/gain_lines.sp
+.include gain_select.sp
 .include ../circuit/sample_hold.sp
 .include ../circuit/comparator.sp
 
@@ -18,6 +20,10 @@
 * ----------------------------------------------------------------------------
 vdd     vdd     0  {vdd}
 vhv     vdd_hv  0  {vdd_pixel}
+
+* Gain lines from the shared block, at gain 8 unless a row sets another
+.param gain = 8
+xgain     sel2 sel2_b sel4 sel4_b sel8 sel8_b gnd2 gnd4 gnd8 vdd vdd_hv vss static_gain gain={gain}
 vss     vss     0  0
 vhalf   half    0  {vdd/2}
 iref    vss     iref  1u
@@ -37,7 +43,7 @@ xline   col     0  cap_cmim w=25.8u l=25.8u
 * ----------------------------------------------------------------------------
 * Controls through kit inverters, driven inverted
 * ----------------------------------------------------------------------------
-vrst_a  rst_a_n  0  pwl(0 0 {60*cycle} 0 {60*cycle+edge} {vdd})
+vrst_a  rst_a_n  0  pwl(0 0 {55*cycle} 0 {55*cycle+edge} {vdd})
 vrc1    rc1_n    0  pwl(0 0 {85*cycle} 0 {85*cycle+edge} {vdd})
 vrc2    rc2_n    0  pwl(0 0 {95*cycle} 0 {95*cycle+edge} {vdd})
 vsample sample_n 0  pwl(0 0 {200*cycle} 0 {200*cycle+edge} {vdd})
@@ -56,7 +62,8 @@ rramp   ramp_level ramp  1k
 * ----------------------------------------------------------------------------
 * Channel
 * ----------------------------------------------------------------------------
-xamp    col out vref rst_a nbias ncasc pbias pcasc vdd vdd_hv vss column_amp
+xamp    col out vref rst_a nbias ncasc pbias pcasc
++         sel2 sel2_b sel4 sel4_b sel8 sel8_b gnd2 gnd4 gnd8 vdd vdd_hv vss column_amp
 xsh     out hold ramp sample vdd vdd_hv vss sample_hold
 xcmp    hold comp vref rc1 rc2 nbias pbias vdd vss comparator
 xlatch  latch_n comp vdd vss sg13g2_inv_1

@@ -4,7 +4,9 @@ Amplifier and storage of the channel at the sample instant over the full range
 * ============================================================================
 
 .include ../circuit/column.sp
+.include ../circuit/gain_lines.sp
 .include sources.sp
+.include gain_select.sp
 
 * Line timing in 40 ns cycles
 .param cycle = 40n
@@ -17,8 +19,11 @@ Amplifier and storage of the channel at the sample instant over the full range
 vcore     vdd_core  0  {vdd}
 vcore_hv  vdd_hv    0  {vdd_pixel}
 
+.param gain = 8
+xgain     sel2 sel2_b sel4 sel4_b sel8 sel8_b gnd2 gnd4 gnd8 vdd_core vdd_hv 0 static_gain gain={gain}
+
 * The kit inverters in each copy restore the polarity.
-vrst_a    rst_a_n   0  pwl(0 0 {60*cycle} 0 {60*cycle+edge} {vdd})
+vrst_a    rst_a_n   0  pwl(0 0 {55*cycle} 0 {55*cycle+edge} {vdd})
 vrc1      rc1_n     0  pwl(0 0 {85*cycle} 0 {85*cycle+edge} {vdd})
 vrc2      rc2_n     0  pwl(0 0 {95*cycle} 0 {95*cycle+edge} {vdd})
 vsample   sample_n  0  pwl(0 0 {200*cycle} 0 {200*cycle+edge} {vdd})
@@ -29,7 +34,9 @@ vramp     ramp_level 0 {level}
 * ----------------------------------------------------------------------------
 * The column falls by step while tx is high (cycles 100 to 112). The 5 kOhm
 * source stands for the pixel follower and carries the sink's 4 uA.
-.subckt front_copy rst_a_n rc1_n rc2_n sample_n ramp_level vdd vdd_hv vss step=0
+* model_front_gains.sp repeats this copy, so a change here must go there too.
+.subckt front_copy rst_a_n rc1_n rc2_n sample_n ramp_level
++ sel2 sel2_b sel4 sel4_b sel8 sel8_b gnd2 gnd4 gnd8 vdd vdd_hv vss step=0
 vcolumn   column_level vss pwl(0 1.5 {100*cycle} 1.5 {112*cycle} {1.5 - step})
 rcolumn   column_level col 5k
 xline     col vss cap_cmim w=25.8u l=25.8u
@@ -40,22 +47,23 @@ xirst     rst_a  rst_a_n  vdd vss sg13g2_inv_1
 xirc1     rc1    rc1_n    vdd vss sg13g2_inv_1
 xirc2     rc2    rc2_n    vdd vss sg13g2_inv_1
 xisam     sample sample_n vdd vss sg13g2_inv_1
-xcolumn   col comp ramp vref iref rst_a sample rc1 rc2 vdd vdd_hv vss column
+xcolumn   col comp ramp vref iref rst_a sample rc1 rc2
++         sel2 sel2_b sel4 sel4_b sel8 sel8_b gnd2 gnd4 gnd8 vdd vdd_hv vss column
 xlatch    latch_n comp vdd vss sg13g2_inv_1
 .ends front_copy
 
 * ----------------------------------------------------------------------------
 * Column steps of 0 to 64 mV
 * ----------------------------------------------------------------------------
-xf0  rst_a_n rc1_n rc2_n sample_n ramp_level vdd_core vdd_hv 0 front_copy step=0
-xf1  rst_a_n rc1_n rc2_n sample_n ramp_level vdd_core vdd_hv 0 front_copy step=8m
-xf2  rst_a_n rc1_n rc2_n sample_n ramp_level vdd_core vdd_hv 0 front_copy step=16m
-xf3  rst_a_n rc1_n rc2_n sample_n ramp_level vdd_core vdd_hv 0 front_copy step=24m
-xf4  rst_a_n rc1_n rc2_n sample_n ramp_level vdd_core vdd_hv 0 front_copy step=32m
-xf5  rst_a_n rc1_n rc2_n sample_n ramp_level vdd_core vdd_hv 0 front_copy step=40m
-xf6  rst_a_n rc1_n rc2_n sample_n ramp_level vdd_core vdd_hv 0 front_copy step=48m
-xf7  rst_a_n rc1_n rc2_n sample_n ramp_level vdd_core vdd_hv 0 front_copy step=56m
-xf8  rst_a_n rc1_n rc2_n sample_n ramp_level vdd_core vdd_hv 0 front_copy step=64m
+xf0  rst_a_n rc1_n rc2_n sample_n ramp_level sel2 sel2_b sel4 sel4_b sel8 sel8_b gnd2 gnd4 gnd8 vdd_core vdd_hv 0 front_copy step=0
+xf1  rst_a_n rc1_n rc2_n sample_n ramp_level sel2 sel2_b sel4 sel4_b sel8 sel8_b gnd2 gnd4 gnd8 vdd_core vdd_hv 0 front_copy step=8m
+xf2  rst_a_n rc1_n rc2_n sample_n ramp_level sel2 sel2_b sel4 sel4_b sel8 sel8_b gnd2 gnd4 gnd8 vdd_core vdd_hv 0 front_copy step=16m
+xf3  rst_a_n rc1_n rc2_n sample_n ramp_level sel2 sel2_b sel4 sel4_b sel8 sel8_b gnd2 gnd4 gnd8 vdd_core vdd_hv 0 front_copy step=24m
+xf4  rst_a_n rc1_n rc2_n sample_n ramp_level sel2 sel2_b sel4 sel4_b sel8 sel8_b gnd2 gnd4 gnd8 vdd_core vdd_hv 0 front_copy step=32m
+xf5  rst_a_n rc1_n rc2_n sample_n ramp_level sel2 sel2_b sel4 sel4_b sel8 sel8_b gnd2 gnd4 gnd8 vdd_core vdd_hv 0 front_copy step=40m
+xf6  rst_a_n rc1_n rc2_n sample_n ramp_level sel2 sel2_b sel4 sel4_b sel8 sel8_b gnd2 gnd4 gnd8 vdd_core vdd_hv 0 front_copy step=48m
+xf7  rst_a_n rc1_n rc2_n sample_n ramp_level sel2 sel2_b sel4 sel4_b sel8 sel8_b gnd2 gnd4 gnd8 vdd_core vdd_hv 0 front_copy step=56m
+xf8  rst_a_n rc1_n rc2_n sample_n ramp_level sel2 sel2_b sel4 sel4_b sel8 sel8_b gnd2 gnd4 gnd8 vdd_core vdd_hv 0 front_copy step=64m
 
 .csparam cs_reference = {95*40n + 100n}
 .csparam cs_sample    = {200*40n}

@@ -5,6 +5,8 @@ Input-referred noise of the column channel at its sampling states
 
 .include pixel.sp
 .include sources.sp
+.include ../circuit/gain_lines.sp
+.include gain_select.sp
 
 .param ramp_level = 0.6
 .param out_target = 0.35
@@ -14,6 +16,10 @@ Input-referred noise of the column channel at its sampling states
 * ----------------------------------------------------------------------------
 vcore      vdd_core   0  {vdd}
 vcore_hv   vdd_hv     0  {vdd_pixel}
+
+* Gain lines from the shared block, at gain 8 unless a row sets another
+.param gain = 8
+xgain     sel2 sel2_b sel4 sel4_b sel8 sel8_b gnd2 gnd4 gnd8 vdd_core vdd_hv 0 static_gain gain={gain}
 vlogic     vdd_logic  0  {vdd}
 vpixel     vdd_pixel  0  {vdd_pixel}
 xvref      vref 0 vref_source
@@ -34,7 +40,8 @@ xpixel     column fd pix_rst tx vdd_logic tx_pixel vdd_logic vdd_pixel 0 pixel
 vinput     column col dc 0 ac 0
 xbias      iref nbias ncasc pbias pcasc sbias scasc vdd_core 0          column_bias
 xsink      col sbias scasc 0                                             column_sink
-xamp       col out vref rst_a nbias ncasc pbias pcasc vdd_core vdd_hv 0 column_amp
+xamp       col out vref rst_a nbias ncasc pbias pcasc
++         sel2 sel2_b sel4 sel4_b sel8 sel8_b gnd2 gnd4 gnd8 vdd_core vdd_hv 0 column_amp
 xsh        out hold ramp sample vdd_core vdd_hv 0                        sample_hold
 xcmp       hold comp vref rc1 rc2 nbias pbias vdd_core 0                 comparator
 xwout      out  0 cparasitic c=10f   $ amplifier to sample switch, estimate
@@ -73,6 +80,7 @@ rtemp      temp_c  0 1Meg noisy=0
 
 .csparam cs_vdd    = {vdd}
 .csparam cs_target = {out_target}
+.csparam cs_gain   = {gain}
 
 .control
 set num_threads=1
@@ -152,6 +160,7 @@ write compare.raw
 echo cds_delta_t = 4.2e-6
 echo dark_delta_t = 5.12e-6
 echo full_scale_delta_t = 45.76e-6
+echo gain_setting = $&cs_gain
 echo cc_ff = 496.5
 echo node_b_ff = 499.3
 echo node_c_ff = 108

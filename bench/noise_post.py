@@ -12,7 +12,6 @@ import numpy as np
 from bench import rawfile, spice_log
 
 LSB_V = 62.5e-6
-QUANTIZATION_V = LSB_V / math.sqrt(12)
 BOLTZMANN = 1.380649e-23
 
 
@@ -109,18 +108,28 @@ def autozero_power(kelvin, node, coupling):
     return BOLTZMANN * kelvin / node * (node / coupling) ** 2
 
 
-def input_uv(parts):
+def lsb_v(gain):
+    """One code at the column, at amplifier gain 1, 2, 4 or 8."""
+    if gain not in (1, 2, 4, 8):
+        raise ValueError(f"the bench ran at gain {gain}, which is no gain setting")
+    return LSB_V * 8 / gain
+
+
+def input_uv(parts, gain=8):
     """Each part and the total in uV rms, quantization included."""
-    parts = dict(parts) | {"quantization": QUANTIZATION_V**2}
+    parts = dict(parts) | {"quantization": lsb_v(gain) ** 2 / 12}
     rms = {name: math.sqrt(power) * 1e6 for name, power in parts.items()}
     return rms, math.sqrt(sum(parts.values())) * 1e6
 
 
-def report(parts):
-    rms, total = input_uv(parts)
+def report(parts, gain=8):
+    rms, total = input_uv(parts, gain)
+    codes = 1e6 * lsb_v(gain)
     for name in sorted(rms):
         print(f"{name}_uv = {rms[name]:.4g}")
+        print(f"{name}_codes = {rms[name] / codes:.4g}")
     print(f"input_uv = {total:.4g}")
+    print(f"input_codes = {total / codes:.4g}")
     return total * 1e-6
 
 
@@ -150,9 +159,10 @@ def estimate(folder):
     total power at full scale, from a noise bench's folder."""
     folder = Path(folder)
     names = ["chain_gain", "compare_gain", "stage1_gain", "cds_delta_t", "dark_delta_t", "full_scale_delta_t",
-             "temp_k", "node_b_ff", "node_c_ff", "cc_ff"]
+             "temp_k", "node_b_ff", "node_c_ff", "cc_ff", "gain_setting"]
     found = spice_log.read(folder / "run.log", names)
-    chain_gain, compare_gain, stage1_gain, delta_t, dark_delta_t, full_delta_t, kelvin, node_b, node_c, coupling = found
+    chain_gain, compare_gain, stage1_gain, delta_t, dark_delta_t, full_delta_t, kelvin, node_b, node_c, coupling, gain = found
+    gain = round(gain)
     if min(chain_gain, compare_gain, stage1_gain) <= 0:
         raise ValueError("a gain of the noise bench is not positive")
     parts = chain_parts(rawfile.read(folder / "chain.raw"), chain_gain, delta_t, GROUPS)
@@ -163,16 +173,22 @@ def estimate(folder):
 
     compare = rawfile.read(folder / "compare.raw")
     full = comparator_parts(compare, compare_gain * chain_gain, full_delta_t)["comparator"]
-    full_scale = sum(parts.values()) + full + QUANTIZATION_V**2
+    full_scale = sum(parts.values()) + full + lsb_v(gain) ** 2 / 12
     parts["comparator"] = parts.get("comparator", 0.0) + comparator_parts(compare, compare_gain * chain_gain, dark_delta_t)["comparator"]
     return parts, full_scale
 
 
+def gain_setting(folder):
+    """Amplifier gain that a noise bench ran at."""
+    return round(spice_log.read(Path(folder) / "run.log", ["gain_setting"])[0])
+
+
 def main(folder):
     parts, full_scale = estimate(folder)
+    gain = gain_setting(folder)
     print(f"input_full_scale_uv = {math.sqrt(full_scale) * 1e6:.4g}")
-    rms, _ = input_uv(parts)
-    report(parts)
+    rms, _ = input_uv(parts, gain)
+    report(parts, gain)
     for name, value in joined_uv(rms).items():
         print(f"{name}_uv = {value:.4g}")
 

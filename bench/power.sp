@@ -24,14 +24,18 @@ vsh        vdd_sh     0  {vdd}
 vsh_hv     vdd_sh_hv  0  {vdd_pixel}
 vcmp       vdd_cmp    0  {vdd}
 vlogic     vdd_logic  0  {vdd}
+vlines_hv  vdd_lines  0  {vdd_pixel}
 
 * ----------------------------------------------------------------------------
 * Sequencer, clock, ramp and references
 * ----------------------------------------------------------------------------
 vwindow    window_code 0 {window}
+vgain      gain_code   0 3
 xclock     clk 0 clock_source
-xsequencer clk comp window_code rst_a sample rc1 rc2 pix_rst tx ramp_rst ramp_en
-+          gray_code valid vdd_logic 0 line_sequencer
+xsequencer clk comp window_code gain_code rst_a sample rc1 rc2 pix_rst tx ramp_rst ramp_en
++          on2 on4 on8 off2 off4 off8 gray_code code_gain valid vdd_logic 0 line_sequencer
+xlines     on2 on4 on8 off2 off4 off8 sel2 sel2_b sel4 sel4_b sel8 sel8_b gnd2 gnd4 gnd8
++          vdd_logic vdd_lines 0 gain_lines
 xramp      ramp ramp_rst ramp_en window_code 0 ramp_source level={ramp_level} lsb={ramp_lsb}
 xvref      vref 0 vref_source
 xiref      iref 0 iref_source
@@ -51,7 +55,8 @@ xline      col 0 cap_cmim w=25.8u l=25.8u
 * ----------------------------------------------------------------------------
 xbias      iref nbias ncasc pbias pcasc sbias scasc vdd_bias 0          column_bias
 xsink      col sbias scasc 0                                             column_sink
-xamp       col out vref rst_a nbias ncasc pbias pcasc vdd_amp vdd_amp_hv 0 column_amp
+xamp       col out vref rst_a nbias ncasc pbias pcasc
++          sel2 sel2_b sel4 sel4_b sel8 sel8_b gnd2 gnd4 gnd8 vdd_amp vdd_amp_hv 0 column_amp
 xsh        out hold ramp sample vdd_sh vdd_sh_hv 0                       sample_hold
 xcmp       hold comp vref rc1 rc2 nbias pbias vdd_cmp 0                  comparator
 xwout      out    0 cparasitic c=10f   $ amplifier to sample switch, estimate

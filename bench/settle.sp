@@ -4,6 +4,8 @@ settle: column amplifier settling and full-scale step
 * ============================================================================
 .include ../circuit/column_bias.sp
 .include ../circuit/column_amp.sp
+.include ../circuit/gain_lines.sp
+.include gain_select.sp
 .include ../circuit/sample_hold.sp
 .include ../circuit/comparator.sp
 
@@ -12,6 +14,10 @@ settle: column amplifier settling and full-scale step
 * ----------------------------------------------------------------------------
 vdd       vdd       0       {vdd}
 vhv       vdd_hv    0       {vdd_pixel}
+
+* Gain lines from the shared block, at gain 8 unless a row sets another
+.param gain = 8
+xgain     sel2 sel2_b sel4 sel4_b sel8 sel8_b gnd2 gnd4 gnd8 vdd vdd_hv 0 static_gain gain={gain}
 
 * Each amplifier has its own bias block, as in the channel, so that the
 * step of one cannot kick the cascode gates of the other.
@@ -46,8 +52,10 @@ xccol64   col64     0       cap_cmim w=25.8u l=25.8u
 * ----------------------------------------------------------------------------
 * Amplifiers
 * ----------------------------------------------------------------------------
-xamp40    col40 out40 vref rst_a nbias40 ncasc40 pbias40 pcasc40 vdd vdd_hv 0 column_amp
-xamp64    col64 out64 vref rst_a nbias64 ncasc64 pbias64 pcasc64 vdd vdd_hv 0 column_amp
+xamp40    col40 out40 vref rst_a nbias40 ncasc40 pbias40 pcasc40
++         sel2 sel2_b sel4 sel4_b sel8 sel8_b gnd2 gnd4 gnd8 vdd vdd_hv 0 column_amp
+xamp64    col64 out64 vref rst_a nbias64 ncasc64 pbias64 pcasc64
++         sel2 sel2_b sel4 sel4_b sel8 sel8_b gnd2 gnd4 gnd8 vdd vdd_hv 0 column_amp
 
 * ----------------------------------------------------------------------------
 * Next stage

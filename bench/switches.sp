@@ -45,6 +45,18 @@ vd_rc2     d_rc2    s_rc2    {drop}
 xrc2a      d_rc2    vdd      m_rc2    0  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xrc2b      m_rc2    vdd      s_rc2    0  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
+* column_amp xtnK and xtpK, a gain unit's plate to col, over the column's
+* range from a 2.0 V reset down to the sink's compliance
+vs_gain    s_gain   0        1.0
+vd_gain    d_gain   s_gain   {drop}
+xgain_n    d_gain   vdd_hv   s_gain   0       sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xgain_p    d_gain   0        s_gain   vdd_hv  sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* column_amp xtgK, an unused unit's plate to vss
+vs_plate   s_plate  0        0
+vd_plate   d_plate  s_plate  {drop}
+xplate     d_plate  vdd_hv   s_plate  0  sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
 .control
 set num_threads=1
 
@@ -69,6 +81,12 @@ echo ron_rc1_kohm = $&ron_rc1_kohm
 dc vs_rc2 0.3 0.4 0.01
 let ron_rc2_kohm = vecmax(0.01 / abs(i(vd_rc2))) / 1000
 echo ron_rc2_kohm = $&ron_rc2_kohm
+dc vs_gain 0.3 2.0 0.01
+let ron_gain_kohm = vecmax(0.01 / abs(i(vd_gain))) / 1000
+echo ron_gain_kohm = $&ron_gain_kohm
+dc vs_plate 0 0.1 0.01
+let ron_plate_kohm = vecmax(0.01 / abs(i(vd_plate))) / 1000
+echo ron_plate_kohm = $&ron_plate_kohm
 
 .endc
 .end

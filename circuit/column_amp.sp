@@ -1,6 +1,13 @@
 * ============================================================================
-* column_amp.sp  Gain-8 switched-capacitor column amplifier
+* column_amp.sp  Switched-capacitor column amplifier, gain 1, 2, 4 or 8
 * ============================================================================
+* The gain is set by how many of the eight Cin units have their column plate
+* on col: unit 1 always, unit 2 from gain 2, units 3 and 4 from gain 4,
+* units 5 to 8 at gain 8. An unused unit's plate sits on vss, so every unit
+* stays on the input node and the feedback factor, the loop and its noise
+* gain are those of gain 8 at every gain. selN and selN_b close the column
+* switches of group N, gndN its plate-to-vss switches; all nine are vdd_hv
+* levels from the shared gain_lines block, static for a line.
 * Sizes cite the gm/ID tables in sizing/ (sizing/TYPE_L.tsv, typical, 27 C).
 * Multi-finger junctions follow the kit's own formulas, with Wf = W/ng.
 * Odd ng, k = (ng-1)/2: as = ad = Wf*(0.34u + 0.38u*k),
@@ -8,25 +15,61 @@
 * Even ng, k = (ng-2)/2: as = Wf*(0.68u + 0.38u*k), ad = Wf*0.19u*ng,
 *   ps = 2*(Wf*(2+k) + 0.68u + 0.38u*k), pd = (Wf + 0.38u)*ng.
 
-.subckt column_amp col out vref rst_a nbias ncasc pbias pcasc vdd vdd_hv vss
+.subckt column_amp col out vref rst_a nbias ncasc pbias pcasc
++ sel2 sel2_b sel4 sel4_b sel8 sel8_b gnd2 gnd4 gnd8 vdd vdd_hv vss
 
 * ----------------------------------------------------------------------------
 * Capacitors, 50 fF units
 * ----------------------------------------------------------------------------
 xcin1   col   in    cap_cmim w=5.7u l=5.7u
-xcin2   col   in    cap_cmim w=5.7u l=5.7u
-xcin3   col   in    cap_cmim w=5.7u l=5.7u
-xcin4   col   in    cap_cmim w=5.7u l=5.7u
-xcin5   col   in    cap_cmim w=5.7u l=5.7u
-xcin6   col   in    cap_cmim w=5.7u l=5.7u
-xcin7   col   in    cap_cmim w=5.7u l=5.7u
-xcin8   col   in    cap_cmim w=5.7u l=5.7u
+xcin2   p2    in    cap_cmim w=5.7u l=5.7u
+xcin3   p3    in    cap_cmim w=5.7u l=5.7u
+xcin4   p4    in    cap_cmim w=5.7u l=5.7u
+xcin5   p5    in    cap_cmim w=5.7u l=5.7u
+xcin6   p6    in    cap_cmim w=5.7u l=5.7u
+xcin7   p7    in    cap_cmim w=5.7u l=5.7u
+xcin8   p8    in    cap_cmim w=5.7u l=5.7u
 xcfb    fb    in    cap_cmim w=5.7u l=5.7u
+
+* ----------------------------------------------------------------------------
+* Gain switches, one set a switched unit
+* ----------------------------------------------------------------------------
+* A selected plate follows col from a 2.0 V reset down to about 0.3 V, where
+* a bright line leaves the column at the sink's compliance. An hv NMOS alone
+* has under 1 V of drive at 2.0 V with vdd_hv at 3.0 V, and an hv PMOS alone
+* little near 0.3 V, so each column switch is a transmission gate: the NMOS
+* carries the low end, the PMOS the high end, and both the middle. Its
+* on-resistance in series with 50 fF must stay under 20 kOhm (1 ns), which
+* the switches bench holds at slow with 3.0 V and at fast with 3.6 V. The
+* switches stay closed or open for a whole line, so their charge is never
+* injected while the amplifier samples, and the same device at every unit
+* keeps the units' plates alike.
+xtn2    col   sel2   p2   vss    sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ column switch N, low end
+xtp2    col   sel2_b p2   vdd_hv sg13_hv_pmos w=2u l=0.5u  as=0.68p ad=0.68p ps=4.68u pd=4.68u $ column switch P, high end, twice N for the holes' mobility
+xtg2    p2    gnd2   vss  vss    sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ plate to vss, only ever near 0 V, small
+xtn3    col   sel4   p3   vss    sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as unit 2
+xtp3    col   sel4_b p3   vdd_hv sg13_hv_pmos w=2u l=0.5u  as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xtg3    p3    gnd4   vss  vss    sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xtn4    col   sel4   p4   vss    sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xtp4    col   sel4_b p4   vdd_hv sg13_hv_pmos w=2u l=0.5u  as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xtg4    p4    gnd4   vss  vss    sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xtn5    col   sel8   p5   vss    sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xtp5    col   sel8_b p5   vdd_hv sg13_hv_pmos w=2u l=0.5u  as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xtg5    p5    gnd8   vss  vss    sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xtn6    col   sel8   p6   vss    sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xtp6    col   sel8_b p6   vdd_hv sg13_hv_pmos w=2u l=0.5u  as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xtg6    p6    gnd8   vss  vss    sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xtn7    col   sel8   p7   vss    sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xtp7    col   sel8_b p7   vdd_hv sg13_hv_pmos w=2u l=0.5u  as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xtg7    p7    gnd8   vss  vss    sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xtn8    col   sel8   p8   vss    sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xtp8    col   sel8_b p8   vdd_hv sg13_hv_pmos w=2u l=0.5u  as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xtg8    p8    gnd8   vss  vss    sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * ----------------------------------------------------------------------------
 * Core, 8 uA
 * ----------------------------------------------------------------------------
-* The output must settle out of reset within the 1 us before rc1 opens, so
+* The output must settle out of reset within the 1.2 us before rc1 opens, so
 * the loop needs gm*beta of about 18 uS against 2 pF at out, which sets the
 * current. The input and its cascode are hv. An lv input leaks about 2 pA of
 * gate current at 85 C, which walks the output by 40 uV/us, and an lv input

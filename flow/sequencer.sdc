@@ -30,7 +30,7 @@ set_timing_derate -late  1.05
 # Ports
 # ----------------------------------------------------------------------------
 
-set inputs [get_ports {rst_n start window[*]}]
+set inputs [get_ports {rst_n start window[*] gain[*]}]
 
 set_input_delay  -clock clk -max $io_delay $inputs
 set_input_delay  -clock clk -min 0.0       $inputs

@@ -1,5 +1,5 @@
 # ============================================================================
-# column_amp.py  Layout of the gain-8 switched-capacitor column amplifier
+# column_amp.py  Layout of the switched-capacitor column amplifier
 # ============================================================================
 
 import os
@@ -17,8 +17,8 @@ WIDTH = 60.0
 # Floor plan, um
 # ----------------------------------------------------------------------------
 # Three bands from the bottom: switch logic and bias under the 1 pF hold
-# capacitor, the core NMOS under the Cin and Cfb array, and the PMOS load
-# under the 5 pF load-gate hold capacitor.
+# capacitor, the core NMOS under the Cin and Cfb array with the gain switches
+# beside it, and the PMOS load under the 5 pF load-gate hold capacitor.
 VSS_RAIL      = (0.0, 0.8)
 VDD_HV_RAIL   = (9.7, 10.5)
 VDD_RAIL      = (11.1, 11.9)
@@ -78,6 +78,50 @@ DELAY_X, DELAY_Y = 34.0, 19.0
 LOAD_HOLD_X, LOAD_HOLD_Y = 1.2, 66.2
 LOAD_HOLD_SIZE = 57.7
 BRIDGE = 1.64
+
+# Cin units in the ring around Cfb, by (column, row), and their top plates.
+# Units 5 to 8 take the corners, 3 and 4 the lower and upper edges, 1 and 2
+# the left and right ones, so every gain group is centred on Cfb.
+PLATES = {
+    (1, 2): "col", (3, 2): "p2",
+    (2, 1): "p3",  (2, 3): "p4",
+    (1, 1): "p5",  (3, 1): "p6",  (1, 3): "p7",  (3, 3): "p8",
+    (2, 2): "fb",
+}
+
+# Each plate leaves on its own TopMetal2 lane, y from the centre row. A lane
+# over a gap inside the in sheet couples its plate to in and so moves the
+# gain ratios. Most plates run along their own column to a lane over the
+# dummies and cross one edge of the sheet, as col does by way of the left
+# dummy column. The two inner-gap lanes go to fb, whose coupling is common to
+# every gain, and to unit 3, which starts from the middle column.
+TM2_WIDTH = 2.0
+PLATE_LANE = {
+    "col": -17.0, "p5": -13.0, "p6": -8.0, "p3": -4.0, "p2": 0.0,
+    "fb": 4.0, "p8": 8.0, "p4": 13.0, "p7": 17.0,
+}
+
+# Gain switches: one column of devices a unit, x of its Activ. The columns
+# are spaced so that each plate's landing misses the Metal3 lanes.
+SWITCH_X = {"p2": 38.15, "p3": 40.15, "p4": 42.15, "p5": 44.15, "p6": 46.15, "p7": 48.85, "p8": 50.85}
+GROUP = {"p2": "2", "p3": "4", "p4": "4", "p5": "8", "p6": "8", "p7": "8", "p8": "8"}
+GROUND_Y = 29.6
+COLUMN_N_Y = 45.0
+COLUMN_P_Y = 47.3
+SPINE = (1.0, 1.3)
+LANDING = (31.6, 40.2)
+COL_Y = 46.6
+COL_STACK_X = 55.5
+NTAP = (52.5, 52.9)
+NTAP_END = 57.6
+VDD_HV_RISER = 57.2
+
+# Gain lines, Metal2 across the cell under the array
+GAIN_Y = {
+    "gnd2": 41.2, "gnd4": 41.8, "gnd8": 42.4,
+    "sel2": 43.0, "sel4": 43.6, "sel8": 44.2,
+    "sel2_b": 50.6, "sel4_b": 51.2, "sel8_b": 51.8,
+}
 
 # Core
 XMIN_AT = (14.0, 30.0)
@@ -592,6 +636,66 @@ def draw_load(drawing, pload_landing):
 
 
 # ----------------------------------------------------------------------------
+# Gain switches beside the array
+# ----------------------------------------------------------------------------
+def draw_gain_switches(drawing, tracks):
+    """A column for each unit: the plate-to-vss NMOS at the bottom, the column
+    switch's NMOS and PMOS above the gain lines, and a plate spine through all."""
+    for net, x in SWITCH_X.items():
+        group = GROUP[net]
+        ground = fingers(drawing, "nmosHV", 0.5, 0.45, 1, x, GROUND_Y, "top")
+        column_n = fingers(drawing, "nmosHV", 1, 0.45, 1, x, COLUMN_N_Y, "bottom")
+        column_p = fingers(drawing, "pmosHV", 2, 0.5, 1, x, COLUMN_P_Y, "top")
+
+        # Plate spine on the drains, col spine on the column side
+        top = column_p["activ"].top
+        drawing.box("Metal1", x + SPINE[0], GROUND_Y, x + SPINE[1], top)
+        drawing.box("Metal1", x - 0.15, COLUMN_N_Y, x + 0.15, top)
+        tracks.tap("col", COL_Y, x)
+        vss = ground["strips"][0]
+        drawing.box("Metal1", vss.left, CORE_VSS_RAIL[1], vss.right, vss.bottom)
+
+        # Gates to their gain lines
+        for device, line in ((ground, "gnd" + group), (column_n, "sel" + group), (column_p, f"sel{group}_b")):
+            left, low, right, high = device["bar"]
+            middle = (left + right) / 2
+            y = GAIN_Y[line]
+            drawing.box("Metal1", middle - 0.15, min(low, y), middle + 0.15, max(high, y))
+            tracks.tap(line, y, middle)
+
+        # Plate down from its lane
+        spine = x + sum(SPINE) / 2
+        lane = plate_lane(net)
+        landing = min(max(lane, LANDING[0]), LANDING[1])
+        if landing == lane:
+            via(drawing, "Metal1", "TopMetal2", spine, lane)
+        else:
+            via(drawing, "Metal1", "Metal4", spine, landing)
+            vwire(drawing, "Metal4", spine, landing, lane)
+            via(drawing, "Metal4", "TopMetal2", spine, lane)
+
+    # col from its lane to the column switches
+    lane = plate_lane("col")
+    via(drawing, "Metal4", "TopMetal2", COL_STACK_X, lane)
+    vwire(drawing, "Metal4", COL_STACK_X, COL_Y, lane)
+    via(drawing, "Metal2", "Metal4", COL_STACK_X, COL_Y)
+    tracks.reach("col", COL_Y, COL_STACK_X)
+
+    # NWell tie, up from the vdd_hv rail on Metal4
+    first, last = min(SWITCH_X.values()), max(SWITCH_X.values())
+    tie(drawing, first - 0.2, NTAP[0], NTAP_END, NTAP[1], False)
+    middle = sum(NTAP) / 2
+    via(drawing, "Metal1", "Metal4", VDD_HV_RISER, middle)
+    via(drawing, "Metal1", "Metal4", VDD_HV_RISER, sum(VDD_HV_RAIL) / 2)
+    vwire(drawing, "Metal4", VDD_HV_RISER, sum(VDD_HV_RAIL) / 2, middle)
+
+    # Wells and thick oxide
+    drawing.box("NWell", first - 0.82, COLUMN_P_Y - 0.62, NTAP_END + 0.62, NTAP[1] + 0.62)
+    drawing.box("ThickGateOx", first - 0.82, COLUMN_N_Y - 0.52, NTAP_END + 0.62, NTAP[1] + 0.62)
+    drawing.box("ThickGateOx", first - 0.27, GROUND_Y - 0.52, last + 1.4, GROUND_Y + 1.02)
+
+
+# ----------------------------------------------------------------------------
 # Capacitors
 # ----------------------------------------------------------------------------
 def unit_origin(column, row):
@@ -603,11 +707,49 @@ def plate_box(column, row):
     return x + 0.33, y + 0.33, x + UNIT - 0.33, y + UNIT - 0.33
 
 
+def plate_centre(column, row):
+    x1, y1, x2, y2 = plate_box(column, row)
+    return (x1 + x2) / 2, (y1 + y2) / 2
+
+
+def plate_lane(net):
+    return plate_centre(2, 2)[1] + PLATE_LANE[net]
+
+
+def plate_via(column, row):
+    """The TopVia2 on a plate, as near its lane as the plate allows."""
+    x1, y1, x2, y2 = plate_box(column, row)
+    net = PLATES[column, row]
+    if net == "col":
+        return plate_centre(column, row)
+    return (x1 + x2) / 2, min(max(plate_lane(net), y1 + 0.95), y2 - 0.95)
+
+
+def plate_route(column, row):
+    x, y = plate_via(column, row)
+    net = PLATES[column, row]
+    lane = plate_lane(net)
+    if net == "col":
+        detour = plate_centre(0, row)[0]
+        return [(x, y), (detour, y), (detour, lane), (plate_end(net), lane)]
+    return [(x, y), (x, lane), (plate_end(net), lane)]
+
+
+def plate_end(net):
+    if net == "fb":
+        return LANE["fb"]
+    if net == "col":
+        return COL_STACK_X
+    return SWITCH_X[net] + sum(SPINE) / 2
+
+
 def draw_array(drawing):
     for column in range(5):
         for row in range(5):
             x, y = unit_origin(column, row)
             drawing.place("cmim", {"w": f"{UNIT}u", "l": f"{UNIT}u"}, x - MARGIN, y - MARGIN)
+            if (column, row) in PLATES:
+                via(drawing, "TopMetal1", "TopMetal2", *plate_via(column, row))
 
     def active(column, row):
         return 0 < column < 4 and 0 < row < 4
@@ -626,15 +768,13 @@ def draw_array(drawing):
     drawing.box("Metal5", outer[0], outer[1], sheet[0] - gap, outer[3])
     drawing.box("Metal5", sheet[2] + gap, outer[1], outer[2], outer[3])
 
-    # Top plates: dummies in a ring on vss, the eight Cin units in a ring on col
+    # Dummy plates bridged in a ring and dropped to vss
     for column in range(5):
         for row in range(5):
             for right, up in ((column + 1, row), (column, row + 1)):
                 if right > 4 or up > 4:
                     continue
-                if (column, row) == (2, 2) or (right, up) == (2, 2):
-                    continue
-                if active(column, row) != active(right, up):
+                if active(column, row) or active(right, up):
                     continue
                 x1, y1, x2, y2 = plate_box(column, row)
                 span = PITCH - (x2 - x1)
@@ -644,16 +784,16 @@ def draw_array(drawing):
                 else:
                     via_x, via_y = (x1 + x2) / 2, y2 + span / 2
                     drawing.box("TopMetal1", via_x - BRIDGE / 2, y2, via_x + BRIDGE / 2, y2 + span)
-                if not active(column, row):
-                    drawing.box("TopVia1", via_x - 0.21, via_y - 0.21, via_x + 0.21, via_y + 0.21)
+                drawing.box("TopVia1", via_x - 0.21, via_y - 0.21, via_x + 0.21, via_y + 0.21)
 
-    # fb: from the centre plate over TopMetal2 to a stack beside the array
-    x1, y1, x2, y2 = plate_box(2, 2)
-    centre = ((x1 + x2) / 2, (y1 + y2) / 2)
-    via(drawing, "TopMetal1", "TopMetal2", *centre)
-    drawing.box("TopMetal2", centre[0], centre[1] - 1.0, LANE["fb"] + 1.0, centre[1] + 1.0)
-    via(drawing, "Metal3", "TopMetal2", LANE["fb"], centre[1])
-    vwire(drawing, "Metal3", LANE["fb"], FB_LANDING, centre[1])
+    # Plates out on TopMetal2
+    for column, row in PLATES:
+        drawing.path("TopMetal2", TM2_WIDTH, plate_route(column, row))
+
+    # fb down to the Cfb switches
+    lane = plate_lane("fb")
+    via(drawing, "Metal3", "TopMetal2", LANE["fb"], lane)
+    vwire(drawing, "Metal3", LANE["fb"], FB_LANDING, lane)
 
 
 def draw_holds(drawing):
@@ -715,6 +855,7 @@ def main():
     landing = draw_bias_row(drawing, tracks)
     draw_core(drawing, tracks, landing["out"])
     draw_load(drawing, landing["pload"])
+    draw_gain_switches(drawing, tracks)
 
     # Bias bus and cross tracks
     for net, y in BUS_Y.items():
@@ -722,6 +863,9 @@ def main():
         tracks.reach(net, y, WIDTH - TRACK_WIDTH / 2)
     tracks.reach("rst_a", TRACK_Y[0], TRACK_WIDTH / 2)
     tracks.reach("rst_a", TRACK_Y[0], WIDTH - TRACK_WIDTH / 2)
+    for net, y in GAIN_Y.items():
+        tracks.reach(net, y, TRACK_WIDTH / 2)
+        tracks.reach(net, y, WIDTH - TRACK_WIDTH / 2)
 
     # Capacitors
     draw_array(drawing)
@@ -741,8 +885,9 @@ def main():
     drawing.label("Metal2", "rst_a", 0.6, TRACK_Y[0])
     for net, y in BUS_Y.items():
         drawing.label("Metal2", net, 0.6, y)
-    x1, y1, x2, y2 = plate_box(1, 1)
-    drawing.label("TopMetal1", "col", (x1 + x2) / 2, (y1 + y2) / 2)
+    for net, y in GAIN_Y.items():
+        drawing.label("Metal2", net, 0.6, y)
+    drawing.label("TopMetal1", "col", *plate_centre(1, 2))
     drawing.label("Metal3", "out", OUT_LANES[0], 65.0)
 
     box = drawing.top.dbbox()

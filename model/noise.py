@@ -7,8 +7,13 @@ import math
 BOLTZMANN = 1.380649e-23
 
 # Parts of the noise bench, input-referred in uV rms
-PARTS = ("pixel", "sink", "bias", "amplifier", "sample_hold", "comparator", "autozero_ktc", "other", "quantization")
-AFTER_GAIN = ("comparator", "autozero_ktc")
+PARTS          = ("pixel", "sink", "bias", "amplifier", "sample_hold", "comparator", "autozero_ktc", "other", "quantization")
+AFTER_GAIN     = ("comparator", "autozero_ktc")
+# The bias masters and the bench references reach the column through the
+# amplifier's load, cascodes and reference, so they scale with it.
+FROM_AMPLIFIER = ("bias", "amplifier", "sample_hold", "comparator", "autozero_ktc", "other", "quantization")
+GAINS          = (1, 2, 4, 8)
+FULL_GAIN      = 8
 
 
 class NoiseError(ValueError):
@@ -54,4 +59,22 @@ def storage_first_budget(parts, chain_gain, kelvin, storage_f):
     budget["sample_hold"] = math.sqrt(2 * BOLTZMANN * kelvin / storage_f) * 1e6
     for name in AFTER_GAIN:
         budget[name] = parts[name] * chain_gain
+    return budget
+
+
+def gain_budget(parts, gain):
+    """The channel's parts at a lower gain of the amplifier.
+
+    The noise bench runs at gain 8. The amplifier keeps its feedback factor
+    at every gain, so its own noise at the output stays, and it, the bias
+    and references that reach it, and every part behind it are referred to
+    the column 8 / gain larger. Pixel and sink come before the gain and are
+    kept as at gain 8.
+    """
+    check_parts(parts)
+    if gain not in GAINS:
+        raise NoiseError(f"the amplifier has no gain {gain}")
+    budget = {name: parts[name] for name in PARTS}
+    for name in FROM_AMPLIFIER:
+        budget[name] = parts[name] * FULL_GAIN / gain
     return budget

@@ -1,5 +1,5 @@
 # ============================================================================
-# run.py  Model of the channel at one corner against its conversion
+# run.py  Model of the channel at one corner against its conversions
 # ============================================================================
 
 import math
@@ -14,21 +14,32 @@ from bench import convert_post, noise_post, rawfile, spice_log
 from model import decks, linearity, noise, transfer
 
 ROOT         = Path(__file__).resolve().parent.parent
-CELLS        = ("column_bias", "column_sink", "column_amp", "sample_hold", "comparator", "sg13g2_inv_1", "sg13g2_levelup")
+CELLS        = ("column_bias", "column_sink", "column_amp", "sample_hold", "comparator", "gain_lines", "sg13g2_inv_1", "sg13g2_levelup")
 FRONT_COPIES = 9
+GAIN_COPIES  = 3
 RAMP_LINES   = ("dark", "middle", "railed")
 STORAGE_F    = 1e-12
 STEP_MV      = 40.0
+TYPICAL      = "typical"
 
-# Longest first, so that the conversion runs beside all the others
+# Longest first, so that the conversions run beside all the others
 DECKS = {
-    "convert":   ROOT / "bench" / "convert.sp",
-    "front":     ROOT / "bench" / "model_front.sp",
-    "ramp":      ROOT / "bench" / "model_ramp.sp",
-    "ramp_gain": ROOT / "bench" / "ramp_gain.sp",
-    "noise":     ROOT / "bench" / "noise.sp",
+    "convert":       ROOT / "bench" / "convert.sp",
+    "convert_gain1": ROOT / "bench" / "convert_gain1.sp",
+    "front":         ROOT / "bench" / "model_front.sp",
+    "front_gains":   ROOT / "bench" / "model_front_gains.sp",
+    "ramp":          ROOT / "bench" / "model_ramp.sp",
+    "ramp_gain":     ROOT / "bench" / "ramp_gain.sp",
+    "noise":         ROOT / "bench" / "noise.sp",
 }
-PARALLEL = 2
+
+# The gain-1 conversion is run at typical only, because its row
+# (model_agreement_gain1) is held there alone and a conversion takes about
+# 9 minutes. Typical runs one deck more at a time, so that its wall time stays
+# that of one conversion.
+TYPICAL_ONLY     = ("convert_gain1",)
+PARALLEL         = 2
+PARALLEL_TYPICAL = 3
 
 
 class InputMissing(Exception):
@@ -47,14 +58,24 @@ def corner_files():
     return header, netlist, folder
 
 
-def run_decks(header, netlist, folder):
+def corner_decks():
+    """Decks of this corner and how many of them run at a time."""
+    corner = os.environ.get("SIGNOFF_CORNER")
+    if not corner:
+        raise InputMissing("not set: SIGNOFF_CORNER")
+    if corner == TYPICAL:
+        return tuple(DECKS), PARALLEL_TYPICAL
+    return tuple(name for name in DECKS if name not in TYPICAL_ONLY), PARALLEL
+
+
+def run_decks(header, netlist, folder, names, parallel):
     def one(name):
         text = decks.assemble(DECKS[name], header, netlist, ROOT, CELLS)
         decks.simulate(text, folder / name)
         return name
 
-    with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
-        jobs = [pool.submit(one, name) for name in DECKS]
+    with ThreadPoolExecutor(max_workers=parallel) as pool:
+        jobs = [pool.submit(one, name) for name in names]
         failures = []
         for job in jobs:
             try:
@@ -68,11 +89,19 @@ def run_decks(header, netlist, folder):
 # ----------------------------------------------------------------------------
 # Figures of the block benches
 # ----------------------------------------------------------------------------
-def front_rows(folder):
+def front_rows(folder, gain=transfer.FULL_GAIN):
+    """Rows of the front bench at gain 8, or of one group of the gains bench."""
     rows = ("column_step_mv", "out_step_mv", "settle_error_mv", "inject_mv")
-    names = [f"{row}_{copy}" for row in rows for copy in range(FRONT_COPIES)]
-    values = spice_log.read(folder / "front" / "run.log", names)
-    return {row: tuple(values[index * FRONT_COPIES:(index + 1) * FRONT_COPIES]) for index, row in enumerate(rows)}
+    if gain == transfer.FULL_GAIN:
+        log = folder / "front" / "run.log"
+        copies = [str(copy) for copy in range(FRONT_COPIES)]
+    else:
+        log = folder / "front_gains" / "run.log"
+        copies = [f"gain{gain}_{copy}" for copy in range(GAIN_COPIES)]
+    names = [f"{row}_{copy}" for row in rows for copy in copies]
+    values = spice_log.read(log, names)
+    count = len(copies)
+    return {row: tuple(values[index * count:(index + 1) * count]) for index, row in enumerate(rows)}
 
 
 def ramp_rows(folder):
@@ -86,10 +115,10 @@ def ramp_rows(folder):
     return found
 
 
-def channel_inputs(folder):
-    """The model's inputs. The division comes from the ramp bench, which carries the
-    channel's wiring on hold, and the droop from ramp_gain."""
-    front = front_rows(folder)
+def channel_inputs(folder, gain=transfer.FULL_GAIN):
+    """The model's inputs at one gain. The division comes from the ramp bench, which
+    carries the channel's wiring on hold, and the droop from ramp_gain."""
+    front = front_rows(folder, gain)
     ramp = ramp_rows(folder)
     (droop,) = spice_log.read(folder / "ramp_gain" / "run.log", ["droop_mv_per_us"])
     return transfer.Channel(
@@ -105,6 +134,7 @@ def channel_inputs(folder):
         line_trip_us=ramp["trip_us"],
         late_delay_codes=ramp["delay_codes_late"],
         late_trip_us=ramp["trip_us_late"],
+        gain=gain,
     )
 
 
@@ -127,8 +157,8 @@ def noise_inputs(folder):
     return parts, input_uv, chain_gain, kelvin
 
 
-def transistor_codes(folder):
-    codes = convert_post.read(folder / "convert" / "run.log")
+def transistor_codes(folder, deck="convert"):
+    codes = convert_post.read(folder / deck / "run.log")
     if codes["dark_flag"] != 1 or codes["step_flag"] != 1:
         raise InputMissing("a transistor line never tripped its comparator")
     return codes
@@ -140,7 +170,8 @@ def transistor_codes(folder):
 def span_linearity(channel):
     """DNL and INL over the codes whose edges lie in the column span, INL from the end-point line."""
     codes, edges = transfer.code_edges(channel)
-    inside = (edges >= transfer.SPAN_MV[0]) & (edges <= transfer.SPAN_MV[1])
+    low, high = transfer.span_mv(channel)
+    inside = (edges >= low) & (edges <= high)
     codes, edges = codes[inside], edges[inside]
     return codes, edges, linearity.dnl(edges), linearity.inl(edges)
 
@@ -202,23 +233,52 @@ def figures(channel, codes, dnl, inl, transistor, channel_parts, storage_parts, 
     }
 
 
+def gain_figures(channels, channel_parts, window):
+    """Step codes, dark code and noise at every gain, the step 40 mV at gain 8."""
+    found = {}
+    for gain, channel in channels.items():
+        found[f"model_step_codes_gain{gain}"] = transfer.step_codes(channel, transfer.at_gain(channel, STEP_MV), window)
+    for gain, channel in channels.items():
+        found[f"model_dark_code_gain{gain}"] = int(transfer.code(channel, 0.0))
+    for gain in channels:
+        found[f"noise_total_gain{gain}_uv"] = noise.total(noise.gain_budget(channel_parts, gain))
+    return found
+
+
+def gain1_figures(channel, transistor, window):
+    """The gain-1 step of the model against the gain-1 conversion."""
+    model_step = transfer.step_codes(channel, transfer.at_gain(channel, STEP_MV), window)
+    return {
+        "code_error_gain1_lsb":        model_step - transistor["step_codes"],
+        "transistor_step_codes_gain1": transistor["step_codes"],
+        "transistor_dark_code_gain1":  transistor["dark_code"],
+    }
+
+
 def main():
     start = time.monotonic()
     header, netlist, folder = corner_files()
-    run_decks(header, netlist, folder)
+    names, parallel = corner_decks()
+    run_decks(header, netlist, folder, names, parallel)
 
-    channel = channel_inputs(folder)
+    channels = {gain: channel_inputs(folder, gain) for gain in transfer.GAINS}
+    channel = channels[transfer.FULL_GAIN]
     parts, input_uv, chain_gain, kelvin = noise_inputs(folder)
     channel_parts = noise.channel_budget(parts, input_uv)
     storage_parts = noise.storage_first_budget(parts, chain_gain, kelvin, STORAGE_F)
     transistor = transistor_codes(folder)
+    transistor_gain1 = transistor_codes(folder, "convert_gain1") if "convert_gain1" in names else None
 
     codes, edges, dnl, inl = span_linearity(channel)
     write_transfer(folder / "transfer.csv", codes, edges, dnl, inl)
     write_noise(folder / "noise_budget.csv", channel_parts, storage_parts)
 
     window = step_window()
-    for name, value in figures(channel, codes, dnl, inl, transistor, channel_parts, storage_parts, window).items():
+    found = figures(channel, codes, dnl, inl, transistor, channel_parts, storage_parts, window)
+    found |= gain_figures(channels, channel_parts, window)
+    if transistor_gain1:
+        found |= gain1_figures(channels[1], transistor_gain1, window)
+    for name, value in found.items():
         if not math.isfinite(value):
             raise InputMissing(f"{name} is not a finite number")
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")

@@ -11,6 +11,8 @@ import numpy as np
 # Scale and line timing
 # ----------------------------------------------------------------------------
 CODES            = 1024
+GAINS            = (1, 2, 4, 8)
+FULL_GAIN        = 8
 COLUMN_LSB_MV    = 0.0625
 HOLD_LSB_MV      = 0.5
 RAMP_STEP_MV     = 0.5228
@@ -39,6 +41,8 @@ class Channel:
     delay in codes and the time from the signal's arrival to the trip in us.
     Its railed line is run once more with the ramp late, and the delay and
     trip time of that run give the drift of the comparator's reference.
+    The front rows are taken at the amplifier's gain, and the ramp rows hold
+    at every gain, because the ramp bench drives hold from a source.
     """
 
     column_mv: tuple
@@ -53,8 +57,11 @@ class Channel:
     line_trip_us: tuple
     late_delay_codes: float
     late_trip_us: float
+    gain: int = FULL_GAIN
 
     def __post_init__(self):
+        if self.gain not in GAINS:
+            raise InputError(f"the amplifier has no gain {self.gain}")
         rows = (self.column_mv, self.out_step_mv, self.settle_error_mv, self.inject_mv)
         if len({len(row) for row in rows}) != 1 or len(self.column_mv) < 2:
             raise InputError("the front bench rows must have one equal length of at least 2")
@@ -76,8 +83,8 @@ class Channel:
         if not self.late_trip_us > self.line_trip_us[-1] + 1:
             raise InputError("the late line must trip at least 1 us after the railed line")
         gain = (self.out_step_mv[-1] - self.out_step_mv[0]) / (self.column_mv[-1] - self.column_mv[0])
-        if not 4 < gain < 12:
-            raise InputError(f"an amplifier gain of {gain:.3f} is no gain of this channel")
+        if not 0.5 < gain / self.gain < 1.5:
+            raise InputError(f"an amplifier gain of {gain:.3f} is no gain of this channel at {self.gain}")
 
 
 def line_through(x, points, values):
@@ -89,6 +96,15 @@ def line_through(x, points, values):
     low = values[0] + (x - points[0]) * (values[1] - values[0]) / (points[1] - points[0])
     high = values[-1] + (x - points[-1]) * (values[-1] - values[-2]) / (points[-1] - points[-2])
     return np.where(x < points[0], low, np.where(x > points[-1], high, inside))
+
+
+def at_gain(channel, column_mv):
+    """Column step at the channel's gain that gives the codes of column_mv at gain 8."""
+    return column_mv * FULL_GAIN / channel.gain
+
+
+def span_mv(channel):
+    return tuple(at_gain(channel, end) for end in SPAN_MV)
 
 
 # ----------------------------------------------------------------------------
@@ -200,11 +216,13 @@ def step_codes(channel, column_mv=40.0, window=0):
 def code_edges(channel, points=40001):
     """Column step in mV at which a full line turns from code - 1 to code, codes 1 to 1023.
 
-    The grid reaches 6 mV (about 100 codes) beyond each end of the span, so
-    that the codes under the pedestal and those past full scale get an edge
-    too, from the end segments of the bench rows.
+    The grid reaches about 100 codes (6 mV at gain 8) beyond each end of the
+    span, so that the codes under the pedestal and those past full scale get
+    an edge too, from the end segments of the bench rows.
     """
-    column = np.linspace(SPAN_MV[0] - GRID_MARGIN_MV, SPAN_MV[1] + GRID_MARGIN_MV, points)
+    low = at_gain(channel, SPAN_MV[0] - GRID_MARGIN_MV)
+    high = at_gain(channel, SPAN_MV[1] + GRID_MARGIN_MV)
+    column = np.linspace(low, high, points)
     level = continuous_code(channel, column)
     if np.any(np.diff(level) <= 0):
         raise InputError("the modelled transfer is not monotonic")

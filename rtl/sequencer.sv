@@ -12,6 +12,7 @@ module sequencer #(
     input  logic       rst_n,
     input  logic       start,
     input  logic [9:0] window,
+    input  logic [1:0] gain,
     input  logic       comp,
     output logic       rst_a,
     output logic       sample,
@@ -21,7 +22,10 @@ module sequencer #(
     output logic       ramp_en,
     output logic       pix_rst,
     output logic       tx,
+    output logic [2:0] gain_on,
+    output logic [2:0] gain_off,
     output logic [9:0] code,
+    output logic [1:0] code_gain,
     output logic       valid
 );
 
@@ -29,8 +33,14 @@ module sequencer #(
     // Line events, in cycles from the line start
     // ------------------------------------------------------------------------
 
+    localparam int GAIN_BREAK   = 2;
+    localparam int GAIN_MAKE    = 3;
     localparam int PIX_RST_END  = 50;
-    localparam int RST_A_END    = 60;
+    // rst_a ends 5 cycles after pix_rst, which leaves the amplifier 30 cycles
+    // to settle out of reset before rc1. At 60 its tail at slow and -20 C
+    // still moved hold by up to 2.6 mV after rc1, and 2 of 90 mismatch
+    // samples never released.
+    localparam int RST_A_END    = 55;
     localparam int RC1_END      = 85;
     localparam int RC2_END      = 95;
     localparam int TX_BEGIN     = 100;
@@ -109,6 +119,37 @@ module sequencer #(
             ramp_rst <= !next_active || in_span(next_cycle, 0, RAMP_RST_END);
             ramp_en  <= next_active && in_span(next_cycle, RAMP_BEGIN, RAMP_END);
             tx       <= next_active && in_span(next_cycle, TX_BEGIN, TX_END);
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // Gain switches
+    // ------------------------------------------------------------------------
+
+    logic [1:0] gain_held;
+    logic [2:0] gain_target;
+
+    // Units 2, 3-4 and 5-8 join the column from gains 2, 4 and 8.
+    assign gain_target = {&gain_held, gain_held[1], |gain_held};
+
+    // The groups move only while rst_a holds the amplifier in reset. A group
+    // that changes is open on both sides through cycle 2 and takes its new
+    // side at cycle 3, so a plate never joins the column to vss.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            gain_held <= 2'b11;
+            gain_on   <= 3'b111;
+            gain_off  <= 3'b000;
+        end else begin
+            if (begin_line)
+                gain_held <= gain;
+            if (next_active && int'(next_cycle) == GAIN_BREAK) begin
+                gain_on  <= gain_on & gain_target;
+                gain_off <= gain_off & ~gain_target;
+            end else if (next_active && int'(next_cycle) == GAIN_MAKE) begin
+                gain_on  <= gain_target;
+                gain_off <= ~gain_target;
+            end
         end
     end
 
@@ -221,11 +262,13 @@ module sequencer #(
     // the copying edge.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            code  <= '0;
-            valid <= 1'b0;
+            code      <= '0;
+            code_gain <= 2'b11;
+            valid     <= 1'b0;
         end else if (active && int'(cycle) == COUNT_END) begin
-            code  <= tripped ? captured : result_code;
-            valid <= tripped || result_valid;
+            code      <= tripped ? captured : result_code;
+            code_gain <= gain_held;
+            valid     <= tripped || result_valid;
         end
     end
 

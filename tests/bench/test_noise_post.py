@@ -211,3 +211,24 @@ def test_autozero_ktc_joins_rc1_and_rc2():
 def test_autozero_ktc_with_a_missing_or_garbled_part_fails(rms):
     with pytest.raises(ValueError):
         noise_post.joined_uv(rms)
+
+
+# ----------------------------------------------------------------------------
+# Code size at each gain
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("gain, lsb_uv", [(8, 62.5), (4, 125.0), (2, 250.0), (1, 500.0)])
+def test_one_code_at_the_column_follows_the_gain(gain, lsb_uv):
+    assert noise_post.lsb_v(gain) * 1e6 == pytest.approx(lsb_uv)
+
+
+@pytest.mark.parametrize("gain", [0, 3, 16])
+def test_a_gain_the_amplifier_lacks_fails(gain):
+    with pytest.raises(ValueError):
+        noise_post.lsb_v(gain)
+
+
+def test_quantization_grows_as_the_code():
+    rms_8, _ = noise_post.input_uv({}, 8)
+    rms_1, _ = noise_post.input_uv({}, 1)
+    assert rms_1["quantization"] == pytest.approx(8 * rms_8["quantization"])
+    assert rms_8["quantization"] == pytest.approx(62.5 / math.sqrt(12))

@@ -13,10 +13,13 @@ module reset_tb;
     logic       start;
     logic       comp;
     logic [9:0] window;
+    logic [1:0] gain;
     bit         clock_on = 1'b0;
 
     logic       rst_a, sample, rc1, rc2, ramp_rst, ramp_en, pix_rst, tx, valid;
+    logic [2:0] gain_on, gain_off;
     logic [9:0] code;
+    logic [1:0] code_gain;
 
     sequencer dut (.*);
 
@@ -26,7 +29,8 @@ module reset_tb;
     int unknown_outputs = 0;
     bit watch           = 1'b0;
 
-    wire [18:0] outputs = {rst_a, sample, rc1, rc2, ramp_rst, ramp_en, pix_rst, tx, code, valid};
+    wire [26:0] outputs = {rst_a, sample, rc1, rc2, ramp_rst, ramp_en, pix_rst, tx,
+                           gain_on, gain_off, code, code_gain, valid};
 
     always @(outputs or watch) begin
         #0.001;
@@ -37,7 +41,7 @@ module reset_tb;
     end
 
     task automatic expect_cleared(input string where);
-        if (outputs !== {8'b1111_1010, 10'd0, 1'b0}) begin
+        if (outputs !== {8'b1111_1010, 3'b111, 3'b000, 10'd0, 2'b11, 1'b0}) begin
             failures++;
             $display("FAIL %0t %s: outputs %b", $realtime, where, outputs);
         end
@@ -58,6 +62,7 @@ module reset_tb;
         start  = 1'b0;
         comp   = 1'b0;
         window = '0;
+        gain   = 2'b00;
         @(negedge clk);
         #7 rst_n = 1'b1;
         repeat (5) @(posedge clk);

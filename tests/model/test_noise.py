@@ -75,3 +75,22 @@ def test_rc1_and_rc2_alone_do_not_stand_for_the_joined_kt_over_c():
     parts |= {"rc1_ktc": 11.7, "rc2_ktc": 2.5}
     with pytest.raises(noise.NoiseError):
         noise.channel_budget(parts, 100.0)
+
+
+def test_gain_8_keeps_the_budget():
+    assert noise.gain_budget(PARTS, 8) == PARTS
+
+
+def test_parts_from_the_amplifier_on_grow_at_gain_1():
+    budget = noise.gain_budget(PARTS, 1)
+    for name in noise.FROM_AMPLIFIER:
+        assert budget[name] == pytest.approx(8 * PARTS[name])
+    for name in ("pixel", "sink"):
+        assert budget[name] == PARTS[name]
+    assert noise.total(noise.gain_budget(PARTS, 2)) < noise.total(budget)
+
+
+@pytest.mark.parametrize("gain", [0, 3, 16])
+def test_gain_the_amplifier_lacks_fails(gain):
+    with pytest.raises(noise.NoiseError):
+        noise.gain_budget(PARTS, gain)

@@ -2,6 +2,8 @@
 # test_run.py  Inputs and outputs of the model command
 # ============================================================================
 
+import re
+
 import numpy as np
 import pytest
 
@@ -21,6 +23,19 @@ def write_front(folder, gain=7.9, inject=-0.1, skip=None):
     (folder / "front" / "run.log").write_text("\n".join(lines) + "\n")
 
 
+def write_front_gains(folder, skip=None):
+    lines = []
+    for gain in (1, 2, 4):
+        for copy, step in enumerate((0.0, 40.0, 64.0)):
+            column = step * 8 / gain
+            rows = {"column_step_mv": column, "out_step_mv": 2.0 + 7.9 * gain / 8 * column, "settle_error_mv": -0.001,
+                    "inject_mv": -0.1}
+            lines += [f"{name}_gain{gain}_{copy} = {value}" for name, value in rows.items()
+                      if f"{name}_gain{gain}_{copy}" != skip]
+    (folder / "front_gains").mkdir(parents=True, exist_ok=True)
+    (folder / "front_gains" / "run.log").write_text("\n".join(lines) + "\n")
+
+
 def write_ramp(folder, division="0.95429", skip=None):
     rows = {"hold_signal_mv_dark": -0.2, "pedestal_mv_dark": 3.98, "delay_codes_dark": 1.1,
             "hold_signal_mv_middle": 11.8, "pedestal_mv_middle": 3.99, "delay_codes_middle": 1.3,
@@ -33,9 +48,9 @@ def write_ramp(folder, division="0.95429", skip=None):
     (folder / "ramp_gain" / "run.log").write_text("division = 0.96422\ndroop_mv_per_us = -0.00063\n")
 
 
-def write_convert(folder, dark=8, step=639, step_valid=1):
-    (folder / "convert").mkdir(parents=True, exist_ok=True)
-    (folder / "convert" / "run.log").write_text(
+def write_convert(folder, dark=8, step=639, step_valid=1, deck="convert"):
+    (folder / deck).mkdir(parents=True, exist_ok=True)
+    (folder / deck / "run.log").write_text(
         f"dark_gray = {gray.to_gray(dark)}\ndark_valid = 1\nstep_gray = {gray.to_gray(step)}\nstep_valid = {step_valid}\n")
 
 
@@ -105,6 +120,102 @@ def test_error_is_model_minus_transistor_in_both_orders(tmp_path):
     assert above["code_error_lsb"] == 3
     assert below["code_error_lsb"] == -3
     assert above["inl_lsb"] >= 0 and above["dnl_lsb"] >= 0
+
+
+# ----------------------------------------------------------------------------
+# Lower gains
+# ----------------------------------------------------------------------------
+def test_front_benches_share_one_copy():
+    copies = [re.search(r"(?ms)^\.subckt front_copy.*?^\.ends front_copy", path.read_text())[0]
+              for path in (run.DECKS["front"], run.DECKS["front_gains"])]
+    assert copies[0] == copies[1]
+
+
+def test_gains_bench_steps_are_scaled_by_8_over_gain():
+    text = run.DECKS["front_gains"].read_text()
+    steps = {(int(gain), int(copy)): value for gain, copy, value in re.findall(r"(?m)^xg(\d)s(\d)\s.*step=(\S+)$", text)}
+    assert len(steps) == 3 * run.GAIN_COPIES
+    for (gain, copy), value in steps.items():
+        millivolts = 0.0 if value == "0" else float(value.removesuffix("m"))
+        assert millivolts == pytest.approx((0.0, 40.0, 64.0)[copy] * 8 / gain)
+    for gain in (1, 2, 4):
+        assert f"static_gain gain={gain}" in text
+
+
+def test_gain_inputs_are_read_from_their_own_group(tmp_path):
+    write_front(tmp_path)
+    write_front_gains(tmp_path)
+    write_ramp(tmp_path)
+    low = run.channel_inputs(tmp_path, 2)
+    assert low.gain == 2
+    assert low.column_mv == (0.0, 160.0, 256.0)
+    assert low.out_step_mv[1] == pytest.approx(2.0 + 7.9 * 40)
+    assert low.division == run.channel_inputs(tmp_path).division
+    assert run.channel_inputs(tmp_path, 8).column_mv == tuple(STEPS)
+
+
+@pytest.mark.parametrize("skip", ["inject_mv_gain1_2", "column_step_mv_gain4_0"])
+def test_missing_gain_figure_fails(tmp_path, skip):
+    write_front_gains(tmp_path, skip=skip)
+    write_ramp(tmp_path)
+    with pytest.raises(spice_log.LogError):
+        run.channel_inputs(tmp_path, 1 if "gain1" in skip else 4)
+
+
+def test_step_codes_and_noise_at_every_gain(tmp_path):
+    write_front(tmp_path)
+    write_front_gains(tmp_path)
+    write_ramp(tmp_path)
+    channels = {gain: run.channel_inputs(tmp_path, gain) for gain in transfer.GAINS}
+    parts = dict.fromkeys(run.noise.PARTS, 1.0)
+    found = run.gain_figures(channels, parts, 520)
+    steps = [found[f"model_step_codes_gain{gain}"] for gain in transfer.GAINS]
+    assert max(steps) - min(steps) <= 1
+    assert steps[-1] == transfer.step_codes(channels[8], 40.0, 520)
+    assert found["noise_total_gain8_uv"] == pytest.approx(3.0)
+    assert found["noise_total_gain1_uv"] > found["noise_total_gain2_uv"] > found["noise_total_gain8_uv"]
+
+
+def test_gain1_error_is_model_minus_transistor(tmp_path):
+    write_front_gains(tmp_path)
+    write_ramp(tmp_path)
+    write_convert(tmp_path, dark=9, step=640, deck="convert_gain1")
+    channel = run.channel_inputs(tmp_path, 1)
+    transistor = run.transistor_codes(tmp_path, "convert_gain1")
+    found = run.gain1_figures(channel, transistor, 520)
+    assert found["transistor_step_codes_gain1"] == 631
+    assert found["transistor_dark_code_gain1"] == 9
+    assert found["code_error_gain1_lsb"] == transfer.step_codes(channel, 320.0, 520) - 631
+
+
+@pytest.mark.parametrize("corner, gain1, parallel", [("typical", True, 3), ("slow", False, 2), ("fast", False, 2)])
+def test_gain1_conversion_at_typical_only(monkeypatch, corner, gain1, parallel):
+    monkeypatch.setenv("SIGNOFF_CORNER", corner)
+    names, count = run.corner_decks()
+    assert ("convert_gain1" in names) == gain1
+    assert count == parallel
+    assert names[0] == "convert" and "front_gains" in names
+
+
+def test_missing_corner_name_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    with pytest.raises(run.InputMissing):
+        run.corner_decks()
+
+
+def test_any_failed_deck_fails_the_run(tmp_path, monkeypatch):
+    ran = []
+
+    def simulate(text, folder):
+        ran.append(folder.name)
+        if folder.name == "convert_gain1":
+            raise run.decks.DeckError(f"ngspice exited with 1 in {folder}")
+
+    monkeypatch.setattr(run.decks, "assemble", lambda *arguments: "")
+    monkeypatch.setattr(run.decks, "simulate", simulate)
+    with pytest.raises(run.decks.DeckError, match="convert_gain1"):
+        run.run_decks(None, None, tmp_path, tuple(run.DECKS), 3)
+    assert sorted(ran) == sorted(run.DECKS)
 
 
 def test_transfer_file(tmp_path):

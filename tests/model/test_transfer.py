@@ -17,15 +17,16 @@ LINE_TRIP_US = ((204 + 9.5 - 112) * 0.04, (204 + 33.5 - 112) * 0.04, (204 + 209.
 
 
 def channel(gain=8.0, bow_mv=0.0, inject_mv=0.0, settle_mv=0.0, division=transfer.NOMINAL_DIVISION,
-            droop=0.0, delay=1.5, points=COLUMN, drift=0.0):
+            droop=0.0, delay=1.5, points=COLUMN, drift=0.0, setting=8):
     """A channel whose delay of 1.5 codes leaves every edge half a code from the count's.
 
     drift is the railed line's drift in codes per us, which the late line
-    20 us later shows.
+    20 us later shows. At a lower setting of the amplifier the column points
+    and the gain are scaled by 8 / setting.
     """
-    column = np.asarray(points)
-    fraction = column / 64
-    out = gain * column + 4 * bow_mv * fraction * (1 - fraction)
+    column = np.asarray(points) * 8 / setting
+    fraction = column * setting / 512
+    out = gain * setting / 8 * column + 4 * bow_mv * fraction * (1 - fraction)
     return transfer.Channel(
         column_mv=tuple(column),
         out_step_mv=tuple(out),
@@ -39,6 +40,7 @@ def channel(gain=8.0, bow_mv=0.0, inject_mv=0.0, settle_mv=0.0, division=transfe
         line_trip_us=LINE_TRIP_US,
         late_delay_codes=delay + 20 * drift,
         late_trip_us=LINE_TRIP_US[-1] + 20,
+        gain=setting,
     )
 
 
@@ -149,6 +151,40 @@ def test_codes_stay_in_ten_bits():
     model = channel()
     assert int(transfer.code(model, 80.0)) == 1023
     assert int(transfer.code(model, -5.0)) == 0
+
+
+# ----------------------------------------------------------------------------
+# Lower gains
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("setting", transfer.GAINS)
+def test_ideal_channel_reads_640_codes_at_every_gain(setting):
+    model = channel(setting=setting)
+    step = transfer.at_gain(model, 40.0)
+    assert step == pytest.approx(320.0 / setting)
+    assert int(transfer.code(model, 0.0)) == 8
+    assert transfer.step_codes(model, step) == 640
+    assert transfer.step_codes(model, step, window=520) == 640
+
+
+def test_codes_at_gain_2_are_four_times_as_wide():
+    model = channel(setting=2)
+    assert transfer.span_mv(model) == (0.0, 256.0)
+    codes, edges = transfer.code_edges(model)
+    inside = (edges >= 0) & (edges <= 256)
+    assert codes[inside][0] == 9 and codes[inside][-1] == 1023
+    assert np.allclose(np.diff(edges[inside]), 4 * transfer.COLUMN_LSB_MV, atol=1e-5)
+
+
+def test_gain_error_at_gain_1():
+    model = channel(gain=8.08, setting=1)
+    assert transfer.step_codes(model, 320.0) == 646
+
+
+def test_rows_at_another_gain_than_the_setting_fail():
+    with pytest.raises(transfer.InputError, match="no gain"):
+        dataclasses.replace(channel(), gain=1)
+    with pytest.raises(transfer.InputError, match="no gain 3"):
+        dataclasses.replace(channel(), gain=3)
 
 
 @pytest.mark.parametrize("change", [
