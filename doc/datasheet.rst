@@ -9,8 +9,8 @@ Column readout channel for SG13G2 image sensors
 --------------
 
 The channel reads one pixel column of an IHP SG13G2 CMOS image sensor. A
-switched-capacitor amplifier with a gain of 8 (Cin/Cfb) amplifies the pixel
-before anything is stored. A sample switch holds the amplified level on a
+switched-capacitor amplifier with a gain of 1, 2, 4 or 8, chosen line by
+line, amplifies the pixel before anything is stored. A sample switch holds the amplified level on a
 1 pF storage capacitor whose bottom plate is the ramp line, and an
 auto-zeroed two-stage comparator with an asynchronous Gray-code latch converts
 it by single slope to 10 bits. Each stage's reset level is held on the next
@@ -18,7 +18,8 @@ stage's input capacitor and cancelled by the following sample (cascaded
 correlated double sampling, after "A 2 e- Noise 1.3 Megapixel CMOS Sensor",
 Section II).
 
-One LSB is 62.5 uV at the column line and 0.5 mV at the amplifier output.
+One LSB is 0.5 mV at the amplifier output and 62.5 uV x 8 / G at the
+column line at gain G. Every row of the specification is held at gain 8.
 The amplifier output starts at the 0.35 V reference after reset and rises
 with signal to at most 0.87 V. The pixel in the diagram below is a bench
 model and not part of the channel.
@@ -27,9 +28,10 @@ model and not part of the channel.
 
    pixel (bench)   | column channel (1.2 V core, 3.3 V switch drive)                           | sequencer
    FD -> SF --col--+--Cin--+--[amp]--+--out--[S]--hold--Cc--B--[stage1]--Cp--[stage2]--[out]--+--> comp
-          |        |       +--Cfb----+   rst_a: in=out, Cfb plate on vref  |                  |   Gray latch
-        [sink]     |                                  Cs (bottom plate = ramp)                |   rst_a sample
-                   |                                   ramp <- ramp source through 1 kOhm     |   rc1 rc2 ramp
+          |        | 8 units |       |   rst_a: in=out, Cfb plate on vref  |                  |   Gray latch
+        [sink]     | 7 of them switched col/vss                            |                  |   rst_a sample
+                   |       +--Cfb----+        Cs (bottom plate = ramp)                        |   rc1 rc2 ramp
+                   |   sel/gnd lines <-- [gain_lines, one per array] <-- gain_on, gain_off ---+   gain[1:0]
 
 The channel is built from the blocks below, each a SPICE subcircuit in
 circuit/. The channel top (column.sp) joins them.
@@ -49,12 +51,20 @@ circuit/. The channel top (column.sp) joins them.
      - 4 uA sink of four long lv units (gm/ID near 2.5) under an sg13_hv
        cascode whose gate rides near vdd
    * - column_amp
-     - col out vref rst_a nbias ncasc pbias pcasc vdd vdd_hv vss
+     - col out vref rst_a nbias ncasc pbias pcasc sel2 sel2_b sel4 sel4_b
+       sel8 sel8_b gnd2 gnd4 gnd8 vdd vdd_hv vss
      - Cascoded common-source amplifier at 8 uA, sg13_hv input and N
        cascode, lv P cascode, sg13_hv PMOS load whose gate and N cascode
        gate are held from the end of rst_a. Cin 8 and Cfb 1 cap_cmim units
-       of 49.7 fF. hv switches with in-block level shifters, and a dummy
-       at 0.7 of the rst_a switch that takes back its charge
+       of 49.7 fF. Units 2 to 8 of Cin reach col through sg13_hv
+       transmission gates and rest on vss when unused. hv switches with
+       in-block level shifters, and a dummy at 0.7 of the rst_a switch that
+       takes back its charge
+   * - gain_lines
+     - on2 on4 on8 off2 off4 off8 sel2 sel2_b sel4 sel4_b sel8 sel8_b gnd2
+       gnd4 gnd8 vdd vdd_hv vss
+     - Level shifters of the six gain lines to vdd_hv, one block for the
+       whole array, outside the column (section 4.3)
    * - sample_hold
      - out hold ramp sample vdd vdd_hv vss
      - sg13_hv sample switch with a 0.57-size dummy, Cs of 20 units (993 fF)
@@ -66,8 +76,8 @@ circuit/. The channel top (column.sp) joins them.
        and a 100 fF noise limit on it, Cp of 2 units, stage 2 (2 uA) with
        rc2, an output stage limited to 0.25 uA and two inverters
    * - sequencer (rtl/)
-     - clk rst_n start window comp, rst_a sample rc1 rc2 ramp_rst ramp_en
-       pix_rst tx code valid
+     - clk rst_n start window gain comp, rst_a sample rc1 rc2 ramp_rst
+       ramp_en pix_rst tx gain_on gain_off code code_gain valid
      - Line timing, 10-bit Gray counter, asynchronous column latch and
        transfer register
 
@@ -116,6 +126,19 @@ The pins of the channel top (column) are listed below.
      - input
      - vdd logic, active high
      - Auto-zero of comparator stage 2
+   * - sel2, sel4, sel8
+     - input
+     - vdd_hv logic, from gain_lines
+     - Column switches of Cin unit 2, units 3 and 4, units 5 to 8 closed
+       (NMOS gates)
+   * - sel2_b, sel4_b, sel8_b
+     - input
+     - vdd_hv logic, from gain_lines
+     - Complements of sel2, sel4 and sel8 (PMOS gates)
+   * - gnd2, gnd4, gnd8
+     - input
+     - vdd_hv logic, from gain_lines
+     - The same groups' plates on vss
    * - comp
      - output
      - vdd logic
@@ -156,6 +179,10 @@ The pins of the sequencer are listed below. Every pin is vdd logic.
      - input
      - First code of the count, taken at the line start. It is 0 in a full
        line
+   * - gain[1:0]
+     - input
+     - Gain of the line (00, 01, 10, 11 for 1, 2, 4, 8), taken at the line
+       start with window
    * - comp
      - input
      - Comparator decision from the channel. Its rising edge clocks the
@@ -169,9 +196,19 @@ The pins of the sequencer are listed below. Every pin is vdd logic.
    * - pix_rst, tx
      - output
      - Pixel reset and transfer
+   * - gain_on[2:0]
+     - output
+     - Column side of unit 2, units 3 and 4, units 5 to 8 (bits 0, 1, 2),
+       to gain_lines
+   * - gain_off[2:0]
+     - output
+     - vss side of the same groups, to gain_lines
    * - code[9:0]
      - output
      - Gray code of the previous line, from the transfer register
+   * - code_gain[1:0]
+     - output
+     - Gain that the code in the transfer register was converted at
    * - valid
      - output
      - The code in the transfer register is a conversion
@@ -192,10 +229,16 @@ are timed in clock cycles from its start as listed below.
    * - Cycle
      - Event
    * - 0
-     - pix_rst, rst_a, rc1, rc2, sample and ramp_rst asserted
+     - pix_rst, rst_a, rc1, rc2, sample and ramp_rst asserted. gain and
+       window are taken
+   * - 2
+     - Every unit group whose side changes is opened on both sides
+       (gain_on and gain_off low)
+   * - 3
+     - The line's groups close to col and the others to vss
    * - 50
      - pix_rst released
-   * - 60
+   * - 55
      - rst_a released. Cfb-to-output closes 19 ns to 29 ns later
    * - 85
      - rc1 released
@@ -223,6 +266,12 @@ of about one code, so a dark line reads near the 8-code pedestal. rc2 opens
 10 cycles after rc1, because stage 1 of the comparator is band-limited for
 noise and needs that time to settle before stage 2 takes its reference.
 
+The gain lines move only at cycles 2 and 3, 52 cycles (2.1 us) before rst_a
+falls, so the reset restores the charge that a plate moving between col
+and vss leaves on the amplifier input. Opening a group on both sides one
+cycle before closing it keeps the column from being shorted to vss. Under
+rst_n and until the first line, the lines select gain 8.
+
 The column latch is held cleared until cycle 205. During the count it
 captures the Gray count on the first rising edge of comp and marks the line
 as tripped. comp clocks the latch directly, so the code does not wait for
@@ -245,8 +294,11 @@ end of the count, cycle 1229 (205 + 1024), and are held there through the
 whole next line until that line's own copy. The column latch is disarmed one
 cycle before the copy and cleared only when the next line starts, so the
 copy needs no synchroniser. A column array can therefore be read out during
-the following line at one word a cycle. After reset the register reads code
-0 with valid low until the first line has been copied.
+the following line at one word a cycle. code_gain is copied with code and
+valid, so a code read during the next line carries the gain it was
+converted at, even when the next line runs at another gain. After reset the
+register reads code 0 with valid low and code_gain 11 until the first line
+has been copied.
 
 4. Ramp, reference and bias requirements
 ----------------------------------------
@@ -321,6 +373,27 @@ current reference of no lower output resistance.
      - -20 C to 85 C
      -
 
+4.3 Gain lines
+~~~~~~~~~~~~~~
+
+The sequencer's six gain lines (gain_on and gain_off, vdd logic) reach the
+columns through one gain_lines block (circuit/gain_lines.sp) that the
+integrator places once per array, outside the column pitch. It lifts each
+line to vdd_hv with a cross-coupled shifter that draws no static current
+and drives the array line with an hv inverter of 4 um and 8 um. sel8 carries
+four switch gates and about 11 um of wire a column, some 12 pF over 1024
+columns, which the inverter swings in about 40 ns. The benches instantiate
+the block once, on supplies of their own, so the column's power leaves it
+out. Its rows are those of the gains in section 5.
+
+The column switch of a unit is an sg13_hv transmission gate (NMOS
+1/0.45 um, PMOS 2/0.5 um) and its vss switch an sg13_hv NMOS of
+0.5/0.45 um. A selected plate follows the column from a 2.0 V reset down to
+about 0.3 V, where a bright line leaves the column at the sink's
+compliance. The switches bench sweeps that range at every corner (3.0 V
+vdd_hv at slow, 3.6 V at fast), and the gate must stay under 20 kOhm, so
+that it adds under 1 ns to the 50 fF unit.
+
 5. Electrical characteristics
 -----------------------------
 
@@ -328,13 +401,16 @@ The figures below come from ngspice runs on the extracted core. The drawn
 column_amp, sample_hold and comparator are simulated from their extracted
 netlists, and the bias block, the sink and the bench pixel from their
 schematics with junction areas and estimated wire loads, with the kit's
-corner models. Run "signoff run" is the whole sign-off of revision 9fdd4cf
-(`.ci/run`, which calls `make check` on all four configurations, from a
-clean clone with an empty HOME, 21 min 37 s on 8 cores). The corners are
+corner models. Run "bench sim" is `signoff sim` of every bench of the
+channel at typical, slow and fast, with 30 mismatch samples, on the
+extracted core of revision d0f491b. Run "block run" is `signoff run` of
+each drawn block's own configuration on the same revision, and run
+"signoff run" the whole sign-off (`.ci/run`, which calls `make check`). The corners are
 typical (tt, 1.2 V, 3.3 V, 27 C), slow (ss, 1.08 V, 3.0 V, -20 C, wcs
 passives) and fast (ff, 1.32 V, 3.6 V, 85 C, bcs passives). Every convert
-run first checks that the column step is 40.00 +/- 0.05 mV, the column reset
-level 1.2 V to 2.0 V and the sink current 4 uA +/- 10 %.
+run first checks that the column step is within 0.8 codes of its target
+(40.00 +/- 0.05 mV at gain 8), the column reset level 1.2 V to 2.0 V, the
+sink current 4 uA +/- 10 % and the gain read with each code.
 
 The table lists each row of the specification and the project's own rows,
 with the worst figure over the corners that the row is held at.
@@ -350,128 +426,128 @@ with the worst figure over the corners that the row is held at.
      - Run
    * - 40 mV step
      - 640 +/- 20 codes at typical, +/- 32 at every corner
-     - 631 (typical), 631 (slow), 628 (fast)
+     - 629 (typical), 628 (slow), 626 (fast)
      - all
      - extracted core
-     - signoff run, convert
+     - bench sim, convert
    * - Dark code
      - 4 to 12 at typical, 1 to 16 at every corner
-     - 10 (typical), 8 (slow), 10 (fast)
+     - 10 (typical), 9 (slow), 10 (fast)
      - all
      - extracted core
-     - signoff run, convert
+     - bench sim, convert
    * - Power per column
      - at most 45 uW
      - 34.8 uW
      - typical
      - extracted core
-     - signoff run, convert
+     - bench sim, convert
    * - Power per column at every corner (own row)
      - at most 45 uW
-     - 34.8 / 29.3 / 39.9 uW (typical / slow / fast)
+     - 34.8 / 29.3 / 40.0 uW (typical / slow / fast)
      - all
      - extracted core
-     - signoff run, convert
+     - bench sim, convert
    * - Dark line 160 uV below black (own row)
      - a code from 1 to 12 with valid
-     - 6, valid
+     - 7, valid
      - typical
      - extracted core
-     - signoff run, convert_below_black
+     - bench sim, convert_below_black
    * - 24 mV step at 1.08 V, slow, -20 C (own row)
      - 384 +/- 20 codes
-     - 379
+     - 377
      - slow
      - extracted core
-     - signoff run, convert_24mv
+     - bench sim, convert_24mv
    * - Input-referred noise
      - at most 160 uV rms
-     - 87.9 / 79.8 / 99.5 uV (typical / slow / fast)
+     - 87.9 / 79.9 / 99.5 uV (typical / slow / fast)
      - all
      - extracted core, .noise estimate
-     - signoff run, noise
+     - bench sim, noise
    * - Noise, stretch
      - at most 110 uV rms
      - 99.5 uV at fast (met)
      - all
      - extracted core, .noise estimate
-     - signoff run, noise
+     - bench sim, noise
    * - Settling, 320 mV output step
      - at most 0.25 mV at 2.5 us
      - 0.01 mV (fast)
      - all
      - extracted core
-     - signoff run, settle
+     - bench sim, settle
    * - Phase margin, amplify / reset / auto-zero
      - at least 60 deg
-     - 95.2 / 87.1 / 77.1 deg (worst corners)
+     - 95.2 / 87.2 / 77.1 deg (worst corners)
      - all
      - extracted core
-     - signoff run, loop
+     - bench sim, loop
    * - Dark spread, 30 samples
      - at most 2 LSB rms
-     - 0.52 LSB (mean 8.50 codes)
+     - 0.30 LSB (mean 9.20 codes)
      - slow, 1.08 V, -20 C
      - extracted core
-     - signoff run, mismatch_dark
+     - bench sim, mismatch_dark
    * - Gain spread, 30 samples
      - at most 1 % rms
-     - 0.16 % (mean 7.858 V/V)
+     - 0.19 % (mean 7.831 V/V)
      - slow, 1.08 V, -20 C
      - extracted core
-     - signoff run, mismatch_gain
+     - bench sim, mismatch_gain
    * - Full scale at 1.08 V and 85 C (own rows)
      - within +/- 2 LSB of the linear step
-     - +0.44 (slow, 3.0 V), +0.37 (slow, 3.6 V), +0.33 LSB (fast, 3.6 V)
+     - +0.38 (slow, 3.0 V), +0.30 (slow, 3.6 V), +0.27 LSB (fast, 3.6 V)
      - slow, fast
      - extracted core
-     - signoff run, settle
+     - bench sim, settle
    * - Output start after reset (own row)
      - within +/- 5 mV of vref at pixel supplies of 3.0 V, 3.3 V and 3.6 V
-     - +0.59 mV to +3.18 mV
+     - +0.47 mV to +3.12 mV
      - all
      - extracted core
-     - signoff run, settle
+     - bench sim, settle
    * - Drawn amplifier alone, settling
      - at most 0.25 mV
      - 0.01 mV (fast)
      - all
      - extracted amplifier
-     - signoff run, column_amp
+     - block run, column_amp
    * - Drawn storage alone, hold settling
      - at most 0.25 mV
      - 0.0007 mV (fast)
      - all
      - extracted storage
-     - signoff run, sample_hold
+     - block run, sample_hold
    * - Drawn comparator alone, auto-zero margin
      - at least 60 deg
      - 77.3 deg (slow)
      - all
      - extracted comparator
-     - signoff run, comparator
+     - block run, comparator
    * - Full ramp against windowed ramp at the 40 mV level (own row)
      - within +/- 1 code
      - -0.07 / -0.02 / -0.23 codes (typical / slow / fast)
      - all
      - extracted core
-     - signoff run, trip_drift
+     - bench sim, trip_drift
    * - Noise parts: amplifier, sink, bias, comparator, sample-and-hold,
        rc1 and rc2 kT/C (own rows)
      - at most 54, 18, 30, 30, 11 and 14 uV rms
-     - 52.7, 15.9, 14.9, 26.5, 9.9 and 13.2 uV (fast, the worst corner of
+     - 53.0, 15.7, 14.9, 26.6, 10.0 and 13.3 uV (fast, the worst corner of
        each)
      - all
      - extracted core, .noise estimate
-     - signoff run, noise
+     - bench sim, noise
    * - Model code of the 40 mV step against transistors
      - +/- 4 LSB
-     - 0 (typical),
-       -1 (slow),
-       0 LSB (fast)
+     - -1 (typical),
+       0 (slow),
+       -1 LSB (fast)
      - all
      - model and extracted core
-     - signoff run, model
+     - bench sim, model
    * - Model INL, stretch
      - at most 1 LSB over the full span
      - 0.29 (typical),
@@ -479,7 +555,7 @@ with the worst figure over the corners that the row is held at.
        0.70 LSB (fast)
      - all
      - model
-     - signoff run, model
+     - bench sim, model
    * - Model DNL
      - none, printed
      - 0.002 (typical),
@@ -487,29 +563,29 @@ with the worst figure over the corners that the row is held at.
        0.004 LSB (fast)
      - all
      - model
-     - signoff run, model
+     - bench sim, model
    * - Sequencer bench and reset test, with the transfer register read in
-       the middle of the next line
+       the middle of the next line and the gain changed every line
      - no failure, no unknown output
      - 0 failures,
        0 unknown outputs
      - RTL
      - Icarus
-     - signoff run, logic
+     - bench sim, logic
    * - Sequencer through the stock flow, setup and hold slack with a 5 %
        derate
      - no negative slack
-     - 29.16 ns setup,
-       0.121 ns hold
+     - 28.98 ns setup,
+       0.111 ns hold
      - slow, fast
      - routed sequencer
-     - signoff run, flow
+     - bench sim, flow
    * - Sequencer through the stock flow, routing
      - no violation
      - 0 violations
      - slow, fast
      - routed sequencer
-     - signoff run, flow
+     - bench sim, flow
 
 The step line's charge is trimmed on the channel's own column. A first charge
 comes from the nominal sensitivity during tx, and two trims on fd at cycles
@@ -524,6 +600,156 @@ transfer from rc1 to a dark decision (5.12 us) below 1/(6 dt), and counted
 once above it. The kT/C left on B by rc1 and on C by rc2, and the
 quantization noise (18.0 uV), are added. The parts are printed by the noise
 bench at every corner.
+
+5.1 Gains 1, 2 and 4
+~~~~~~~~~~~~~~~~~~~~
+
+At gain G, G of the eight Cin units have their column plate on col and the
+others on vss, so the loop, its settling and its noise gain are those of
+gain 8 (section 1). A column step of 40 mV x 8 / G converts to 640 codes at
+every gain. The rows below are the project's own and hold gain 1 at every
+corner and gains 2 and 4 at typical in CI. Run "bench sim" (section 5)
+also ran the conversions at gains 2 and 4 at slow and fast, as `make gains`
+does. Each conversion runs its first line at gain 8, so its dark line is
+the first after a change of gain.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Typical
+     - Slow
+     - Fast
+     - Run
+   * - Step of 320 mV at gain 1 (step_gain1)
+     - 640 +/- 32 codes
+     - 629
+     - 629
+     - 626
+     - bench sim, convert_gain1
+   * - Dark code at gain 1 (dark_gain1)
+     - 1 to 16 codes
+     - 10
+     - 9
+     - 11
+     - bench sim, convert_gain1
+   * - Step of 160 mV at gain 2 (step_gain2, typical in CI)
+     - 640 +/- 32 codes
+     - 629
+     - 628
+     - 625
+     - bench sim, convert_gain2
+   * - Dark code at gain 2 (dark_gain2, typical in CI)
+     - 1 to 16 codes
+     - 10
+     - 9
+     - 11
+     - bench sim, convert_gain2
+   * - Step of 80 mV at gain 4 (step_gain4, typical in CI)
+     - 640 +/- 32 codes
+     - 629
+     - 629
+     - 626
+     - bench sim, convert_gain4
+   * - Dark code at gain 4 (dark_gain4, typical in CI)
+     - 1 to 16 codes
+     - 10
+     - 9
+     - 11
+     - bench sim, convert_gain4
+   * - Gain at 1, 2 and 4 against G / 8 of the gain at 8 (gain_ratio_1,
+       gain_ratio_2, gain_ratio_4)
+     - within +/- 0.5 %
+     - +0.131, +0.006, +0.131 %
+     - +0.123, +0.009, +0.123 %
+     - +0.150, +0.008, +0.145 %
+     - bench sim, gains
+   * - Phase margin of the amplify loop at gain 1
+       (phase_margin_amplify_gain1)
+     - at least 60 deg
+     - 94.9 deg
+     - 95.2 deg
+     - 94.8 deg
+     - bench sim, loop
+   * - Column switch of a gain unit over 0.3 V to 2.0 V (gain_switch)
+     - at most 20 kOhm
+     - 3.64 kOhm
+     - 6.52 kOhm (3.0 V vdd_hv)
+     - 2.83 kOhm (3.6 V vdd_hv)
+     - bench sim, switches
+   * - Gain spread at gain 1, 30 samples (gain_spread_gain1)
+     - at most 1 % rms
+     -
+     - 0.27 % (1.08 V, -20 C)
+     -
+     - bench sim, mismatch_gain
+   * - Model code of the 320 mV step at gain 1 against transistors
+       (model_agreement_gain1)
+     - +/- 4 LSB
+     - 0 (629 against 629)
+     -
+     -
+     - bench sim, model
+
+The gain ratios rest on the drawn plates' coupling to the input node. The
+unit plates take 0.54 fF to 0.91 fF each and col 0.72 fF (extraction of the
+drawn amplifier), and gain 1's single unit has the largest share of that
+difference. The gain-1 spread rests on two independent 50 fF units and
+reads 0.27 %, above the 0.19 % of gain 8 in the same run, which rests on
+nine.
+
+The table gives, for each gain, one code and the 10-bit span referred to
+the column, and the input-referred noise in uV and in codes, with the span
+over the noise. Noise is the noise bench's estimate (bench sim, noise) at
+typical, slow and fast, and quantization is included.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Gain
+     - One code at the column
+     - Span at the column
+     - Noise, typical / slow / fast
+     - Noise in codes
+     - Span over noise
+   * - 8
+     - 62.5 uV
+     - 64 mV
+     - 87.9 / 79.9 / 99.5 uV
+     - 1.41 / 1.28 / 1.59
+     - 57.2 / 58.1 / 56.2 dB
+   * - 4
+     - 125 uV
+     - 128 mV
+     - 136.6 / 123.3 / 155.5 uV
+     - 1.09 / 0.99 / 1.24
+     - 59.4 / 60.3 / 58.3 dB
+   * - 2
+     - 250 uV
+     - 256 mV
+     - 249.8 / 224.7 / 285.4 uV
+     - 1.00 / 0.90 / 1.14
+     - 60.2 / 61.1 / 59.1 dB
+   * - 1
+     - 500 uV
+     - 512 mV
+     - 486.6 / 437.2 / 556.4 uV
+     - 0.97 / 0.87 / 1.11
+     - 60.4 / 61.4 / 59.3 dB
+
+The rows noise_gain1, noise_gain2 and noise_gain4 hold the noise at gains
+1, 2 and 4 within 160 uV x 8 / G (1280, 640 and 320 uV) at every corner.
+Pixel and sink (about 65 uV at typical) come before the gain and stay,
+while every part from the amplifier on grows as 8 / G. The parts at gain 1
+and typical are 369.6 uV from the amplifier, 189.1 uV from the comparator,
+133.8 uV from the bench references, 144.3 uV of quantization, 95.9 uV of
+rc1 and rc2 kT/C, 83.5 uV from the bias, 72.1 uV from the storage, 63.8 uV
+from the pixel and 14.1 uV from the sink.
+
+A dark line that follows a line at another gain reads the same code as one
+at the same gain, because an unused unit keeps its charge through the line
+and the reset restores it.
 
 6. Transfer, DNL and INL
 ------------------------
@@ -546,7 +772,7 @@ the amplifier's gain against output level and the other terms that move
 with level.
 
 The pictures below show the code against the column input, and DNL and INL
-against code, at every corner (signoff run, model).
+against code, at every corner (bench sim, model).
 
 .. image:: transfer.png
 
@@ -625,7 +851,7 @@ configuration, and the limits are listed below in uV rms.
      - 14
 
 The budget at the typical corner is listed below in uV rms at the column
-(signoff run, model, from the noise bench on the extracted core). Parts add
+(bench sim, model, from the noise bench on the extracted core). Parts add
 as the root of the sum of squares.
 
 .. list-table::
@@ -635,25 +861,25 @@ as the root of the sum of squares.
      - This channel
      - Storage first
    * - Bench pixel
-     - 63.2
-     - 63.2
+     - 63.0
+     - 63.0
    * - Sink
-     - 13.8
-     - 13.8
+     - 13.7
+     - 13.7
    * - Bias
-     - 10.8
-     - 10.8
+     - 10.9
+     - 10.9
    * - Amplifier
-     - 45.1
+     - 45.4
      - none
    * - Sample-and-hold and storage kT/C
      - 9.0
      - 91.0
    * - Comparator
-     - 23.5
+     - 23.6
      - 184.8
    * - rc1 and rc2 kT/C
-     - 11.9
+     - 12.0
      - 93.7
    * - Bench sources (ramp, reference and current reference)
      - 16.7
@@ -663,9 +889,9 @@ as the root of the sum of squares.
      - 18.0
    * - Total
      - 87.9
-     - 236.9
+     - 236.8
 
-The picture below shows both budgets at every corner (signoff run, model).
+The picture below shows both budgets at every corner (bench sim, model).
 
 .. image:: noise.png
 
@@ -689,10 +915,13 @@ are listed below with the figures of their own sign-off runs.
    * - column_amp
      - 60.0 um x 124.5 um
      - 7470 um2
-     - 560 fF
+     - 720 fF
      - Cin and Cfb in a 3 x 3 common centroid with Cfb in the centre and a
-       ring of 16 dummies. Eight load units in a 3 x 3 grid with the master
-       in the centre
+       ring of 16 dummies. The switched units sit symmetrically about Cfb
+       (units 5 to 8 on the corners, units 3 and 4 on two opposite edges,
+       units 1 and 2 on the other two), each plate routed alone to its
+       switches beside the array. Eight load units in a 3 x 3 grid with
+       the master in the centre
    * - sample_hold
      - 60.0 um x 50.6 um
      - 3036 um2
@@ -767,11 +996,12 @@ follower. The switch drivers are the level shifters on vdd_hv of the
 amplifier and the sample-and-hold, with the sample-and-hold's own 1.2 V
 inverter. The 1.2 V switch timing inside the amplifier and the comparator is
 counted with its block. The ramp, the clock, the sequencer, vref and the
-1 uA into iref are not counted.
+1 uA into iref are not counted, nor is the gain_lines block, which serves the
+whole array and has supplies of its own in the bench.
 
 The power of each block is listed below in uW. The figures come from the
 extracted core (signoff sim, power, one run at each corner, revision
-9fdd4cf).
+d0f491b).
 
 .. list-table::
    :header-rows: 1
@@ -784,7 +1014,7 @@ extracted core (signoff sim, power, one run at each corner, revision
    * - column_sink
      - pixel supply
      - 13.21
-     - 11.31
+     - 11.30
      - 14.78
    * - column_amp core, load master and switch timing
      - vdd
@@ -794,23 +1024,23 @@ extracted core (signoff sim, power, one run at each corner, revision
    * - comparator stages, clamp, output stage and auto-zero drivers
      - vdd
      - 9.00
-     - 7.41
-     - 10.64
+     - 7.40
+     - 10.66
    * - column_bias
      - vdd
      - 3.62
      - 2.93
      - 4.45
-   * - Switch drivers and level shifters
+   * - Switch drivers and level shifters of the column
      - vdd_hv, vdd
      - 0.05
      - 0.06
      - 0.06
    * - Total, line average
      -
-     - 34.71
+     - 34.70
      - 29.19
-     - 39.89
+     - 39.91
    * - Total, reset state
      -
      - 33.61
@@ -836,6 +1066,9 @@ follower clamp did.
 
 10. Crossings and full line
 ---------------------------
+
+The crossings and the full line below were run before the gain switches and
+the earlier end of rst_a (revision d0f491b), and were not run again on it.
 
 Each block's shortest bench was run once outside the locked corners by
 `make crossings` (signoff sim on bench/crossings.toml, extracted core,
@@ -982,6 +1215,13 @@ every sign-off run. No limit was eased for them.
        weakly, so the fault no longer fails a row. It stays in as a listed
        miss. The fault on the sink gate's own filter is caught by the same
        row (111.6 uV at fast).
+
+The case of the dark line 160 uV below black is a row at typical only. At
+slow, where no row holds it, the same line read 0 with valid (bench sim,
+convert_below_black), so at slow the comparator is released only by lines
+less than about 2.6 codes below the dark level, not by the whole 8-code
+pedestal. No bench looks for where that margin ends. The 30 mismatch
+samples at slow sit within 0.8 codes of their mean (bench sim).
 
 `make technique` was last run on a fresh clone of revision 6ea4c31 on
 schematics (dark code 8 as designed, 8 with the pixel's reset level and 8

@@ -307,3 +307,73 @@ N1. The table uses the columns and severities of section 2.
        column from make area, and the column's total with them.
      - the datasheet's layout section: 12025 um2 for the bias block,
        135 um2 for the sink, 25399 um2 a column with the three strips
+
+4. Review of the gain-mode plan
+-------------------------------
+
+The plan for gains 1, 2, 4 and 8 switches the column plates of the input
+units and keeps Cfb and the feedback factor. It was reviewed from the plan
+alone before any circuit changed, and its findings are numbered from G1.
+The table uses the columns and severities of section 2. Run "bench sim" is
+`signoff sim` of every bench of the channel at typical, slow and fast on
+the extracted core of revision d0f491b.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - The plan divided gain 1's span by gain 8's noise, and did not say at
+       which gain the rows hold. The specification's noise row names no
+       gain, and at gains 2 and 1 the noise is about 250 and 490 uV at
+       typical, above 160 uV.
+     - blocks
+     - Every row of the specification is held at gain 8. Gains 1, 2 and 4
+       have rows of the project's own: the step of 40 mV x 8 / G (640 +/-
+       32 codes), the dark code after a change of gain (1 to 16 codes), and
+       the noise within 160 uV x 8 / G, printed in uV and codes with each
+       part.
+     - rows step_gain1, dark_gain1 and noise_gain1 at every corner,
+       step_gain2, dark_gain2, step_gain4 and dark_gain4 at typical in CI
+       and at every corner in make gains, noise_gain2 and noise_gain4 at
+       every corner. Gain 1: 629 / 629 / 626 codes, dark 10 / 9 / 11, noise
+       486.6 / 437.2 / 556.4 uV (typical / slow / fast, bench sim)
+   * - G2
+     - A code is read during the next line, while the gain input already
+       carries that line's gain, so every code after a change was scaled
+       by the wrong gain.
+     - blocks
+     - The sequencer copies the line's gain into the transfer register with
+       code and valid, and reads it out as code_gain.
+     - logic bench with the gain changed every line (1, 8, 2, 4, 1, 4, 2,
+       8, ...), each code checked with its gain, the gain lines' break
+       before make and their change at least 25 cycles before rst_a falls;
+       reset test over every output, the new ones included: 0 failures and
+       0 unknown outputs (bench sim, logic)
+   * - G3
+     - The switched plates' range was given as 1.0 V to 2.0 V, while a
+       bright line leaves the column near 0.3 V with a switch closed, where
+       an NMOS alone at a 2.0 V column has under 1 V of drive at slow.
+     - blocks
+     - Each column switch is an sg13_hv transmission gate (NMOS 1/0.45 um,
+       PMOS 2/0.5 um) driven at vdd_hv, held under 20 kOhm over 0.3 V to
+       2.0 V.
+     - row gain_switch at every corner: 6.52 kOhm at slow (3.0 V vdd_hv)
+       and 2.83 kOhm at fast (3.6 V), bench sim, switches; the case
+       convert_gain2_low_column, a 240 mV step at gain 2 from a 1.22 V
+       column reset at slow, which leaves the column at 0.98 V: 943 codes
+       against its row of 960 +/- 48 (row step_gain2_low_column, signoff
+       sim of the case at slow, extracted core)
+   * - G4
+     - The plan put the gain-1 ratio spread at 0.15 %, below the gain-8
+       figure, which rests on more units.
+     - degrades
+     - The plan takes about 0.25 % from two independent 50 fF units, far
+       inside the 1 % row.
+     - row gain_spread_gain1: 0.27 % at slow, 1.08 V, -20 C, 30 samples,
+       against 0.19 % at gain 8 in the same run (bench sim, mismatch_gain)

@@ -482,3 +482,38 @@ attempt at it.
    (tests/faults/sink_gate_filter.patch) it takes the sink's part to 86.5,
    62.8 and 111.6 uV (typical, slow, fast; signoff sim noise, extracted
    core), and noise_sink catches it.
+
+9. Gain 1, 2, 4 and 8
+---------------------
+
+9.1 Transmission gate stopping a transient
+   With the column switches' PMOS at 2/0.4 um, the settle bench on
+   schematics at typical with a 3.0 V pixel supply stopped at 2.019 us,
+   19 ns after rst_a fell, with "timestep too small" on a node far from
+   the switches. The same deck ran with either device of the gates
+   removed, with trtol set to 1, or with the PMOS at 1.5 um width or
+   0.5 um length (signoff sim settle, exploratory copies of the run deck,
+   not kept). Nothing in the gates moves at that instant, so the stop was
+   taken as a numerical sensitivity of the time step control, not a fault
+   of the circuit.
+   Fix: the PMOS was lengthened to 0.5 um, which keeps the gate at
+   6.5 kOhm at slow (switches bench), under its 20 kOhm row.
+
+9.2 Mismatch samples that never released
+   With the gain switches in the amplifier, every mismatch sample draws
+   other values, and sample 24 of mismatch_dark at slow never released its
+   comparator (signoff sim mismatch_dark, extracted core, 30 samples). Run
+   to 90 samples, 2 of 90 (24 and 32) failed. Cause: rst_a ended at cycle
+   60, and at slow and -20 C the amplifier's output was still falling by
+   2.6 mV (sample 24) when rc1 opened 1 us later. B followed hold, stage 1
+   took most of the rc1 to rc2 interval to answer, and out1 kept rising by
+   26 mV after rc2, which railed stage 2 below its auto-zero level. The
+   8-code pedestal, ramped back down two cycles later, could not lift it.
+   Other samples drifted the same way by about half as much, which is the
+   low tail of the dark spread.
+   Fix: rst_a ends at cycle 55, 5 cycles after pix_rst, so the amplifier
+   has 1.2 us before rc1. The column settles from the pixel reset well
+   inside 5 cycles, and what is left of it is taken up by the comparator's
+   auto-zero. All 90 samples released, with a dark spread of 0.31 LSB
+   against 0.52 LSB (signoff sim mismatch_dark, slow, 90 samples, extracted
+   core).

@@ -1,11 +1,12 @@
 # Column readout channel for IHP SG13G2
 
 An analog IP that reads one pixel column of a CMOS image sensor on the IHP
-SG13G2 process. A gain-8 switched-capacitor column amplifier with cascaded
-correlated double sampling feeds a single-slope 10-bit converter. Each stage's
+SG13G2 process. A switched-capacitor column amplifier with a gain of 1, 2, 4
+or 8, chosen line by line by the sequencer, and cascaded correlated double
+sampling feeds a single-slope 10-bit converter. Each stage's
 reset level is held on the next stage's input capacitor and cancelled by the
 following sample, so the channel's main figure is its input-referred noise of
-at most 160 uV rms on a 1.2 V column. The circuits are hand-written SPICE on
+at most 160 uV rms on a 1.2 V column at gain 8. The circuits are hand-written SPICE on
 the kit's devices, the sequencer is synthesisable SystemVerilog, and the
 benches run the whole channel in ngspice with the sequencer co-simulated in
 Icarus.
@@ -13,26 +14,27 @@ Icarus.
 ```
  pixel (bench)   | column channel (1.2 V core, 3.3 V switch drive)                           | sequencer
  FD -> SF --col--+--Cin--+--[amp]--+--out--[S]--hold--Cc--B--[stage1]--Cp--[stage2]--[out]--+--> comp
-        |        |       +--Cfb----+   rst_a: in=out, Cfb plate on vref  |                  |   Gray latch
-      [sink]     |                                  Cs (bottom plate = ramp)                |   rst_a sample
-                 |                                   ramp <- bench ramp through 1 kOhm      |   rc1 rc2 ramp
+        |        | 8 units |       |   rst_a: in=out, Cfb plate on vref  |                  |   Gray latch
+      [sink]     | 7 of them switched col/vss                            |                  |   rst_a sample
+                 |       +--Cfb----+        Cs (bottom plate = ramp)                        |   rc1 rc2 ramp
+                 |   sel/gnd lines <-- [gain_lines, one per array] <-- gain_on, gain_off ---+   gain[1:0]
 ```
 
 ## Results
 
 The channel's rows run on the extracted core: column_amp, sample_hold and
 comparator are drawn (60 um wide strips, 220.7 um of column in all) and
-simulated from their extracted netlists, while the bias block, the sink and
-the bench pixel stay schematics with estimated wire loads. A Python model of
-errors and noise takes its inputs from block benches at each corner and
-gives the full 10-bit transfer. "signoff run" is `.ci/run` (which calls
-`make check`) on revision 9fdd4cf from a clean clone with an empty HOME
-(21 min 37 s on 8 cores). It runs `signoff run` on every configuration in
-signoff/: SIGNOFF OPEN for the channel, whose only failed item is the
-listed miss of the planted fault on the sink cascode's gate filter, and
-SIGNOFF PASS for each drawn block. The full 1024-code line at fast agrees
-with the windowed one (628 codes in both, `make full-line` at revision
-0311041).
+simulated from their extracted netlists, while the bias block, the sink,
+the shared gain-line shifters and the bench pixel stay schematics with
+estimated wire loads. A Python model of errors and noise takes its inputs
+from block benches at each corner and gives the full 10-bit transfer. Every
+row of the specification is held at gain 8, and gains 1, 2 and 4 have rows
+of the project's own. "bench sim" is `signoff sim` of every bench of the
+channel at typical, slow and fast on revision d0f491b (30 mismatch
+samples), and "block run" is `signoff run` of each drawn block's own
+configuration on the same revision. The full 1024-code line was last run
+before the gain switches (`make full-line` at revision 0311041, 628 codes on
+the full line and windowed).
 
 The table lists the specification's rows and the project's own, with the
 worst figure over the corners each is held at. Figures come from the
@@ -40,31 +42,42 @@ extracted core, except those of the model, the logic and the flow.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| 40 mV step, typical | 620 to 660 codes | 631 | signoff run, convert |
-| Dark code, typical | 4 to 12 codes | 10 | signoff run, convert |
-| 40 mV step, every corner | 608 to 672 codes | 631 / 631 / 628 (typical / slow / fast) | signoff run, convert |
-| Dark code, every corner | 1 to 16 codes | 10 / 8 / 10 (typical / slow / fast) | signoff run, convert |
-| Power, typical | at most 45 uW | 34.8 uW | signoff run, convert |
-| Power, every corner (own row) | at most 45 uW | 34.8 / 29.3 / 39.9 uW (typical / slow / fast) | signoff run, convert |
-| Input-referred noise, every corner | at most 160 uV rms | 87.9 / 79.8 / 99.5 uV (typical / slow / fast) | signoff run, noise |
-| Noise, stretch | at most 110 uV rms | 99.5 uV (met) | signoff run, noise |
-| Noise parts at fast: amplifier, sink, bias, comparator, sample-and-hold, rc1 and rc2 kT/C (own rows, every corner) | at most 54, 18, 30, 30, 11, 14 uV | 52.7, 15.9, 14.9, 26.5, 9.9, 13.2 uV | signoff run, noise |
-| Settling after a 320 mV output step | at most 0.25 mV at 2.5 us | 0.01 mV | signoff run, settle |
-| Phase margin, amplify / reset / auto-zero | at least 60 deg | 95.2 / 87.1 / 77.1 deg | signoff run, loop |
-| Dark spread, 30 samples, slow | at most 2 LSB rms | 0.52 LSB | signoff run, mismatch_dark |
-| Gain spread, 30 samples, slow | at most 1 % | 0.16 % | signoff run, mismatch_gain |
-| Sequencer bench (transfer register read mid next line) and reset test | 0 failures, 0 unknown outputs | 0 and 0 | signoff run, logic |
-| Dark line 160 uV below black (own row) | 1 to 12 codes, valid | 6, valid | signoff run, convert_below_black |
-| 24 mV step at slow (own row) | 364 to 404 codes | 379 | signoff run, convert_24mv |
-| Full scale at 1.08 V, 85 C, slow / ss 3.6 V / ff 3.6 V (own rows) | within +/- 2 LSB | +0.44 / +0.37 / +0.33 LSB | signoff run, settle |
-| Output start after reset, every pixel supply (own row) | within +/- 5 mV of vref | +3.18 mV | signoff run, settle |
-| Full ramp against windowed ramp at 40 mV (own row) | within +/- 1 code | -0.07 / -0.02 / -0.23 codes (typical / slow / fast) | signoff run, trip_drift |
-| Drawn amplifier settling (column_amp) | at most 0.25 mV | 0.01 mV | signoff run, column_amp |
-| Drawn storage settling (sample_hold) | at most 0.25 mV | 0.0007 mV | signoff run, sample_hold |
-| Drawn comparator auto-zero margin | at least 60 deg | 77.3 deg | signoff run, comparator |
-| Model code of the 40 mV step against transistors | +/- 4 LSB | 0 / -1 / 0 LSB (typical / slow / fast) | signoff run, model |
-| Model INL over the full span, stretch | at most 1 LSB | 0.70 LSB (fast, end-point line) | signoff run, model |
-| Sequencer through the stock flow, slow and fast, 5 % derate | no negative slack, no violation | setup 29.16 ns, hold 0.121 ns, 0 violations | signoff run, flow |
+| 40 mV step, typical | 620 to 660 codes | 629 | bench sim, convert |
+| Dark code, typical | 4 to 12 codes | 10 | bench sim, convert |
+| 40 mV step, every corner | 608 to 672 codes | 629 / 628 / 626 (typical / slow / fast) | bench sim, convert |
+| Dark code, every corner | 1 to 16 codes | 10 / 9 / 10 (typical / slow / fast) | bench sim, convert |
+| Power, typical | at most 45 uW | 34.8 uW | bench sim, convert |
+| Power, every corner (own row) | at most 45 uW | 34.8 / 29.3 / 40.0 uW (typical / slow / fast) | bench sim, convert |
+| Input-referred noise, every corner | at most 160 uV rms | 87.9 / 79.9 / 99.5 uV (typical / slow / fast) | bench sim, noise |
+| Noise, stretch | at most 110 uV rms | 99.5 uV (met) | bench sim, noise |
+| Noise parts at fast: amplifier, sink, bias, comparator, sample-and-hold, rc1 and rc2 kT/C (own rows, every corner) | at most 54, 18, 30, 30, 11, 14 uV | 53.0, 15.7, 14.9, 26.6, 10.0, 13.3 uV | bench sim, noise |
+| Settling after a 320 mV output step | at most 0.25 mV at 2.5 us | 0.01 mV | bench sim, settle |
+| Phase margin, amplify / reset / auto-zero | at least 60 deg | 95.2 / 87.2 / 77.1 deg | bench sim, loop |
+| Dark spread, 30 samples, slow | at most 2 LSB rms | 0.30 LSB | bench sim, mismatch_dark |
+| Gain spread, 30 samples, slow | at most 1 % | 0.19 % | bench sim, mismatch_gain |
+| Sequencer bench (transfer register read mid next line, gain changed every line) and reset test | 0 failures, 0 unknown outputs | 0 and 0 | bench sim, logic |
+| Dark line 160 uV below black (own row) | 1 to 12 codes, valid | 7, valid | bench sim, convert_below_black |
+| 24 mV step at slow (own row) | 364 to 404 codes | 377 | bench sim, convert_24mv |
+| Full scale at 1.08 V, 85 C, slow / ss 3.6 V / ff 3.6 V (own rows) | within +/- 2 LSB | +0.38 / +0.30 / +0.27 LSB | bench sim, settle |
+| Output start after reset, every pixel supply (own row) | within +/- 5 mV of vref | +3.12 mV | bench sim, settle |
+| Full ramp against windowed ramp at 40 mV (own row) | within +/- 1 code | -0.07 / -0.02 / -0.23 codes (typical / slow / fast) | bench sim, trip_drift |
+| Gain 1: 320 mV step, every corner (own row) | 608 to 672 codes | 629 / 629 / 626 (typical / slow / fast) | bench sim, convert_gain1 |
+| Gain 1: dark code after gain 8, every corner (own row) | 1 to 16 codes | 10 / 9 / 11 | bench sim, convert_gain1 |
+| Gains 2 and 4: 160 mV and 80 mV steps (own rows, typical in CI) | 608 to 672 codes | 629 and 629 (typical), 625 and 626 (fast) | bench sim, convert_gain2, convert_gain4 |
+| Gains 2 and 4: dark code after gain 8 (own rows, typical in CI) | 1 to 16 codes | 10 and 10 (typical), 11 and 11 (fast) | bench sim, convert_gain2, convert_gain4 |
+| Gain 2: 240 mV step from a 1.22 V column reset at slow (own row) | 912 to 1008 codes | 943 | signoff sim of the case, convert_gain2_low_column |
+| Gain at 1, 2, 4 against G/8 of gain 8, every corner (own rows) | within +/- 0.5 % | +0.150 / +0.009 / +0.145 % | bench sim, gains |
+| Noise at gains 1, 2, 4, every corner (own rows) | at most 1280, 640, 320 uV | 556.4, 285.4, 155.5 uV (fast) | bench sim, noise |
+| Amplify phase margin at gain 1, every corner (own row) | at least 60 deg | 94.8 deg | bench sim, loop |
+| Gain unit's column switch over 0.3 V to 2.0 V (own row) | at most 20 kOhm | 6.52 kOhm (slow, 3.0 V vdd_hv) | bench sim, switches |
+| Gain spread at gain 1, 30 samples, slow (own row) | at most 1 % | 0.27 % | bench sim, mismatch_gain |
+| Drawn amplifier settling (column_amp) | at most 0.25 mV | 0.01 mV | block run, column_amp |
+| Drawn storage settling (sample_hold) | at most 0.25 mV | 0.0007 mV | block run, sample_hold |
+| Drawn comparator auto-zero margin | at least 60 deg | 77.3 deg | block run, comparator |
+| Model code of the 40 mV step against transistors | +/- 4 LSB | -1 / 0 / -1 LSB (typical / slow / fast) | bench sim, model |
+| Model code of the 320 mV step at gain 1 against transistors, typical (own row) | +/- 4 LSB | 0 | bench sim, model |
+| Model INL over the full span, stretch | at most 1 LSB | 0.70 LSB (fast, end-point line) | bench sim, model |
+| Sequencer through the stock flow, slow and fast, 5 % derate | no negative slack, no violation | setup 28.98 ns, hold 0.111 ns, 0 violations | bench sim, flow |
 
 Each drawn block shows zero DRC errors and an LVS match in its own
 configuration. What is not met or not built stands in signoff/pending,
@@ -98,8 +111,9 @@ folders of the last `make check`; needs matplotlib),
 capacitance of the undrawn bias block and sink, from their netlists),
 `make technique` (the double-sampling demonstration below, on schematics, so
 it builds only the sequencer), and two runs kept outside CI whose results are
-recorded in the datasheet: `make crossings` (each block's shortest bench at
-the range crossings) and `make full-line` (one full 1024-code line at fast
+recorded in the datasheet: `make gains` (the conversions at gains 1, 2 and
+4 at every corner), `make crossings` (each block's shortest bench at the
+range crossings) and `make full-line` (one full 1024-code line at fast
 beside the windowed one).
 
 ## Double sampling at work
