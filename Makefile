@@ -12,7 +12,10 @@ VVP     := $(BUILD)/rtl/sequencer.vvp $(BUILD)/rtl/sequencer_window.vvp
 DRAWN   := column_amp sample_hold comparator
 GDS     := $(DRAWN:%=$(BUILD)/gds/%.gds)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
+# The kit's PCell library writes its via code to one fixed file in /tmp, so
+# two drawings at once (two planted faults built side by side) break each
+# other. Every drawing takes the same lock.
+KLAYOUT := flock /tmp/sg13g2_pcells.lock env KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 
 CROSSING_BENCHES := settle hold_settle loop autozero noise ramp_gain switches mismatch_dark
 CROSSING_CORNERS := ss_hot,ff_hot_low,ff_cold,ss_passive_bcs,ff_passive_wcs
@@ -75,10 +78,12 @@ test: rtl
 convert: rtl layout
 	$(SIGNOFF) sim $(CONFIG) convert --corner $(CORNER)
 
-# Outside CI: gains 1, 2 and 4 at every corner, results under build/gains for
-# the datasheet. CI holds gain 1 at every corner and gains 2 and 4 at typical.
+# Outside CI: gains 1, 2 and 4 at every corner and the gain-2 line that takes
+# the column near 1 V, results under build/gains for the datasheet. CI holds
+# gain 1 at every corner and gains 2 and 4 at typical.
 gains: rtl layout
-	$(SIGNOFF) sim $(CONFIG) convert_gain1 convert_gain2 convert_gain4 --corner typical,slow,fast -j 8 --out $(BUILD)/gains
+	$(SIGNOFF) sim bench/gains.toml convert_gain1 convert_gain2 convert_gain4 convert_gain2_low_column \
+	    --corner typical,slow,fast -j 8 --out $(BUILD)/gains
 
 # The sequencer through the stock OpenROAD flow, results under build/flow
 flow:

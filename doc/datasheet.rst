@@ -658,6 +658,14 @@ the first after a change of gain.
      - 9
      - 11
      - bench sim, convert_gain4
+   * - Step of 240 mV at gain 2 from a 1.22 V column reset, which leaves
+       the column at 0.98 V (step_gain2_low_column)
+     - 960 +/- 48 codes
+     -
+     - 943
+     -
+     - signoff sim of the case at slow (make gains, outside CI),
+       convert_gain2_low_column
    * - Gain at 1, 2 and 4 against G / 8 of the gain at 8 (gain_ratio_1,
        gain_ratio_2, gain_ratio_4)
      - within +/- 0.5 %

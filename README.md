@@ -65,7 +65,7 @@ extracted core, except those of the model, the logic and the flow.
 | Gain 1: dark code after gain 8, every corner (own row) | 1 to 16 codes | 10 / 9 / 11 | bench sim, convert_gain1 |
 | Gains 2 and 4: 160 mV and 80 mV steps (own rows, typical in CI) | 608 to 672 codes | 629 and 629 (typical), 625 and 626 (fast) | bench sim, convert_gain2, convert_gain4 |
 | Gains 2 and 4: dark code after gain 8 (own rows, typical in CI) | 1 to 16 codes | 10 and 10 (typical), 11 and 11 (fast) | bench sim, convert_gain2, convert_gain4 |
-| Gain 2: 240 mV step from a 1.22 V column reset at slow (own row) | 912 to 1008 codes | 943 | signoff sim of the case, convert_gain2_low_column |
+| Gain 2: 240 mV step from a 1.22 V column reset at slow (own row, make gains outside CI) | 912 to 1008 codes | 943 | signoff sim of the case, convert_gain2_low_column |
 | Gain at 1, 2, 4 against G/8 of gain 8, every corner (own rows) | within +/- 0.5 % | +0.150 / +0.009 / +0.145 % | bench sim, gains |
 | Noise at gains 1, 2, 4, every corner (own rows) | at most 1280, 640, 320 uV | 556.4, 285.4, 155.5 uV (fast) | bench sim, noise |
 | Amplify phase margin at gain 1, every corner (own row) | at least 60 deg | 94.8 deg | bench sim, loop |
