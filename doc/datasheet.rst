@@ -404,8 +404,10 @@ schematics with junction areas and estimated wire loads, with the kit's
 corner models. Run "bench sim" is `signoff sim` of every bench of the
 channel at typical, slow and fast, with 30 mismatch samples, on the
 extracted core of revision d0f491b. Run "block run" is `signoff run` of
-each drawn block's own configuration on the same revision, and run
-"signoff run" the whole sign-off (`.ci/run`, which calls `make check`). The corners are
+each drawn block's own configuration on the same revision. The whole
+sign-off (`.ci/run`, which calls `make check`) on a clean clone of revision
+16b212f with an empty HOME gave the same figures in 31 min 39 s on 8
+cores. The corners are
 typical (tt, 1.2 V, 3.3 V, 27 C), slow (ss, 1.08 V, 3.0 V, -20 C, wcs
 passives) and fast (ff, 1.32 V, 3.6 V, 85 C, bcs passives). Every convert
 run first checks that the column step is within 0.8 codes of its target
@@ -1230,6 +1232,10 @@ convert_below_black), so at slow the comparator is released only by lines
 less than about 2.6 codes below the dark level, not by the whole 8-code
 pedestal. No bench looks for where that margin ends. The 30 mismatch
 samples at slow sit within 0.8 codes of their mean (bench sim).
+
+`.ci/run` takes 31 min 39 s on 8 cores (revision 16b212f), over the 30
+minutes aimed at, because of the conversions at gains 1, 2 and 4 (failure
+notes 9.4).
 
 `make technique` was last run on a fresh clone of revision 6ea4c31 on
 schematics (dark code 8 as designed, 8 with the pixel's reset level and 8

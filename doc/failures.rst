@@ -517,3 +517,31 @@ attempt at it.
    auto-zero. All 90 samples released, with a dark spread of 0.31 LSB
    against 0.52 LSB (signoff sim mismatch_dark, slow, 90 samples, extracted
    core).
+
+9.3 Two drawings at once
+   The planted faults cin_unit_missing and gain_unit_wrong_line each
+   rebuild the amplifier's drawing, and the sign-off builds faults side by
+   side. The kit's PCell library writes its via code to one fixed file in
+   /tmp, and one of the two builds stopped with FileNotFoundError on it, so
+   the fault counted as an error (.ci/run on a clean clone of revision
+   904f683).
+   Fix: every KLayout drawing of the Makefile takes the same lock (flock).
+
+9.4 CI over its 30 minutes
+   With the five conversions at gains 1, 2 and 4, the model's gain-1
+   conversion and its front bench at the three lower gains, `.ci/run` on a
+   clean clone of revision 904f683 took 34 min 22 s on 8 cores, 1898 s of
+   it in the channel's rows. The conversions dominate: 15 windowed
+   conversions, four of them inside the model bench, each near 530 s alone
+   and 800 s to 1000 s with eight runs side by side.
+   Attempt 1 (revision 904f683): the planted missing-unit fault was moved
+   from the 40 mV step row to gain_ratio_1, which catches it in seconds
+   (14.3 % against +/-0.5 %), so the faults took 118 s instead of about
+   500 s. Result: 34 min 22 s.
+   Attempt 2 (revision 16b212f): the gain-2 low-column case went to make
+   gains outside CI, and the gain rows were placed ahead of the
+   design-review cases so that their conversions start early. Result:
+   31 min 39 s, 1734 s of it in the channel's rows. Still over the 30
+   minutes.
+   Not yet tried: a 128-code window in the windowed benches, which would
+   shorten every conversion by about a quarter.

@@ -34,7 +34,12 @@ channel at typical, slow and fast on revision d0f491b (30 mismatch
 samples), and "block run" is `signoff run` of each drawn block's own
 configuration on the same revision. The full 1024-code line was last run
 before the gain switches (`make full-line` at revision 0311041, 628 codes on
-the full line and windowed).
+the full line and windowed). `.ci/run` on a clean clone of revision 16b212f
+with an empty HOME exits 0 in 31 min 39 s on 8 cores, over the 30 minutes
+aimed at. It gives every figure of the table below and ends in SIGNOFF
+OPEN for the channel, whose only failed item is the listed miss of the
+planted fault on the sink cascode's gate filter, and in SIGNOFF PASS for
+each drawn block.
 
 The table lists the specification's rows and the project's own, with the
 worst figure over the corners each is held at. Figures come from the
