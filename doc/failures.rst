@@ -497,7 +497,12 @@ attempt at it.
    taken as a numerical sensitivity of the time step control, not a fault
    of the circuit.
    Fix: the PMOS was lengthened to 0.5 um, which keeps the gate at
-   6.5 kOhm at slow (switches bench), under its 20 kOhm row.
+   6.5 kOhm at slow (switches bench), under its 20 kOhm row. With the gain
+   lines then driven through the gain_lines block, the same schematic run
+   stopped again at the same instant, now naming a node of that block, so
+   the stop is open on schematics. The extracted amplifier, which CI
+   simulates, runs the settle bench at every corner and pixel supply
+   without it (.ci/run, revision 16b212f).
 
 9.2 Mismatch samples that never released
    With the gain switches in the amplifier, every mismatch sample draws
