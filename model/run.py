@@ -238,9 +238,7 @@ def gain_figures(channels, channel_parts, window):
     found = {}
     for gain, channel in channels.items():
         found[f"model_step_codes_gain{gain}"] = transfer.step_codes(channel, transfer.at_gain(channel, STEP_MV), window)
-    for gain, channel in channels.items():
         found[f"model_dark_code_gain{gain}"] = int(transfer.code(channel, 0.0))
-    for gain in channels:
         found[f"noise_total_gain{gain}_uv"] = noise.total(noise.gain_budget(channel_parts, gain))
     return found
 
