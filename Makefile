@@ -30,14 +30,14 @@ all: rtl layout
 
 rtl: $(VVP)
 
-# The benches convert a 256-code window in a 470-cycle line.
+# The benches convert a 192-code window in a 406-cycle line.
 $(BUILD)/rtl/sequencer.vvp: rtl/sequencer.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $<
 
-$(BUILD)/rtl/sequencer_window.vvp: rtl/sequencer.sv
+$(BUILD)/rtl/sequencer_window.vvp: rtl/sequencer.sv Makefile
 	mkdir -p $(dir $@)
-	iverilog -g2012 -Psequencer.COUNT_LENGTH=256 -Psequencer.LINE_LENGTH=470 -o $@ $<
+	iverilog -g2012 -Psequencer.COUNT_LENGTH=192 -Psequencer.LINE_LENGTH=406 -o $@ $<
 
 layout: $(GDS)
 

@@ -1,6 +1,6 @@
 * ============================================================================
-* sequencer_window.sp  Sequencer image for 470-cycle windowed lines
+* sequencer_window.sp  Sequencer image for 406-cycle windowed lines
 * ============================================================================
 
 .model sequencer_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer_window.vvp"] delay=10p
-.param line_cycles = 470
+.param line_cycles = 406

@@ -38,7 +38,7 @@ run() {
 
 # Product line, bench line, reset
 run line_1024 sequencer_tb
-run line_256  sequencer_tb -Psequencer_tb.COUNT_LENGTH=256 -Psequencer_tb.LINE_LENGTH=470
+run line_192  sequencer_tb -Psequencer_tb.COUNT_LENGTH=192 -Psequencer_tb.LINE_LENGTH=406
 run reset     reset_tb
 
 # A bench that cannot run counts as a failure and fails the command. Under

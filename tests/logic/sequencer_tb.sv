@@ -309,7 +309,7 @@ module sequencer_tb;
         dark_line("trip 1 ps after code edge", 10'd0, 213.0 + 0.001 / PERIOD, 8);
         dark_line("trip 1 ps before code edge", 10'd0, 213.0 - 0.001 / PERIOD, 7);
         dark_line("trip on code edge", 10'd0, 213.0, 7, 8);
-        dark_line("trip mid count", 10'd0, 405.5, 200);
+        dark_line("trip mid count", 10'd0, COUNT_BEGIN + COUNT_LENGTH / 2 + 0.5, COUNT_LENGTH / 2);
         dark_line("window 520", 10'd520, 333.5, 648);
 
         // Toggling comparator before the count
@@ -383,13 +383,13 @@ module sequencer_tb;
             fail($sformatf("never trips: raw code %b, expected the Gray image of 1023", code));
 
         // Count saturates at full scale
-        begin_line(10'd900);
+        begin_line(10'd960);
         fork
             check_line_timing("saturated count");
             begin
                 at_cycle(202.6);
                 comp = 1'b0;
-                at_cycle(COUNT_BEGIN + 200.5);
+                at_cycle(COUNT_BEGIN + 100.5);
                 comp = 1'b1;
             end
         join
