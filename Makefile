@@ -78,11 +78,12 @@ test: rtl
 convert: rtl layout
 	$(SIGNOFF) sim $(CONFIG) convert --corner $(CORNER)
 
-# Outside CI: gains 1, 2 and 4 at every corner and the gain-2 line that takes
-# the column near 1 V, results under build/gains for the datasheet. CI holds
-# gain 1 at every corner and gains 2 and 4 at typical.
+# Outside CI: gains 1, 2 and 4 and the gain-2 line that takes the column near
+# 1 V, each at every corner, results under build/gains for the datasheet. CI
+# holds gain 1 at every corner, gains 2 and 4 at typical and the gain-2 line
+# at slow.
 gains: rtl layout
-	$(SIGNOFF) sim bench/gains.toml convert_gain1 convert_gain2 convert_gain4 convert_gain2_low_column \
+	$(SIGNOFF) sim $(CONFIG) convert_gain1 convert_gain2 convert_gain4 convert_gain2_low_column \
 	    --corner typical,slow,fast -j 8 --out $(BUILD)/gains
 
 # The sequencer through the stock OpenROAD flow, results under build/flow

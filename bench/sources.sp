@@ -18,10 +18,11 @@
 * 25 MHz clock
 * ----------------------------------------------------------------------------
 
+* The pulse drives the sequencer's bridge directly. No analog node hangs on
+* the clock, so its edges cost the solver only their breakpoints; an RC edge
+* filter there more than doubled the time points of a conversion.
 .subckt clock_source clk vss
-Vclock  clock_level vss PULSE(0 {vdd} 20n 2n 2n 18n 40n)
-Rclock  clock_level clock_pin 50
-Cclock  clock_pin vss 20f
+Vclock  clock_pin vss PULSE(0 {vdd} 20n 2n 2n 18n 40n)
 Aclock  [clock_pin] [clk] logic_in
 .ends clock_source
 
