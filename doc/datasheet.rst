@@ -256,7 +256,7 @@ are timed in clock cycles from its start as listed below.
    * - 205
      - The count starts at the window's first code
    * - 204 + N
-     - ramp_en released after N codes (1024 in a line, 256 in the benches)
+     - ramp_en released after N codes (1024 in a line, 192 in the benches)
    * - 205 + N
      - End of the count. Code and valid are copied into the transfer
        register at the end of this cycle (1229 in a line)
@@ -359,7 +359,7 @@ current reference of no lower output resistance.
      - sg13_hv source follower at 4 uA on the pixel supply, 1 pF line
    * - clk
      - 25 MHz, vdd logic
-     - 50 Ohm with 2 ns edges
+     - Pulse with 2 ns edges into the sequencer's bridge
    * - rst_a, sample, rc1, rc2
      - vdd logic with real edges
      - Kit inverter (sg13g2_inv_1) per control
@@ -404,10 +404,12 @@ schematics with junction areas and estimated wire loads, with the kit's
 corner models. Run "bench sim" is `signoff sim` of every bench of the
 channel at typical, slow and fast, with 30 mismatch samples, on the
 extracted core of revision d0f491b. Run "block run" is `signoff run` of
-each drawn block's own configuration on the same revision. The whole
-sign-off (`.ci/run`, which calls `make check`) on a clean clone of revision
-16b212f with an empty HOME gave the same figures in 31 min 39 s on 8
-cores. The corners are
+each drawn block's own configuration on the same revision. Run "CI" is the
+whole sign-off (`.ci/run`, which calls `make check`) on a clean clone of
+revision b69eb19 with an empty HOME, 15 min 59 s on 8 cores. Since
+d0f491b the windowed benches convert a 192-code window in a 406-cycle line
+(failure notes 9.4), so the figures of the conversions and of the model
+come from CI; every other figure of CI matched bench sim. The corners are
 typical (tt, 1.2 V, 3.3 V, 27 C), slow (ss, 1.08 V, 3.0 V, -20 C, wcs
 passives) and fast (ff, 1.32 V, 3.6 V, 85 C, bcs passives). Every convert
 run first checks that the column step is within 0.8 codes of its target
@@ -431,37 +433,37 @@ with the worst figure over the corners that the row is held at.
      - 629 (typical), 628 (slow), 626 (fast)
      - all
      - extracted core
-     - bench sim, convert
+     - CI, convert
    * - Dark code
      - 4 to 12 at typical, 1 to 16 at every corner
      - 10 (typical), 9 (slow), 10 (fast)
      - all
      - extracted core
-     - bench sim, convert
+     - CI, convert
    * - Power per column
      - at most 45 uW
-     - 34.8 uW
+     - 34.97 uW
      - typical
      - extracted core
-     - bench sim, convert
+     - CI, convert
    * - Power per column at every corner (own row)
      - at most 45 uW
-     - 34.8 / 29.3 / 40.0 uW (typical / slow / fast)
+     - 34.97 / 29.40 / 40.31 uW (typical / slow / fast)
      - all
      - extracted core
-     - bench sim, convert
+     - CI, convert
    * - Dark line 160 uV below black (own row)
      - a code from 1 to 12 with valid
      - 7, valid
      - typical
      - extracted core
-     - bench sim, convert_below_black
+     - CI, convert_below_black
    * - 24 mV step at 1.08 V, slow, -20 C (own row)
      - 384 +/- 20 codes
      - 377
      - slow
      - extracted core
-     - bench sim, convert_24mv
+     - CI, convert_24mv
    * - Input-referred noise
      - at most 160 uV rms
      - 87.9 / 79.9 / 99.5 uV (typical / slow / fast)
@@ -549,7 +551,7 @@ with the worst figure over the corners that the row is held at.
        -1 LSB (fast)
      - all
      - model and extracted core
-     - bench sim, model
+     - CI, model
    * - Model INL, stretch
      - at most 1 LSB over the full span
      - 0.29 (typical),
@@ -557,7 +559,7 @@ with the worst figure over the corners that the row is held at.
        0.70 LSB (fast)
      - all
      - model
-     - bench sim, model
+     - CI, model
    * - Model DNL
      - none, printed
      - 0.002 (typical),
@@ -565,7 +567,7 @@ with the worst figure over the corners that the row is held at.
        0.004 LSB (fast)
      - all
      - model
-     - bench sim, model
+     - CI, model
    * - Sequencer bench and reset test, with the transfer register read in
        the middle of the next line and the gain changed every line
      - no failure, no unknown output
@@ -610,10 +612,11 @@ At gain G, G of the eight Cin units have their column plate on col and the
 others on vss, so the loop, its settling and its noise gain are those of
 gain 8 (section 1). A column step of 40 mV x 8 / G converts to 640 codes at
 every gain. The rows below are the project's own and hold gain 1 at every
-corner and gains 2 and 4 at typical in CI. Run "bench sim" (section 5)
-also ran the conversions at gains 2 and 4 at slow and fast, as `make gains`
-does. Each conversion runs its first line at gain 8, so its dark line is
-the first after a change of gain.
+corner, gains 2 and 4 at typical and the gain-2 low-column line at slow in
+CI. The conversions below come from `make gains` on revision b69eb19, which
+ran each of them at every corner on the extracted core. Each conversion runs
+its first line at gain 8, so its dark line is the first after a change of
+gain.
 
 .. list-table::
    :header-rows: 1
@@ -629,45 +632,44 @@ the first after a change of gain.
      - 629
      - 629
      - 626
-     - bench sim, convert_gain1
+     - make gains, convert_gain1
    * - Dark code at gain 1 (dark_gain1)
      - 1 to 16 codes
      - 10
      - 9
      - 11
-     - bench sim, convert_gain1
+     - make gains, convert_gain1
    * - Step of 160 mV at gain 2 (step_gain2, typical in CI)
      - 640 +/- 32 codes
      - 629
      - 628
      - 625
-     - bench sim, convert_gain2
+     - make gains, convert_gain2
    * - Dark code at gain 2 (dark_gain2, typical in CI)
      - 1 to 16 codes
      - 10
      - 9
      - 11
-     - bench sim, convert_gain2
+     - make gains, convert_gain2
    * - Step of 80 mV at gain 4 (step_gain4, typical in CI)
      - 640 +/- 32 codes
      - 629
      - 629
      - 626
-     - bench sim, convert_gain4
+     - make gains, convert_gain4
    * - Dark code at gain 4 (dark_gain4, typical in CI)
      - 1 to 16 codes
      - 10
      - 9
      - 11
-     - bench sim, convert_gain4
-   * - Step of 240 mV at gain 2 from a 1.22 V column reset, which leaves
-       the column at 0.98 V (step_gain2_low_column)
+     - make gains, convert_gain4
+   * - Step of 240 mV at gain 2 from a 1.22 V column reset at slow, which
+       leaves the column at 0.98 V (step_gain2_low_column, slow in CI)
      - 960 +/- 48 codes
-     -
      - 943
-     -
-     - signoff sim of the case at slow (make gains, outside CI),
-       convert_gain2_low_column
+     - 943
+     - 938
+     - make gains, convert_gain2_low_column
    * - Gain at 1, 2 and 4 against G / 8 of the gain at 8 (gain_ratio_1,
        gain_ratio_2, gain_ratio_4)
      - within +/- 0.5 %
@@ -700,7 +702,7 @@ the first after a change of gain.
      - 0 (629 against 629)
      -
      -
-     - bench sim, model
+     - CI, model
 
 The gain ratios rest on the drawn plates' coupling to the input node. The
 unit plates take 0.54 fF to 0.91 fF each and col 0.72 fF (extraction of the
@@ -773,7 +775,7 @@ B, the drift of the comparator's reference (section 10), the comparator's
 delay and the latch's quantization from block benches at that corner, and
 converts column inputs from 0 to 64 mV. Its code of the 40 mV step is
 compared with the transistors' code at the same corner (row "Model code" of
-section 5), with the step line converted in the same 256-code window as the
+section 5), with the step line converted in the same 192-code window as the
 convert bench's. INL is taken against the end-point line.
 
 The model holds no mismatch and no noise, so its DNL stays under 0.01 LSB
@@ -997,7 +999,7 @@ below are generated from the GDS by doc/layout_pictures.py.
 9. Power by block
 -----------------
 
-The power bench converts one windowed line of 470 cycles with the sequencer
+The power bench converts one windowed line of 406 cycles with the sequencer
 in d_cosim, a 40 mV column step and the trip inside the window, and averages
 each block's supply current over the whole line. Each block has a supply
 source of its own. The sink is charged its current at the pixel supply,
@@ -1010,8 +1012,8 @@ counted with its block. The ramp, the clock, the sequencer, vref and the
 whole array and has supplies of its own in the bench.
 
 The power of each block is listed below in uW. The figures come from the
-extracted core (signoff sim, power, one run at each corner, revision
-d0f491b).
+extracted core (signoff sim, power, one run at each corner, on the
+192-code window of revision 306b0c7).
 
 .. list-table::
    :header-rows: 1
@@ -1030,12 +1032,12 @@ d0f491b).
      - vdd
      - 8.82
      - 7.48
-     - 9.96
+     - 9.97
    * - comparator stages, clamp, output stage and auto-zero drivers
      - vdd
-     - 9.00
-     - 7.40
-     - 10.66
+     - 9.18
+     - 7.54
+     - 10.91
    * - column_bias
      - vdd
      - 3.62
@@ -1043,28 +1045,31 @@ d0f491b).
      - 4.45
    * - Switch drivers and level shifters of the column
      - vdd_hv, vdd
-     - 0.05
      - 0.06
-     - 0.06
+     - 0.07
+     - 0.07
    * - Total, line average
      -
-     - 34.70
-     - 29.19
-     - 39.91
+     - 34.89
+     - 29.33
+     - 40.17
    * - Total, reset state
      -
      - 33.61
      - 28.31
      - 38.52
 
-The line average at typical agrees with the convert bench within 0.2 %. The
-convert bench takes the channel top on one core supply, feeds the column
-from the bench pixel and averages the third line, in which the step
-converts. The power bench feeds the column from a source behind 5 kOhm and
-averages the first line. The reset state, which is also the state of an
-idle channel, is averaged over cycles 0 to 50. The power row of the
-specification is held at typical, and the project's row power_all_corners
-holds the same 45 uW at every corner.
+Against the 470-cycle line of the former 256-code window (revision d0f491b)
+the line averages rose by 0.19, 0.14 and 0.26 uW (typical, slow, fast),
+nearly all in the comparator's share. The line average at typical agrees
+with the convert bench (34.97 uW, signoff sim convert at typical on revision
+306b0c7) within 0.3 %. The convert bench takes the channel top on one core
+supply, feeds the column from the bench pixel and averages the third line,
+in which the step converts. The power bench feeds the column from a source
+behind 5 kOhm and averages the first line. The reset state, which is also
+the state of an idle channel, is averaged over cycles 0 to 50. The power row
+of the specification is held at typical, and the project's row
+power_all_corners holds the same 45 uW at every corner.
 
 The comparator's output stage draws at most its 0.25 uA source at any
 input level, so stage 2 resting at its auto-zero level costs no crowbar
@@ -1161,9 +1166,11 @@ block stopped working and no row was missed, so no new row was added.
      - worst on-resistance (rst_a, Cfb to out, Cfb to vref, sample, rc1)
      - 7.0 / 3.1 / 20.3 / 5.3 / 74.1 kOhm
 
-One full 1024-code line at fast was converted by the full_line bench of
-`make full-line` and compared with the convert bench at the same corner, both
-on the extracted core of revision 0311041. The results are listed below.
+One full 1024-code line at fast was converted by the full_line bench (signoff
+sim full_line at fast, as in `make full-line`) and compared with the convert
+bench at the same corner (signoff sim convert at fast), both on the extracted
+core of revision 306b0c7, whose benches convert a 192-code window. The results
+are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -1172,16 +1179,35 @@ on the extracted core of revision 0311041. The results are listed below.
      - Column step
      - Dark code
      - 40 mV step
-   * - windowed (256 codes)
-     - 40.000 mV
+   * - windowed (192 codes)
+     - 39.999 mV
      - 10
-     - 628 codes
+     - 626 codes
    * - full line (1024 codes)
-     - 40.000 mV
+     - 39.999 mV
      - 10
-     - 628 codes
+     - 626 codes
 
-The full line agrees with the windowed one exactly. The trip_drift bench
+The full line agrees with the windowed one exactly, as it did with the
+256-code window at revision 0311041 (628 codes on both). Its step line
+averages 40.49 uW against 40.31 uW on the windowed line.
+
+A windowed line steps the ramp down by the window's first code when ramp_rst
+falls, and the step kicks stage 1 of the comparator. In the trip_drift
+bench, whose ramp falls straight after its step, a window of 580 against a
+trip at code 642 (62 codes of margin) raised comp about 40 ns after the
+step, so the bench read 61.3 codes at typical and 63.5 codes at fast; a
+window of 560 (82 codes of margin) did the same at typical, and 520 (122
+codes) did not. The sequencer holds the ramp for two cycles after the step
+and counts from the third. One uncommitted trial of the convert bench with a
+128-code window from code 580 (59 codes of margin) read the same 629 codes
+at typical, so those cycles were enough there; slow and fast were not tried.
+The benches keep the window's first code at least 100 codes below the code
+they read (520 against 639 in the convert bench, 264 against 386 for the 24
+mV step, 850 against about 950 for the gain-2 low-column line), and an
+integrator should do the same.
+
+The trip_drift bench
 converts the 40 mV level against a windowed and a full ramp side by side
 (sample_hold and comparator) in under a minute, and the project's row
 trip_drift holds it within 1 code at every corner. Its figures (full minus
@@ -1233,9 +1259,9 @@ less than about 2.6 codes below the dark level, not by the whole 8-code
 pedestal. No bench looks for where that margin ends. The 30 mismatch
 samples at slow sit within 0.8 codes of their mean (bench sim).
 
-`.ci/run` takes 31 min 39 s on 8 cores (revision 16b212f), over the 30
-minutes aimed at, because of the conversions at gains 1, 2 and 4 (failure
-notes 9.4).
+`.ci/run` takes 15 min 59 s on 8 cores (revision b69eb19). It took
+31 min 39 s at revision 16b212f, over the 30 minutes aimed at, until the
+bench clock's edge filter was taken out (failure notes 9.4).
 
 `make technique` was last run on a fresh clone of revision 6ea4c31 on
 schematics (dark code 8 as designed, 8 with the pixel's reset level and 8

@@ -367,8 +367,8 @@ the extracted core of revision d0f491b.
        and 2.83 kOhm at fast (3.6 V), bench sim, switches; the case
        convert_gain2_low_column, a 240 mV step at gain 2 from a 1.22 V
        column reset at slow, which leaves the column at 0.98 V: 943 codes
-       against its row of 960 +/- 48 (row step_gain2_low_column of make
-       gains, outside CI; signoff sim of the case at slow, extracted core)
+       against its row of 960 +/- 48 (row step_gain2_low_column, held at
+       slow in CI; make gains on revision b69eb19, extracted core)
    * - G4
      - The plan put the gain-1 ratio spread at 0.15 %, below the gain-8
        figure, which rests on more units.

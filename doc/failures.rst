@@ -548,5 +548,59 @@ attempt at it.
    design-review cases so that their conversions start early. Result:
    31 min 39 s, 1734 s of it in the channel's rows. Still over the 30
    minutes.
-   Not yet tried: a 128-code window in the windowed benches, which would
-   shorten every conversion by about a quarter.
+   Attempt 3 (revision 306b0c7): a 128-code window in a 342-cycle line
+   was tried first, from code 580. trip_drift with its window at 580 read
+   61.3 codes at typical and 63.5 codes at fast against its +/-1 code row,
+   because the ramp's step raised comp (9.5), and a 128-code window cannot
+   both hold the band of the step rows (codes 618 to 682 with the dark
+   code) and start 100 codes below the trip. The benches now convert a
+   192-code window in a 406-cycle line from the same first codes as
+   before, and the design-review conversions follow the gain conversions
+   ahead of every short case. The convert bench read 629 and 626 codes at
+   typical and fast with a dark code of 10, as before, and the 24 mV case
+   377 codes at slow (signoff sim, extracted core). Result: .ci/run on a
+   clean clone of revision 306b0c7 exited 0 in 29 min 41 s, 1618 s of it in
+   the channel's rows. That is under the 30 minutes by 19 s only, on a
+   machine where one convert run took 821 s against 695 s with the longer
+   window in the run of 16b212f.
+   On the way, the first runs of the new window read no step at all: the
+   windowed sequencer image depended only on rtl/sequencer.sv, so changing
+   its parameters in the Makefile did not rebuild it, and the benches ran a
+   470-cycle image against 342-cycle timing. The image now depends on the
+   Makefile as well.
+   Attempt 4 (revision b69eb19): the bench clock. A convert run took about
+   73 time points a clock cycle in every phase of the line, clustered at
+   the clock's edges. The bench clock drove the sequencer's bridge through
+   50 Ohm and 20 fF, a 1 ps node that the solver resolved after each corner
+   of the pulse. With the pulse on the bridge directly, the first 4 us of a
+   convert run took 3101 accepted points against 8152, and a whole convert
+   run at typical 179 s against 737 s side by side with three other runs.
+   The figures compared read the same: dark and step Gray words 15 and 832, a
+   40.002 mV column step and 34.969 uW at typical, 377 codes for the 24 mV
+   case and 629 codes at gain 1 at slow (signoff sim, extracted core). An
+   event-driven oscillator (d_osc) in place of the pulse took fewer points
+   still (2553 against 30065 in the first 16 us with the filter), but
+   d_cosim cannot abandon a time step: when the solver rejected a step
+   that had passed a clock event, the Icarus shim printed "time reversal"
+   errors, and every such run gave no figure. With the time won, the
+   gain-2 low-column case is back in CI at slow. Result: .ci/run on a
+   clean clone of revision b69eb19 exited 0 in 15 min 59 s, 798 s of it in
+   the channel's rows, with every row's figure as before except the power
+   of the shorter line (34.97, 29.40 and 40.31 uW at typical, slow and
+   fast).
+
+9.5 The window's ramp step trips the comparator
+   A windowed line steps the ramp down by the window's first code when
+   ramp_rst falls. The step kicks stage 1 of the comparator (out1 rose by
+   up to 120 mV at typical), and where the step lands 82 codes or less
+   above the level, comp rises for 36 to 60 ns about 40 ns after it.
+   The trip_drift bench, whose ramp falls at once after its step, counted
+   that as the trip (hand runs of the signoff sim deck at typical with the
+   window at 520, 560 and 580). The sequencer counts only from cycle 205,
+   three cycles after the step, and one uncommitted convert trial with its
+   window 59 codes below the trip read the right code at typical.
+   Fix: none in the circuit. The benches keep the window's first code at
+   least 100 codes below the code they read, and the datasheet asks the
+   same of an integrator (section 10). A windowed line of the sequencer
+   with a trip closer to its window than that has not been run at slow or
+   fast.
