@@ -351,7 +351,11 @@ current reference of no lower output resistance.
        clamp replica
      - 0.35 V through 1 kOhm with 10 pF at the pin
    * - iref
-     - 1 uA into the pin. The sink must read 4 uA +/- 10 %
+     - 1 uA into the pin. The sink then reads 4 uA +/- 10 % at the typical,
+       slow and fast corners. At ss, 1.08 V and 85 C it reads below 3.6 uA,
+       because the PMOS that feeds the sink master leaves saturation
+       (operating point of the bias block and the sink alone, column at
+       1.45 V, revision 9b78e5e)
      - 1 uA with 10 MOhm of output resistance
    * - col
      - Reset level 1.2 V to 2.0 V, settled before rc2 opens (cycle 95).
@@ -411,10 +415,11 @@ d0f491b the windowed benches convert a 192-code window in a 406-cycle line
 (failure notes 9.4), so the figures of the conversions and of the model
 come from CI; every other figure of CI matched bench sim. The corners are
 typical (tt, 1.2 V, 3.3 V, 27 C), slow (ss, 1.08 V, 3.0 V, -20 C, wcs
-passives) and fast (ff, 1.32 V, 3.6 V, 85 C, bcs passives). Every convert
-run first checks that the column step is within 0.8 codes of its target
-(40.00 +/- 0.05 mV at gain 8), the column reset level 1.2 V to 2.0 V, the
-sink current 4 uA +/- 10 % and the gain read with each code.
+passives) and fast (ff, 1.32 V, 3.6 V, 85 C, bcs passives). Convert runs at
+these three corners only, and every run first checks that the column step
+is within 0.8 codes of its target (40.00 +/- 0.05 mV at gain 8), the column
+reset level 1.2 V to 2.0 V, the sink current 4 uA +/- 10 % and the gain read
+with each code.
 
 The table lists each row of the specification and the project's own rows,
 with the worst figure over the corners that the row is held at.

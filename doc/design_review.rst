@@ -46,7 +46,7 @@ figure worsens without failing a row.
        bench rail, so the column sits between 1.4 V and 1.6 V at every
        corner.
      - convert fails unless column_reset_v lies in 1.2 V to 2.0 V and
-       sink_ua in 4 uA +/- 10 %
+       sink_ua in 4 uA +/- 10 %, at the typical, slow and fast corners
    * - R2
      - A charge of 40 mV x C_FD / A_sf ignores the follower gate and reset
        junction on FD, so the column moves 36.4 mV (582 codes).
