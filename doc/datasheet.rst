@@ -354,8 +354,8 @@ current reference of no lower output resistance.
      - 1 uA into the pin. The sink then reads 4 uA +/- 10 % at the typical,
        slow and fast corners. At ss, 1.08 V and 85 C it reads below 3.6 uA,
        because the PMOS that feeds the sink master leaves saturation
-       (operating point of the bias block and the sink alone, column at
-       1.45 V, revision 9b78e5e)
+       (operating point of the schematics of the bias block and the sink
+       alone, column at 1.45 V, revision 9b78e5e)
      - 1 uA with 10 MOhm of output resistance
    * - col
      - Reset level 1.2 V to 2.0 V, settled before rc2 opens (cycle 95).
